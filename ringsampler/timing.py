@@ -1,0 +1,259 @@
+"""Two-step time calibration, after "Novel Calibration Method for Switched Capacitor
+Arrays Enables Time Measurements with Sub-Picosecond Resolution", section IV.B."""
+
+import numpy as np
+
+from .measure import edge_times
+from .records import Records, time_cells, to_index_order
+
+
+def _records(records, stops, label):
+    """Voltages in index order and stop cells, from Records or from arrays."""
+    if isinstance(records, Records):
+        if stops is not None:
+            raise ValueError(f"{label} records carry their own stop cells")
+        if not np.all(records.valid):
+            raise ValueError(f"{label} record {np.flatnonzero(~records.valid)[0]} is not valid, "
+                             "so some of its cells were never written")
+        records = to_index_order(records)
+        volts, stops = records.volts, records.stop
+    else:
+        if stops is None:
+            raise ValueError(f"{label} records given as an array need their stop cells")
+        volts = np.asarray(records, dtype=float)
+        if volts.ndim == 1:
+            volts = volts[None, :]
+        stops = np.asarray(stops, dtype=int).reshape(-1)
+
+    if volts.ndim != 2 or len(volts) != len(stops) or len(volts) == 0:
+        raise ValueError(f"{len(stops)} stop cells for {label} records of shape {volts.shape}")
+    if not np.all(np.isfinite(volts)):
+        raise ValueError(f"{label} records hold NaN or infinite values")
+    cells = volts.shape[1]
+    if np.any((stops < 0) | (stops >= cells)):
+        raise ValueError(f"{label} stop cells must lie in 0..{cells - 1}")
+    return volts, stops
+
+
+def _mean_steps(volts, stops, label, sign):
+    """Mean voltage step of every pair (i, i+1) over the records that hold it.
+
+    The pair (stop, stop + 1) spans a whole period less one interval, so it is
+    left out of its record.
+    """
+    count, cells = volts.shape
+    steps = np.roll(volts, -1, axis=1) - volts
+
+    # The stop pair jumps a whole ramp back, so it is the largest step. Anywhere
+    # else, the stop cell or the cell order is wrong, and the slope test below
+    # would blame the slope.
+    jump = np.argmax(np.abs(steps), axis=1)
+    wrong = np.flatnonzero(jump != stops)
+    if len(wrong):
+        record = wrong[0]
+        raise ValueError(f"{label} record {record} jumps between cells {jump[record]} and "
+                         f"{(jump[record] + 1) % cells}, not after its stop cell "
+                         f"{stops[record]}, so its stop cell or cell order is wrong")
+
+    held = np.ones_like(steps, dtype=bool)
+    held[np.arange(count), stops] = False
+    held_steps = np.where(held, steps, 0.0)
+
+    totals = held_steps.sum(axis=1)
+    wrong = np.flatnonzero(sign * totals <= 0)
+    if len(wrong):
+        record = wrong[0]
+        raise ValueError(f"{label} record {record} (stop cell {stops[record]}) has summed "
+                         f"steps of {totals[record]:+.4g} V, so its slope is not {label}")
+
+    covered = held.sum(axis=0)
+    if np.any(covered == 0):
+        missing = np.flatnonzero(covered == 0).tolist()
+        raise ValueError(f"intervals {missing} are in no {label} record, because every one "
+                         "stops there, so records with other stop cells are needed")
+    return held_steps.sum(axis=0) / covered
+
+
+def local_step(rising, falling, period_ps, stop_cells=None):
+    """Intervals from voltage steps between neighbouring cells on linear ramps.
+
+    Interval i runs from cell i to cell i+1, and the last one from the last
+    cell to cell 0 of the next period. `rising` and `falling` are records
+    corrected to input-referred volts, either as Records (any order) or as
+    arrays in index order with `stop_cells` = (rising stop cells, falling
+    stop cells). The mean steps of the rising records and the sign-flipped
+    ones of the falling records are averaged, so each cell's pedestal
+    cancels, and the sixteen are scaled to the period (the paper's section
+    IV.B.1, eqs. 6 to 9). Every record of one direction must have the same
+    slope.
+
+    Cells with different bandwidths lag a ramp by different delays, and the
+    local step takes those as part of the intervals. The global step removes
+    them (the journal version of the same paper, section IV.B).
+    """
+    rising_stops, falling_stops = stop_cells if stop_cells is not None else (None, None)
+    rising_volts, rising_stops = _records(rising, rising_stops, "rising")
+    falling_volts, falling_stops = _records(falling, falling_stops, "falling")
+    if rising_volts.shape[1] != falling_volts.shape[1]:
+        raise ValueError("rising and falling records have different cell counts")
+
+    rising_steps = _mean_steps(rising_volts, rising_stops, "rising", +1)
+    falling_steps = _mean_steps(falling_volts, falling_stops, "falling", -1)
+    steps = (rising_steps - falling_steps) / 2
+
+    if np.any(steps <= 0):
+        bad = np.flatnonzero(steps <= 0).tolist()
+        raise ValueError(f"intervals {bad} come out non-positive, so the ramps are too noisy "
+                         "or not linear")
+    return steps * period_ps / steps.sum()
+
+
+def _crossing_fraction(before, after, interval_ps, omega, interpolation):
+    """Where in its interval the sine crosses zero, as a fraction 0..1."""
+    if interpolation == "linear":
+        return before / (before - after)
+
+    # before = A sin(phi) and after = A sin(phi + theta) fix phi whatever A is
+    theta = omega * interval_ps
+    phi = np.arctan(before * np.sin(theta) / (after - before * np.cos(theta)))
+    return -phi / theta
+
+
+def global_step(records, frequency_hz, intervals_ps, period_ps, stop_cells=None,
+                level=None, passes=20, relaxation=1.0, min_span=None,
+                interpolation="linear"):
+    """Refine intervals from zero crossings of sine records.
+
+    For every pair of crossings of the same slope that lie at least `min_span`
+    samples apart in a record (half the record by default), the intervals
+    between them are scaled so that the crossings lie a whole number of sine
+    periods apart (the paper's section IV.B.2, eqs. 10 to 12). The records
+    are gone through `passes` times, with the weight of each correction
+    falling linearly from `relaxation` to average out noise, and the
+    intervals are scaled back to the period after every pass.
+
+    `frequency_hz` is one frequency or one a record. The crossings are about
+    `level`, which should be the sine's offset where that is known, since
+    the mean of all samples (the default) was 0.6 mV off over 100 records
+    of random phase. They are interpolated linearly as in the paper, or
+    with interpolation="sine", which is exact for a pure sine of the known
+    frequency. Near 600 MHz, linear interpolation on 200 ps intervals
+    leaves about 1 ps rms, and about 4 ps on alternating 150 and 250 ps
+    intervals, so the calibration should use the sine.
+
+    A sine period Ts between half and the whole record works, but where
+    Ts / T lies near n / h for a whole n and h up to cells / 2, the pattern
+    of period cells / h is barely seen and converges slowly (Ts = T / 2, or
+    625 MHz, and Ts = 2 T / 3, or 470 MHz, with T = 3.2 ns). Records at two
+    frequencies avoid that.
+    """
+    volts, stops = _records(records, stop_cells, "sine")
+    intervals = np.asarray(intervals_ps, dtype=float).reshape(-1).copy()
+    count, cells = volts.shape
+    if len(intervals) != cells or np.any(intervals <= 0):
+        raise ValueError(f"need {cells} positive starting intervals")
+    frequency_hz = np.broadcast_to(np.asarray(frequency_hz, dtype=float), (count,))
+    if np.any(frequency_hz <= 0):
+        raise ValueError("sine frequencies must be positive")
+    if interpolation not in ("linear", "sine"):
+        raise ValueError(f"interpolation '{interpolation}' is neither 'linear' nor 'sine'")
+    if not 0 < relaxation <= 1:
+        raise ValueError("relaxation must lie in (0, 1]")
+    if int(passes) < 1:
+        raise ValueError("at least one pass is needed")
+    if min_span is None:
+        min_span = cells // 2
+    if level is None:
+        level = float(volts.mean())
+
+    # crossing pairs of each record, found once because they depend on the voltages only
+    order = time_cells(stops, cells)
+    samples = np.take_along_axis(volts, order, axis=1) - level
+    pairs = []
+    for record in range(count):
+        u = samples[record]
+        rising = np.flatnonzero((u[:-1] < 0) & (u[1:] >= 0))
+        falling = np.flatnonzero((u[:-1] > 0) & (u[1:] <= 0))
+        for crossings in (rising, falling):
+            for a in range(len(crossings)):
+                for b in range(a + 1, len(crossings)):
+                    if crossings[b] - crossings[a] >= min_span:
+                        pairs.append((record, crossings[a], crossings[b]))
+    if not pairs:
+        raise ValueError("no record holds two crossings of the same slope "
+                         f"{min_span} or more samples apart")
+
+    passes = int(passes)
+    for step in range(passes):
+        weight = relaxation * (passes - step) / passes
+        for record, a, b in pairs:
+            u = samples[record]
+            cell = order[record]
+            sine_period_ps = 1e12 / frequency_hz[record]
+            omega = 2 * np.pi / sine_period_ps
+            first = _crossing_fraction(u[a], u[a + 1], intervals[cell[a]], omega, interpolation)
+            last = _crossing_fraction(u[b], u[b + 1], intervals[cell[b]], omega, interpolation)
+
+            # share of each interval that lies between the two crossings
+            share = np.zeros(cells)
+            share[cell[a + 1:b]] = 1.0
+            share[cell[a]] += 1 - first
+            share[cell[b]] += last
+            span = share @ intervals
+            periods = max(1, round(span / sine_period_ps))
+
+            # The paper scales only the intervals wholly between the crossings.
+            # With 16 cells the two cut intervals are a large part of the span,
+            # and that update diverged on synthetic records, so every interval
+            # is scaled by its share instead, which still lands the span exactly.
+            miss = periods * sine_period_ps - span
+            intervals *= 1 + weight * miss * share / (share ** 2 @ intervals)
+            if np.any(intervals <= 0):
+                raise ValueError(f"sine record {record} drove an interval to zero, so the "
+                                 "starting intervals are too far off")
+        intervals *= period_ps / intervals.sum()
+    return intervals
+
+
+def effective_instants(t, v_line, t_close, v_hold, pedestal, window=None):
+    """Each cell's effective sampling instant on a ramp.
+
+    It is the crossing nearest to the cell's nominal close time where the line
+    voltage equals the held value less its pedestal. With `window`, a crossing
+    further than that from the close time is an error.
+    """
+    t_close = np.asarray(t_close, dtype=float).reshape(-1)
+    targets = np.asarray(v_hold, dtype=float).reshape(-1) - np.asarray(pedestal, dtype=float)
+    targets = np.broadcast_to(targets, t_close.shape)
+
+    instants = np.empty_like(t_close)
+    for cell, (close, target) in enumerate(zip(t_close, targets)):
+        crossings = np.concatenate([edge_times(t, v_line, target, rising=True),
+                                    edge_times(t, v_line, target, rising=False)])
+        if len(crossings) == 0:
+            raise ValueError(f"cell {cell}: the line never reaches {target:.6g} V")
+        nearest = crossings[np.argmin(np.abs(crossings - close))]
+        if window is not None and abs(nearest - close) > window:
+            raise ValueError(f"cell {cell}: the line reaches {target:.6g} V only "
+                             f"{nearest - close:+.4g} from its close time")
+        instants[cell] = nearest
+    return instants
+
+
+def intervals_from_instants(instants_ps, period_ps):
+    """Intervals between the cells' instants of one period, the last one wrapping to cell 0."""
+    instants = np.asarray(instants_ps, dtype=float).reshape(-1)
+    intervals = np.append(np.diff(instants), period_ps - (instants[-1] - instants[0]))
+    if np.any(intervals <= 0):
+        bad = np.flatnonzero(intervals <= 0).tolist()
+        raise ValueError(f"intervals {bad} are not positive, so the instants do not rise "
+                         "within one period")
+    return intervals
+
+
+def rms_error(recovered, true):
+    recovered = np.asarray(recovered, dtype=float)
+    true = np.asarray(true, dtype=float)
+    if recovered.shape != true.shape:
+        raise ValueError(f"shapes {recovered.shape} and {true.shape} differ")
+    return float(np.sqrt(np.mean((recovered - true) ** 2)))

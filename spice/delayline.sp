@@ -1,0 +1,198 @@
+* ringsampler delay line: starved stages, arm latches, windows, parity and wrap
+
+* starved stage: non-inverting, xn is the starved (slow) node
+.subckt dl_stage in out xn vctrl pbias vdd vss
+* starving devices set the delay; L = 0.2u keeps 1.0 V under 200 ps at slow
+XMPS p1 pbias vdd vdd sg13_lv_pmos w=4u l=0.2u
+XMNS n1 vctrl vss vss sg13_lv_nmos w=2u l=0.2u
+XMP xn in p1 vdd sg13_lv_pmos w=1u l=0.13u
+XMN xn in n1 vss sg13_lv_nmos w=0.5u l=0.13u
+* restoring inverter
+XMRP out xn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XMRN out xn vss vss sg13_lv_nmos w=0.75u l=0.13u
+.ends dl_stage
+
+* gate load of an arm latch's clock input, for taps that clock no latch
+.subckt dl_ckload ck vdd vss
+Xinv ck nc vdd vss rs_inv
+XMN vss ck vss vss sg13_lv_nmos w=1u l=0.13u
+XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends dl_ckload
+
+* One column of the line: arm latch, window latch with its interlock,
+* write-gate driver and parity toggle.
+*   ck    tap two stages before the window opens (arm tap)
+*   set   active-high pulse from the opening tap
+*   rstn  active-low pulse from the closing tap, four stages later
+*   qbx   window of the cell four places back (high when closed)
+*   darmb previous cell's armb, or rst for cell 0
+.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb armb vdd vss
+
+* arm latch: transparent while ck is low, so stop has two stages to settle
+Xd stop darmb d vdd vss rs_nor2
+Xckb ck ckb vdd vss rs_inv
+Xtgi d m ckb ck vdd vss rs_tg
+Xnb m rst armb vdd vss rs_nor2
+Xarm armb arm vdd vss rs_inv
+Xtgf arm m ck ckb vdd vss rs_tg
+
+* window: set by the opening tap only once the cell four back has closed
+Xs set arm qbx sb vdd vss rs_nand3
+Xsd set armb setdb vdd vss rs_nand2
+Xq sb qb q vdd vss rs_nand2 wn=1u wp=1u
+Xqb rstn q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
+
+* write-gate driver: its fall is the sampling instant
+Xwr qb wr vdd vss rs_inv wn=2u wp=4u
+
+* parity toggle, flipped as the window opens, cleared by rst
+Xtma parb ma qb q vdd vss rs_tg
+Xmb ma mb vdd vss rs_inv
+Xmf mb mf vdd vss rs_inv
+Xtmf mf ma q qb vdd vss rs_tg
+Xtsa mf sa q qb vdd vss rs_tg
+Xpb sa rst parb vdd vss rs_nor2
+Xpar parb par vdd vss rs_inv
+Xtsf par sa qb q vdd vss rs_tg
+.ends dl_cell
+
+* dummy window of one class (i mod 4): opened by any blocked cell of the
+* class, closed by the class's closing taps
+.subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 dmy vdd vss
+Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
+Xsb sany sb vdd vss rs_inv
+Xra r0 r1 r2 r3 rany vdd vss rs_nand4
+Xrb rany rb vdd vss rs_inv
+Xq sb qb q vdd vss rs_nand2 wn=1u wp=1u
+Xqb rb q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
+Xdmy qb dmy vdd vss rs_inv wn=2u wp=4u
+.ends dl_dummy
+
+.subckt delayline vdd vss clk stop vctrl rst
++ wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
++ dmy0 dmy1 dmy2 dmy3
++ par0 par1 par2 par3 par4 par5 par6 par7 par8 par9 par10 par11 par12 par13 par14 par15
++ wrap
+
+* PMOS starving bias, a copy of one stage's NMOS current
+XMM pbias vctrl vss vss sg13_lv_nmos w=2u l=0.2u
+XMD pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.2u
+
+* clock, stop and reset buffers
+Xck1 clk ckn vdd vss rs_inv wn=1u wp=2u
+Xck2 ckn t_in vdd vss rs_inv wn=1u wp=2u
+Xst1 stop stop_n vdd vss rs_inv wn=0.5u wp=1u
+Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
+Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
+Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
+
+* stages: tap k opens cell k-2 and closes cell k-6; stage 22 only loads tap 21
+Xs0 t_in t0 x0 vctrl pbias vdd vss dl_stage
+Xs1 t0 t1 x1 vctrl pbias vdd vss dl_stage
+Xs2 t1 t2 x2 vctrl pbias vdd vss dl_stage
+Xs3 t2 t3 x3 vctrl pbias vdd vss dl_stage
+Xs4 t3 t4 x4 vctrl pbias vdd vss dl_stage
+Xs5 t4 t5 x5 vctrl pbias vdd vss dl_stage
+Xs6 t5 t6 x6 vctrl pbias vdd vss dl_stage
+Xs7 t6 t7 x7 vctrl pbias vdd vss dl_stage
+Xs8 t7 t8 x8 vctrl pbias vdd vss dl_stage
+Xs9 t8 t9 x9 vctrl pbias vdd vss dl_stage
+Xs10 t9 t10 x10 vctrl pbias vdd vss dl_stage
+Xs11 t10 t11 x11 vctrl pbias vdd vss dl_stage
+Xs12 t11 t12 x12 vctrl pbias vdd vss dl_stage
+Xs13 t12 t13 x13 vctrl pbias vdd vss dl_stage
+Xs14 t13 t14 x14 vctrl pbias vdd vss dl_stage
+Xs15 t14 t15 x15 vctrl pbias vdd vss dl_stage
+Xs16 t15 t16 x16 vctrl pbias vdd vss dl_stage
+Xs17 t16 t17 x17 vctrl pbias vdd vss dl_stage
+Xs18 t17 t18 x18 vctrl pbias vdd vss dl_stage
+Xs19 t18 t19 x19 vctrl pbias vdd vss dl_stage
+Xs20 t19 t20 x20 vctrl pbias vdd vss dl_stage
+Xs21 t20 t21 x21 vctrl pbias vdd vss dl_stage
+Xs22 t21 t22 x22 vctrl pbias vdd vss dl_stage
+
+* rising-edge pulses: low from tap k rising until tap k+1 rises
+Xp0 t0 x1 pn0 vdd vss rs_nand2
+Xp1 t1 x2 pn1 vdd vss rs_nand2
+Xp2 t2 x3 pn2 vdd vss rs_nand2
+Xp3 t3 x4 pn3 vdd vss rs_nand2
+Xp4 t4 x5 pn4 vdd vss rs_nand2
+Xp5 t5 x6 pn5 vdd vss rs_nand2
+Xp6 t6 x7 pn6 vdd vss rs_nand2
+Xp7 t7 x8 pn7 vdd vss rs_nand2
+Xp8 t8 x9 pn8 vdd vss rs_nand2
+Xp9 t9 x10 pn9 vdd vss rs_nand2
+Xp10 t10 x11 pn10 vdd vss rs_nand2
+Xp11 t11 x12 pn11 vdd vss rs_nand2
+Xp12 t12 x13 pn12 vdd vss rs_nand2
+Xp13 t13 x14 pn13 vdd vss rs_nand2
+Xp14 t14 x15 pn14 vdd vss rs_nand2
+Xp15 t15 x16 pn15 vdd vss rs_nand2
+Xp16 t16 x17 pn16 vdd vss rs_nand2
+Xp17 t17 x18 pn17 vdd vss rs_nand2
+Xp18 t18 x19 pn18 vdd vss rs_nand2
+Xp19 t19 x20 pn19 vdd vss rs_nand2
+Xp20 t20 x21 pn20 vdd vss rs_nand2
+Xp21 t21 x22 pn21 vdd vss rs_nand2
+* x0 has no pulse gate behind it; match its load
+Xpx vss x0 pnx vdd vss rs_nand2
+
+* set pulses, active high; taps 18 to 21 only close cells, so they get a dummy inverter
+Xi2 pn2 p2 vdd vss rs_inv
+Xi3 pn3 p3 vdd vss rs_inv
+Xi4 pn4 p4 vdd vss rs_inv
+Xi5 pn5 p5 vdd vss rs_inv
+Xi6 pn6 p6 vdd vss rs_inv
+Xi7 pn7 p7 vdd vss rs_inv
+Xi8 pn8 p8 vdd vss rs_inv
+Xi9 pn9 p9 vdd vss rs_inv
+Xi10 pn10 p10 vdd vss rs_inv
+Xi11 pn11 p11 vdd vss rs_inv
+Xi12 pn12 p12 vdd vss rs_inv
+Xi13 pn13 p13 vdd vss rs_inv
+Xi14 pn14 p14 vdd vss rs_inv
+Xi15 pn15 p15 vdd vss rs_inv
+Xi16 pn16 p16 vdd vss rs_inv
+Xi17 pn17 p17 vdd vss rs_inv
+Xi18 pn18 p18 vdd vss rs_inv
+Xi19 pn19 p19 vdd vss rs_inv
+Xi20 pn20 p20 vdd vss rs_inv
+Xi21 pn21 p21 vdd vss rs_inv
+
+* taps 16 to 22 clock no arm latch
+Xcl16 t16 vdd vss dl_ckload
+Xcl17 t17 vdd vss dl_ckload
+Xcl18 t18 vdd vss dl_ckload
+Xcl19 t19 vdd vss dl_ckload
+Xcl20 t20 vdd vss dl_ckload
+Xcl21 t21 vdd vss dl_ckload
+Xcl22 t22 vdd vss dl_ckload
+
+* columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
+Xc0 t0 p2 pn6 qb12 rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 vdd vss dl_cell
+Xc1 t1 p3 pn7 qb13 ab0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 vdd vss dl_cell
+Xc2 t2 p4 pn8 qb14 ab1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 vdd vss dl_cell
+Xc3 t3 p5 pn9 qb15 ab2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 vdd vss dl_cell
+Xc4 t4 p6 pn10 qb0 ab3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 vdd vss dl_cell
+Xc5 t5 p7 pn11 qb1 ab4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 vdd vss dl_cell
+Xc6 t6 p8 pn12 qb2 ab5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 vdd vss dl_cell
+Xc7 t7 p9 pn13 qb3 ab6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 vdd vss dl_cell
+Xc8 t8 p10 pn14 qb4 ab7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 vdd vss dl_cell
+Xc9 t9 p11 pn15 qb5 ab8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 vdd vss dl_cell
+Xc10 t10 p12 pn16 qb6 ab9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 vdd vss dl_cell
+Xc11 t11 p13 pn17 qb7 ab10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 vdd vss dl_cell
+Xc12 t12 p14 pn18 qb8 ab11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 vdd vss dl_cell
+Xc13 t13 p15 pn19 qb9 ab12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 vdd vss dl_cell
+Xc14 t14 p16 pn20 qb10 ab13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 vdd vss dl_cell
+Xc15 t15 p17 pn21 qb11 ab14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 vdd vss dl_cell
+
+* dummy windows, one for each class i mod 4
+Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy
+Xd1 sd1 sd5 sd9 sd13 pn7 pn11 pn15 pn19 dmy1 vdd vss dl_dummy
+Xd2 sd2 sd6 sd10 sd14 pn8 pn12 pn16 pn20 dmy2 vdd vss dl_dummy
+Xd3 sd3 sd7 sd11 sd15 pn9 pn13 pn17 pn21 dmy3 vdd vss dl_dummy
+
+* wrap flag: set while cell 15's window is open, cleared by rst
+Xw1 rst_i wrapb wrap vdd vss rs_nor2
+Xw2 q15 wrap wrapb vdd vss rs_nor2
+.ends delayline
