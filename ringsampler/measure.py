@@ -292,9 +292,12 @@ def run_ngspice(deck_path, run_dir, ngspice="ngspice"):
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(_spiceinit())
 
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=run_dir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = result.stdout
+    # the log goes to a file as it grows, so a long run can be watched
+    log_path = run_dir / f"{deck.stem}.log"
+    with open(log_path, "w") as log_file:
+        result = subprocess.run([ngspice, "-b", str(deck)], cwd=run_dir,
+                                stdout=log_file, stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text(errors="replace")
     errors = error_lines(log)
     if result.returncode != 0 or errors:
         shown = "\n".join(errors[:10]) or "\n".join(log.splitlines()[-10:])

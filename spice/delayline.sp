@@ -26,14 +26,19 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 *   rstn  active-low pulse from the closing tap, four stages later
 *   qbx   window of the cell four places back (high when closed)
 *   darmb previous cell's armb, or rst for cell 0
-.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb armb vdd vss
+*   dckb  previous cell's inverted arm tap, or vss for cell 0
+.subckt dl_cell ck set rstn qbx darmb dckb stop rst wr setdb par q qb armb ckb vdd vss
 
-* arm latch: transparent while ck is low, so stop has two stages to settle
-Xd stop darmb d vdd vss rs_nor2
+* arm latch: transparent while ck is low, so stop has two stages to settle.
+* It arms only from the previous cell's decision while that cell's latch is
+* shut (its tap high), so arming walks down the line with the edge and never
+* ripples through latches that are all open while the clock is idle.
+Xd stop darmb dckb d vdd vss rs_nor3
 Xckb ck ckb vdd vss rs_inv
 Xtgi d m ckb ck vdd vss rs_tg
-Xnb m rst armb vdd vss rs_nor2
-Xarm armb arm vdd vss rs_inv
+Xam m amb vdd vss rs_inv
+Xarm amb rst arm vdd vss rs_nor2
+Xab arm armb vdd vss rs_inv
 Xtgf arm m ck ckb vdd vss rs_tg
 
 * window: set by the opening tap only once the cell four back has closed
@@ -51,20 +56,22 @@ Xmb ma mb vdd vss rs_inv
 Xmf mb mf vdd vss rs_inv
 Xtmf mf ma q qb vdd vss rs_tg
 Xtsa mf sa q qb vdd vss rs_tg
-Xpb sa rst parb vdd vss rs_nor2
-Xpar parb par vdd vss rs_inv
+Xsab sa sab vdd vss rs_inv
+Xpar sab rst par vdd vss rs_nor2
+Xparb par parb vdd vss rs_inv
 Xtsf par sa qb q vdd vss rs_tg
 .ends dl_cell
 
 * dummy window of one class (i mod 4): opened by any blocked cell of the
-* class, closed by the class's closing taps
+* class, closed by the class's closing taps. Set wins, so a dummy standing in
+* for two blocked cells in a row stays on instead of closing and reopening.
 .subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 dmy vdd vss
 Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
-Xsb sany sb vdd vss rs_inv
 Xra r0 r1 r2 r3 rany vdd vss rs_nand4
 Xrb rany rb vdd vss rs_inv
-Xq sb qb q vdd vss rs_nand2 wn=1u wp=1u
-Xqb rb q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
+Xre rb sany reff vdd vss rs_nor2
+Xq reff qb q vdd vss rs_nor2
+Xqb sany q qb vdd vss rs_nor2
 Xdmy qb dmy vdd vss rs_inv wn=2u wp=4u
 .ends dl_dummy
 
@@ -86,7 +93,8 @@ Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
 Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
 Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
 
-* stages: tap k opens cell k-2 and closes cell k-6; stage 22 only loads tap 21
+* stages: tap k opens cell k-2 and closes cell k-6; stages 22 to 24 only end the
+* pulses of taps 19 to 21
 Xs0 t_in t0 x0 vctrl pbias vdd vss dl_stage
 Xs1 t0 t1 x1 vctrl pbias vdd vss dl_stage
 Xs2 t1 t2 x2 vctrl pbias vdd vss dl_stage
@@ -110,32 +118,37 @@ Xs19 t18 t19 x19 vctrl pbias vdd vss dl_stage
 Xs20 t19 t20 x20 vctrl pbias vdd vss dl_stage
 Xs21 t20 t21 x21 vctrl pbias vdd vss dl_stage
 Xs22 t21 t22 x22 vctrl pbias vdd vss dl_stage
+Xs23 t22 t23 x23 vctrl pbias vdd vss dl_stage
+Xs24 t23 t24 x24 vctrl pbias vdd vss dl_stage
 
-* rising-edge pulses: low from tap k rising until tap k+1 rises
-Xp0 t0 x1 pn0 vdd vss rs_nand2
-Xp1 t1 x2 pn1 vdd vss rs_nand2
-Xp2 t2 x3 pn2 vdd vss rs_nand2
-Xp3 t3 x4 pn3 vdd vss rs_nand2
-Xp4 t4 x5 pn4 vdd vss rs_nand2
-Xp5 t5 x6 pn5 vdd vss rs_nand2
-Xp6 t6 x7 pn6 vdd vss rs_nand2
-Xp7 t7 x8 pn7 vdd vss rs_nand2
-Xp8 t8 x9 pn8 vdd vss rs_nand2
-Xp9 t9 x10 pn9 vdd vss rs_nand2
-Xp10 t10 x11 pn10 vdd vss rs_nand2
-Xp11 t11 x12 pn11 vdd vss rs_nand2
-Xp12 t12 x13 pn12 vdd vss rs_nand2
-Xp13 t13 x14 pn13 vdd vss rs_nand2
-Xp14 t14 x15 pn14 vdd vss rs_nand2
-Xp15 t15 x16 pn15 vdd vss rs_nand2
-Xp16 t16 x17 pn16 vdd vss rs_nand2
-Xp17 t17 x18 pn17 vdd vss rs_nand2
-Xp18 t18 x19 pn18 vdd vss rs_nand2
-Xp19 t19 x20 pn19 vdd vss rs_nand2
-Xp20 t20 x21 pn20 vdd vss rs_nand2
-Xp21 t21 x22 pn21 vdd vss rs_nand2
-* x0 has no pulse gate behind it; match its load
-Xpx vss x0 pnx vdd vss rs_nand2
+* rising-edge pulses: low from tap k rising until tap k+2 has risen. The width
+* lets the interlock hold a cell's opening back by up to two stages.
+Xp0 t0 x3 pn0 vdd vss rs_nand2
+Xp1 t1 x4 pn1 vdd vss rs_nand2
+Xp2 t2 x5 pn2 vdd vss rs_nand2
+Xp3 t3 x6 pn3 vdd vss rs_nand2
+Xp4 t4 x7 pn4 vdd vss rs_nand2
+Xp5 t5 x8 pn5 vdd vss rs_nand2
+Xp6 t6 x9 pn6 vdd vss rs_nand2
+Xp7 t7 x10 pn7 vdd vss rs_nand2
+Xp8 t8 x11 pn8 vdd vss rs_nand2
+Xp9 t9 x12 pn9 vdd vss rs_nand2
+Xp10 t10 x13 pn10 vdd vss rs_nand2
+Xp11 t11 x14 pn11 vdd vss rs_nand2
+Xp12 t12 x15 pn12 vdd vss rs_nand2
+Xp13 t13 x16 pn13 vdd vss rs_nand2
+Xp14 t14 x17 pn14 vdd vss rs_nand2
+Xp15 t15 x18 pn15 vdd vss rs_nand2
+Xp16 t16 x19 pn16 vdd vss rs_nand2
+Xp17 t17 x20 pn17 vdd vss rs_nand2
+Xp18 t18 x21 pn18 vdd vss rs_nand2
+Xp19 t19 x22 pn19 vdd vss rs_nand2
+Xp20 t20 x23 pn20 vdd vss rs_nand2
+Xp21 t21 x24 pn21 vdd vss rs_nand2
+* x0 to x2 have no pulse gate behind them; match their load
+Xpx0 vss x0 pnx0 vdd vss rs_nand2
+Xpx1 vss x1 pnx1 vdd vss rs_nand2
+Xpx2 vss x2 pnx2 vdd vss rs_nand2
 
 * set pulses, active high; taps 18 to 21 only close cells, so they get a dummy inverter
 Xi2 pn2 p2 vdd vss rs_inv
@@ -167,24 +180,26 @@ Xcl19 t19 vdd vss dl_ckload
 Xcl20 t20 vdd vss dl_ckload
 Xcl21 t21 vdd vss dl_ckload
 Xcl22 t22 vdd vss dl_ckload
+Xcl23 t23 vdd vss dl_ckload
+Xcl24 t24 vdd vss dl_ckload
 
 * columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
-Xc0 t0 p2 pn6 qb12 rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 vdd vss dl_cell
-Xc1 t1 p3 pn7 qb13 ab0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 vdd vss dl_cell
-Xc2 t2 p4 pn8 qb14 ab1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 vdd vss dl_cell
-Xc3 t3 p5 pn9 qb15 ab2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 vdd vss dl_cell
-Xc4 t4 p6 pn10 qb0 ab3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 vdd vss dl_cell
-Xc5 t5 p7 pn11 qb1 ab4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 vdd vss dl_cell
-Xc6 t6 p8 pn12 qb2 ab5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 vdd vss dl_cell
-Xc7 t7 p9 pn13 qb3 ab6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 vdd vss dl_cell
-Xc8 t8 p10 pn14 qb4 ab7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 vdd vss dl_cell
-Xc9 t9 p11 pn15 qb5 ab8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 vdd vss dl_cell
-Xc10 t10 p12 pn16 qb6 ab9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 vdd vss dl_cell
-Xc11 t11 p13 pn17 qb7 ab10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 vdd vss dl_cell
-Xc12 t12 p14 pn18 qb8 ab11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 vdd vss dl_cell
-Xc13 t13 p15 pn19 qb9 ab12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 vdd vss dl_cell
-Xc14 t14 p16 pn20 qb10 ab13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 vdd vss dl_cell
-Xc15 t15 p17 pn21 qb11 ab14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 vdd vss dl_cell
+Xc0 t0 p2 pn6 qb12 rst_i vss stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 ckb0 vdd vss dl_cell
+Xc1 t1 p3 pn7 qb13 ab0 ckb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 ckb1 vdd vss dl_cell
+Xc2 t2 p4 pn8 qb14 ab1 ckb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 ckb2 vdd vss dl_cell
+Xc3 t3 p5 pn9 qb15 ab2 ckb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 ckb3 vdd vss dl_cell
+Xc4 t4 p6 pn10 qb0 ab3 ckb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 ckb4 vdd vss dl_cell
+Xc5 t5 p7 pn11 qb1 ab4 ckb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 ckb5 vdd vss dl_cell
+Xc6 t6 p8 pn12 qb2 ab5 ckb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 ckb6 vdd vss dl_cell
+Xc7 t7 p9 pn13 qb3 ab6 ckb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 ckb7 vdd vss dl_cell
+Xc8 t8 p10 pn14 qb4 ab7 ckb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 ckb8 vdd vss dl_cell
+Xc9 t9 p11 pn15 qb5 ab8 ckb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 ckb9 vdd vss dl_cell
+Xc10 t10 p12 pn16 qb6 ab9 ckb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 ckb10 vdd vss dl_cell
+Xc11 t11 p13 pn17 qb7 ab10 ckb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 ckb11 vdd vss dl_cell
+Xc12 t12 p14 pn18 qb8 ab11 ckb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 ckb12 vdd vss dl_cell
+Xc13 t13 p15 pn19 qb9 ab12 ckb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 ckb13 vdd vss dl_cell
+Xc14 t14 p16 pn20 qb10 ab13 ckb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 ckb14 vdd vss dl_cell
+Xc15 t15 p17 pn21 qb11 ab14 ckb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 ckb15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4
 Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy

@@ -1,0 +1,42 @@
+* ringsampler delay bench: one clock edge through the line at vctrl 0.3 V and 1.0 V
+* Supply ramped from 0 V, because a cold operating point of the starved line does
+* not converge. The ramp's corners every nanosecond keep the steps short there.
+Vdd vdd 0 pwl(0n {vdd*0/20} 1n {vdd*1/20} 2n {vdd*2/20} 3n {vdd*3/20} 4n {vdd*4/20} 5n {vdd*5/20} 6n {vdd*6/20} 7n {vdd*7/20} 8n {vdd*8/20} 9n {vdd*9/20} 10n {vdd*10/20} 11n {vdd*11/20} 12n {vdd*12/20} 13n {vdd*13/20} 14n {vdd*14/20} 15n {vdd*15/20} 16n {vdd*16/20} 17n {vdd*17/20} 18n {vdd*18/20} 19n {vdd*19/20} 20n {vdd*20/20})
+Vctrl vctrl 0 0.3
+* one clock edge through 50 ohm, held high to the end of the run
+Vclk clks 0 pwl(0 0 100n 0 100.04n {vdd})
+Rclk clks clk 50
+Vstop stop 0 0
+Vrst rst 0 0
+* the buffer's output impedance and level on vtrk, the bus held at vref
+Vtrk trks 0 0.25
+Rtrk trks vtrk 25
+Vref vref 0 0.26
+Vrd rd 0 0
+Xcore vdd 0 clk stop vctrl rst vtrk bus vref rd
++ rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd
++ par0 par1 par2 par3 par4 par5 par6 par7 par8 par9 par10 par11 par12 par13 par14 par15
++ wrap core
+Cw_vtrk vtrk 0 40f
+Cw_bus bus 0 40f
+.option method=gear reltol=1e-3
+.csparam half={vdd/2}
+.control
+save v(xcore.xdl.t6) v(xcore.xdl.t21)
+
+tran 100p 5.1u 0 20n uic
+* At slow_cold the edge may not reach the last tap in 5 us. The measure then keeps
+* the run's end, and the figure is a lower bound on an interval far above 200 ps.
+let a21 = 5.1e-6
+meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=99n
+meas tran a21 when v(xcore.xdl.t21)=$&half rise=1 td=99n
+let i03 = (a21 - a6) / 15 * 1e12
+alter vctrl dc = 1.0
+tran 5p 110n 0 1n uic
+meas tran b6 when v(xcore.xdl.t6)=$&half rise=1 td=99n
+meas tran b21 when v(xcore.xdl.t21)=$&half rise=1 td=99n
+let i10 = (b21 - b6) / 15 * 1e12
+echo "interval_0v3_ps = $&i03"
+echo "interval_1v0_ps = $&i10"
+.endc
+.end

@@ -1,0 +1,57 @@
+"""Power bench: mean supply power of the channel over ten clock periods of writing.
+
+The line runs at the trimmed vctrl with a mid-range input, after one pass
+that brings every window into step. The read side is idle, as it is while
+writing, and the logic's own supply is not part of the channel.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ringsampler import session  # noqa: E402
+
+PERIODS = 10
+
+
+def main():
+    env = session.Environment.from_signoff("power")
+    timeline = session.Timeline(env.vdd)
+    timeline.reset()
+    timeline.unit.move(timeline.now, 0.5)
+    timeline.stop.move(timeline.now, 0.0)
+    timeline.now += 1e-9
+    timeline.clock(2)
+    start = timeline.now
+    timeline.clock(PERIODS)
+    end = timeline.now
+
+    body = session.sources(timeline) + session.channel_instance(with_logic=False)
+    control = (session.level_control() + session.trim_control(env.vdd) + f"""
+save i(vdd)
+tran 100p {end:.6e} 0 10n uic
+meas tran supply avg i(vdd) from={start:.6e} to={end:.6e}
+let write_mw = -supply * {env.vdd} * 1e3
+echo "write_mw = $&write_mw"
+""")
+    deck = session.deck(env, "power", body, control, with_logic=False)
+    log = session.run(env, deck)
+    trim = session.find(log, "trim")
+    print(f"trim vctrl {trim['vctrl']:.4f} V, interval {trim['interval_ps']:.1f} ps")
+    figures = [line for line in log.splitlines() if line.startswith("write_mw = ")]
+    if len(figures) != 1:
+        print("no write_mw line in the log", file=sys.stderr)
+        return 1
+    value = float(figures[0].split("=")[1])
+    if not np.isfinite(value) or value <= 0:
+        print(f"write power {value} is not a positive number", file=sys.stderr)
+        return 1
+    print(f"write_mw = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

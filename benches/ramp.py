@@ -1,0 +1,122 @@
+"""Ramp bench: the channel writes rising and falling ramps, reads them back, and
+the local step recovers the 16 intervals, which are held against the effective
+intervals of the same session.
+
+Each ramp runs for a period before its record. The first pass of every record
+writes a flat level, which gives each cell's pedestal on its own hold
+capacitor at both ends of the range. The effective sampling instant of a cell
+is where vtrk equals its held value less that pedestal.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ringsampler import records, session, timing  # noqa: E402
+
+RISING = [2, 6, 10, 14]
+FALLING = [4, 8, 12, 0]
+
+
+def pedestals(wave, closes, timeline):
+    """Hold minus vtrk after each cell's first close of every record, at the flat level."""
+    low, high = [], []
+    for record in timeline.records:
+        first = record["edges"][0]
+        values = []
+        for k, edges in enumerate(closes):
+            when = edges[(edges > first) & (edges < first + 2 * session.PERIOD)][0]
+            after = when + 100e-12
+            values.append(np.interp(after, wave["time"], wave[f"hold{k}"])
+                          - np.interp(when, wave["time"], wave["vtrk"]))
+        (low if record["slope"] > 0 else high).append(values)
+    return np.mean(low, axis=0), np.mean(high, axis=0)
+
+
+def instants(wave, closes, timeline, pedestal_low, pedestal_high, vtrk_low, vtrk_high):
+    """Effective instants of every cell, relative to the clock edge of its own pass."""
+    t = wave["time"]
+    per_record = []
+    for record in timeline.records:
+        stop = record["stop_time"]
+        theta = []
+        for k, edges in enumerate(closes):
+            when = session.last_close(edges, stop + 2 * session.PERIOD)
+            held = np.interp(when + 100e-12, t, wave[f"hold{k}"])
+            share = (held - vtrk_low) / (vtrk_high - vtrk_low)
+            pedestal = pedestal_low[k] + share * (pedestal_high[k] - pedestal_low[k])
+            window = (t > when - 400e-12) & (t < when + 100e-12)
+            effective = timing.effective_instants(
+                t[window], wave["vtrk"][window], [when], [held], [pedestal])[0]
+            edge = max(e for e in record["edges"] if e < when - 0.3e-9)
+            theta.append(effective - edge)
+        per_record.append(theta)
+    return np.mean(per_record, axis=0) * 1e12
+
+
+def main():
+    env = session.Environment.from_signoff("ramp")
+    timeline = session.Timeline(env.vdd)
+    timeline.reset()
+    for aim in RISING:
+        timeline.record("ramp", slope=1, hold_level=0.5, stop_cell=aim)
+    for aim in FALLING:
+        timeline.record("ramp", slope=-1, hold_level=0.5, stop_cell=aim)
+
+    nodes = {"out": "out", "valid": "valid", "vtrk": "xch.vtrk"}
+    nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
+    nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})
+    nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
+    body = session.sources(timeline) + session.channel_instance()
+    control = (session.level_control() + session.trim_control(env.vdd)
+               + session.main_control(timeline, nodes.values()))
+    deck = session.deck(env, "ramp", body, control)
+    log = session.run(env, deck)
+    trim = session.find(log, "trim")
+    wave = session.load(env, nodes.keys())
+
+    # read back, and keep the records as a sample file
+    volts, stops, valid = [], [], []
+    for record in timeline.records:
+        values, stop, ok = session.reads(wave, record, env.vdd)
+        volts.append(values)
+        stops.append(stop)
+        valid.append(ok)
+    samples = records.Records(cells=session.CELLS, period_ps=session.PERIOD * 1e12,
+                              order="index", stop=np.array(stops), valid=np.array(valid),
+                              volts=np.array(volts))
+    records.write(env.folder / "ramp_records.txt", samples)
+    if not all(valid):
+        print(f"records not valid: stop cells {stops}, valid {valid}", file=sys.stderr)
+        return 1
+
+    # local step from the read values
+    rising = len(RISING)
+    recovered = timing.local_step(
+        samples.volts[:rising],
+        samples.volts[rising:],
+        session.PERIOD * 1e12, stop_cells=(stops[:rising], stops[rising:]))
+
+    # effective intervals of the same session from the hold capacitors
+    closes = session.closes(wave, env.vdd)
+    low, high = pedestals(wave, closes, timeline)
+    theta = instants(wave, closes, timeline, low, high, session.VTRK_LOW, session.VTRK_HIGH)
+    true = timing.intervals_from_instants(theta, session.PERIOD * 1e12)
+    error = timing.rms_error(recovered, true)
+
+    lines = [f"trim vctrl {trim['vctrl']:.4f} V, mean interval {trim['interval_ps']:.1f} ps",
+             f"stop cells {stops}",
+             "cell  recovered_ps  effective_ps"]
+    lines += [f"{k:4d}  {recovered[k]:12.2f}  {true[k]:12.2f}" for k in range(session.CELLS)]
+    summary = "\n".join(lines)
+    (env.folder / "intervals.txt").write_text(summary + "\n")
+    print(summary)
+    print(f"interval_err_ps = {error:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+"""Write-then-read bench: DC levels, a 1 us hold with the input moved away, and a ramp.
+
+Five DC levels are written at different stop cells, held for 1 us while the
+input sits at the far end of the range (so the write switches see the largest
+voltage across them), and read through the logic. Each cell gets one straight
+line fitted on the two end levels, and every corrected read is compared with
+its input level. A rising ramp record is read too and held to the input at
+each cell's sampling instant, taken from that cell's own hold capacitor
+through the DC records, so a residue on the bus or swapped read lines show.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ringsampler import session, voltage  # noqa: E402
+
+LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0]
+AIMS = [15, 9, 3, 12, 6]
+
+
+def main():
+    env = session.Environment.from_signoff("writeread")
+    timeline = session.Timeline(env.vdd)
+    timeline.reset()
+    for level, aim in zip(LEVELS, AIMS):
+        hold = 1.0 if level < 0.5 else 0.0
+        timeline.record("dc", level=level, hold_level=hold, stop_cell=aim)
+    timeline.record("ramp", slope=1, hold_level=0.5, stop_cell=11)
+
+    nodes = {"out": "out", "valid": "valid", "vtrk": "xch.vtrk"}
+    nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
+    nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})
+    nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
+    body = session.sources(timeline) + session.channel_instance()
+    control = (session.level_control() + session.trim_control(env.vdd)
+               + session.main_control(timeline, nodes.values()))
+    deck = session.deck(env, "writeread", body, control)
+    log = session.run(env, deck)
+
+    levels = session.find(log, "levels")
+    low, high = levels["in_low"], levels["in_high"]
+    trim = session.find(log, "trim")
+    wave = session.load(env, nodes.keys())
+
+    # reads and hold voltages of every record
+    closes = session.closes(wave, env.vdd)
+    reads, holds, words = [], [], []
+    for record in timeline.records:
+        volts, stop, valid = session.reads(wave, record, env.vdd)
+        reads.append(volts)
+        words.append((stop, valid))
+        after = [session.last_close(edges, record["stop_time"] + 2 * session.PERIOD) + 50e-12
+                 for edges in closes]
+        holds.append([np.interp(when, wave["time"], wave[f"hold{k}"])
+                      for k, when in enumerate(after)])
+    reads = np.array(reads)
+    holds = np.array(holds)
+
+    # DC: one line per cell on the end levels, input-referred error in mV
+    dc = slice(0, len(LEVELS))
+    inputs = np.array([low + (high - low) * level for level in LEVELS])
+    line = voltage.fit(inputs, reads[dc], ends_only=True)
+    worst = voltage.worst(inputs, reads[dc], line)
+    dc_error = abs(worst.error) * 1e3
+
+    # ramp: the input each cell sampled, from its own hold capacitor and the DC records
+    held = voltage.fit(inputs, holds[dc], ends_only=True)
+    sampled = voltage.correct(holds[-1:], held)[0]
+    ramp_error = np.max(np.abs(voltage.correct(reads[-1:], line)[0] - sampled)) * 1e3
+
+    for number, (stop, valid) in enumerate(words):
+        record = timeline.records[number]
+        print(f"record {number} {record['kind']} stop_cell {stop} valid {int(valid)}")
+    print(f"trim vctrl {trim['vctrl']:.4f} V, interval {trim['interval_ps']:.1f} ps")
+    print(f"input levels {low:.4f} V to {high:.4f} V for vtrk 0.15 V to 0.35 V")
+    print(f"dc worst cell {worst.cell} at {worst.level:.4f} V")
+    print(f"dc_error_mv = {dc_error:.3f}")
+    print(f"ramp_error_mv = {ramp_error:.3f}")
+    print(f"error_mv = {max(dc_error, ramp_error):.3f}")
+    if not all(valid for _, valid in words):
+        print("a record came back not valid", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. A
+second reading of the plan against the specification added the cases S1 to
+S4. Each finding below keeps its failing case, how serious it is, the fix now
+in the design, and the test or run that covers it. "Pending" means the part
+is not built yet and the case stands on the list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The rule "par(j) differs from par(j+1)" names two cells after a stop at
+       cell 6, and a stop in the first pass after ``rst`` reads cells that were
+       never written.
+     - serious
+     - Stop cell j = (count of parities equal to par0) - 1, a flag for any word
+       that is no thermometer code, and a set-only ``wrap`` flag.
+     - ``tests/test_decoder.py`` (every stop cell, both parity polarities,
+       every first-pass word, all 65,536 words); the logic's testbench
+       ``make rtl-test``.
+   * - R2
+     - An arm latch clocked by the tap that opens the window gives a runt
+       window for a stop inside its aperture.
+     - serious
+     - The arm latch of cell i is transparent while the tap two stages before
+       cell i's opening tap is low, so ``stop`` has 400 ps to settle.
+     - ``make stop-sweep``: a stop swept across one stage delay in the
+       channel, every record whole. Result in ``doc/results.md``.
+   * - R3
+     - The tap edge that closes cell i opens cell i+4, whose stale charge
+       kicks cell i+1 200 ps later.
+     - serious
+     - Break before make: the close path from a pulse is two gates (NAND,
+       driver) and the open path five. The tracking path is sized for the
+       kick's decay.
+     - The bandwidth bench's held sines at every corner; sine600 (pending).
+   * - R4
+     - A model with tap-edge intervals, one pole and a constant pedestal
+       misses the transistors by over 3 mV at 600 MHz.
+     - serious
+     - Effective instants from ramps, a pole and a delay per cell, a pedestal
+       line per cell and a kick term.
+     - Comes with the model (pending: sine600).
+   * - R5
+     - Mismatch is drawn per instance in netlist order, so a deck with other
+       devices gives the same transistor another draw.
+     - serious
+     - Every trim and every parameter is measured on the unchanged channel
+       netlist inside the bench's own ngspice session.
+     - Comes with the model (pending: sine600, calib). The command benches
+       already trim inside their own session.
+   * - R6
+     - ``.ac`` at the operating point has no tracking cell, so f3db has no
+       value.
+     - serious
+     - Held amplitude of sines written through the real sampling at the
+       trimmed vctrl.
+     - ``bandwidth`` bench at every corner.
+   * - R7
+     - At vctrl 0.3 V a running clock aliases or is swallowed, so the interval
+       at 0.3 V cannot be measured on a periodic clock.
+     - serious
+     - The delay bench and every trim launch a single clock edge held high.
+     - ``delay`` bench at every corner, slow_cold and fast_hot included.
+   * - R8
+     - Bisection trims cost 70 to 300 core-minutes and the run went over
+       budget.
+     - serious
+     - Secant on log(interval), at most six single-edge probes, clocks held
+       still during the hold.
+     - The CI run's core-minutes, recorded in the README.
+   * - R9
+     - After ``stop`` the last samples close with fewer capacitors on
+       ``vtrk`` and lag by a stop-dependent amount.
+     - serious
+     - A blocked cell's window opens one of four dummy capacitors of C_h's
+       size, one for each class i mod 4.
+     - ``ramp`` bench over eight stop cells.
+   * - R10
+     - Scoring the calibration against tap edges ignores each cell's own
+       turn-off delay.
+     - serious
+     - Effective instants are the truth.
+     - ``ramp`` bench (effective instants from the hold capacitors); calib and
+       sine600 pending.
+   * - R11
+     - The ADC sampled on the edge that also opened the next read.
+     - minor
+     - ``bus_rst`` and ``rd`` change on opposite edges, the ADC samples on the
+       falling edge of the second read cycle.
+     - ``make rtl-test``; ``writeread``.
+   * - R12
+     - Falling edges drift along the line, so a window made as
+       tap(i) AND NOT tap(i+4) closes early.
+     - minor
+     - Windows are set-reset latches timed by rising-edge pulses only.
+     - ``delay`` and ``writeread`` at slow_cold and fast_hot.
+   * - R13
+     - The noise budget left out the bus while reading and vbn noise.
+     - minor
+     - Both terms are in the estimate, and vbn is filtered in the buffer.
+     - ``noise`` bench.
+   * - R14
+     - A vref that follows vdd puts the OTA input near 0.16 V at slow_cold.
+     - minor
+     - vref is a current into rppd; the OTA's output stage is checked at
+       0.16 V.
+     - ``writeread`` and ``ota`` at slow_cold.
+   * - R15
+     - The model ran no DC records, while each pedestal must be known to
+       about 90 uV.
+     - minor
+     - 200 DC records per level in the model.
+     - Comes with the model (pending: calib).
+   * - R16
+     - A fault in the write-gate driver stops reaching the run once the core
+       is extracted.
+     - minor
+     - The model's planted fault goes in the buffer.
+     - Comes with the model (pending: the buffer fault on model_match).
+   * - S1
+     - With the clock running, releasing ``stop`` after ``rst`` while the edge
+       is between cells 9 and 10 lets cells 10 to 15 write first, so the
+       parity word and ``wrap`` lie.
+     - serious
+     - A cell's arm latch takes ``not stop and armed(i-1)``, and cell 0 takes
+       ``not stop and not rst``. Writing can only start at cell 0 and runs on
+       in order. ``rst`` is needed before each acquisition.
+     - Every channel bench releases ``stop`` with the clock running; the
+       decoded word of every record is checked in ``writeread`` and
+       ``ramp``. Two records in a row with the clock running: ``stop-sweep``.
+   * - S2
+     - A DC write-read bench keeps the input at the held level, so the write
+       switch leaks nothing during the hold.
+     - serious
+     - The write-read bench moves the input to the far end of the range for
+       the hold and read, and judges every read with one line per cell.
+     - ``writeread`` at every corner (fast_hot included).
+   * - S3
+     - Cells 0 to 3 are opened by the next clock edge, so at a slow trim they
+       open before cells 12 to 15 close.
+     - serious
+     - Each cell's set is gated by the window of the cell four places back
+       (an interlock), and the set pulse lasts two stages, so an opening held
+       back by up to two stages is not lost.
+     - ``ramp`` and ``writeread`` (every cell written in every record); the
+       trim keeps the interval within 3 ps of 200 ps.
+   * - S4
+     - With equal cells a bus-reset residue looks like a gain change, and
+       swapped read lines pass.
+     - serious
+     - The write-read bench also writes a ramp at every corner and holds each
+       cell to the input it sampled, taken from its own hold capacitor.
+     - ``writeread`` (``ramp_error_mv``) at every corner.

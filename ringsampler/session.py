@@ -1,0 +1,400 @@
+"""One ngspice session on the unchanged channel netlist: stimulus, trim and run.
+
+A bench builds a Timeline of records, turns it into piecewise-linear sources,
+and runs one deck that first finds the input levels and trims vctrl by a
+secant on single clock edges, then runs every record in one transient. All
+figures then come from the same mismatch draw.
+"""
+
+import os
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+CELLS = 16
+PERIOD = 3.2e-9
+RCLK = 12.5e-9
+EDGE = 40e-12
+LOGIC_EDGE = 100e-12
+HOLD = 1e-6
+TARGET_PS = 200.0
+# Every transient starts from 0 V with the supply ramping over 20 ns, because a cold
+# operating point of the latches and the starved line does not converge. The
+# bias and the read amplifier then need this long to settle.
+SETTLE = 1.5e-6
+PROBE_EDGE = 30e-9
+LEVEL_SWEEP = (0.5, 1.3, 60e-9)
+
+# held range at vtrk; the input levels that give it are found per session
+VTRK_LOW = 0.15
+VTRK_HIGH = 0.35
+
+
+def root():
+    return Path(__file__).resolve().parent.parent
+
+
+@dataclass
+class Environment:
+    """What signoff hands a command bench, or a stand-alone run's own choice."""
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    corner: str
+
+    @classmethod
+    def from_signoff(cls, name):
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"{name}: {missing} is not set; run it through signoff") from None
+        return cls(header, netlist, folder, vdd, os.environ.get("SIGNOFF_CORNER", "?"))
+
+
+@dataclass
+class Source:
+    """Piecewise-linear source built edge by edge, times in seconds."""
+    start: float
+    points: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.points = [(0.0, self.start)]
+
+    def level(self):
+        return self.points[-1][1]
+
+    def move(self, time, value, edge=EDGE):
+        last_time, last = self.points[-1]
+        if time < last_time:
+            raise ValueError(f"source edge at {time:g} before {last_time:g}")
+        if value == last:
+            return
+        self.points.append((time, last))
+        self.points.append((time + edge, value))
+
+    def ramp(self, time, value, duration):
+        last_time, last = self.points[-1]
+        if time < last_time:
+            raise ValueError(f"ramp at {time:g} before {last_time:g}")
+        self.points.append((time, last))
+        self.points.append((time + duration, value))
+
+    def pwl(self, scale=1.0):
+        return " ".join(f"{t:.6e} {v * scale:.6g}" for t, v in self.points)
+
+
+class Timeline:
+    """Clock, controls and the normalised input (0 is vtrk 0.15 V, 1 is 0.35 V)."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.clk = Source(0.0)
+        self.stop = Source(1.0)
+        self.rst = Source(1.0)
+        self.rst_n = Source(0.0)
+        self.start = Source(0.0)
+        self.rclk = Source(0.0)
+        self.unit = Source(0.0)
+        self.now = SETTLE
+        self.records = []
+
+    def clock(self, periods):
+        """Run clk for whole periods from now; returns the rising edges."""
+        edges = []
+        for _ in range(periods):
+            edges.append(self.now)
+            self.clk.move(self.now, 1.0)
+            self.clk.move(self.now + PERIOD / 2, 0.0)
+            self.now += PERIOD
+        return edges
+
+    def rclock(self, cycles):
+        for _ in range(cycles):
+            self.rclk.move(self.now, 1.0, LOGIC_EDGE)
+            self.rclk.move(self.now + RCLK / 2, 0.0, LOGIC_EDGE)
+            self.now += RCLK
+
+    def reset(self):
+        """Clear parities and wrap with stop high and the clock running."""
+        self.stop.move(self.now, 1.0)
+        self.rst.move(self.now, 1.0)
+        self.clock(2)
+        self.rst.move(self.now, 0.0)
+        self.now += 1e-9
+        self.rst_n.move(self.now, 1.0)
+
+    def record(self, kind, level=0.5, hold_level=None, stop_cell=15, slope=1):
+        """Write one record and read it back.
+
+        kind is "dc" (input at `level`) or "ramp" (rising for slope 1, falling
+        for -1, spanning the range over two periods, the second of which is the
+        record). After the record closes the input moves to hold_level.
+        """
+        self.rst.move(self.now, 1.0)
+        self.now += 2e-9
+        self.rst.move(self.now, 0.0)
+        self.now += 1e-9
+        start_level = level if kind == "dc" else (0.0 if slope > 0 else 1.0)
+        self.unit.move(self.now, start_level, 200e-12)
+        self.now += 1e-9
+        self.stop.move(self.now, 0.0)
+        self.now += 0.5e-9
+        edges = self.clock(1)
+        if kind == "ramp":
+            # the ramp starts a period before the record and ends after it
+            ramp_start = self.now + 0.25 * PERIOD
+            self.unit.ramp(ramp_start, 1.0 - start_level, 2.2 * PERIOD)
+        edges += self.clock(3)
+        # Aim between the arm taps of stop_cell and the next cell: a tap is
+        # about 0.26 ns plus a stage for each cell after the edge, and stop takes
+        # about 0.1 ns to reach the latches. The decoded word says where it fell.
+        stop_time = edges[-1] + 0.25e-9 + stop_cell * TARGET_PS * 1e-12
+        self.stop.move(stop_time, 1.0)
+        self.clock(2)
+        if hold_level is not None:
+            self.unit.move(self.now, hold_level, 200e-12)
+        record = {"kind": kind, "level": level, "hold_level": hold_level, "slope": slope,
+                  "edges": edges, "stop_time": stop_time, "aim": stop_cell}
+        self.now = stop_time + HOLD
+        record["read_start"] = self.now
+        self.start.move(self.now - 3e-9, 1.0, LOGIC_EDGE)
+        self.rclock(1)
+        self.start.move(self.now, 0.0, LOGIC_EDGE)
+        self.rclock(4 * CELLS + 2)
+        record["read_end"] = self.now
+        self.now += 5e-9
+        self.records.append(record)
+        return record
+
+
+def sample_times(record):
+    """The ADC takes out on the falling rclk edge of each cell's fourth cycle.
+
+    The first rclk cycle of a read only latches start, so cell k's cycles are
+    1 + 4k to 4 + 4k.
+    """
+    first = record["read_start"]
+    return np.array([first + (1 + 4 * k + 3) * RCLK + RCLK / 2 for k in range(CELLS)])
+
+
+def channel_instance(with_logic=True):
+    rd = " ".join(f"rd{k}" for k in range(CELLS))
+    par = " ".join(f"par{k}" for k in range(CELLS))
+    lines = [f"Xch vdd 0 in vctrl clk stop rst {rd} bus_rst {par} wrap out channel",
+             "* ADC load",
+             "Cadc out 0 1p"]
+    if with_logic:
+        lines += [f"Xlogic vdd 0 rclk rst_n start {par} wrap {rd} bus_rst "
+                  "addr0 addr1 addr2 addr3 sample stop0 stop1 stop2 stop3 valid busy readout"]
+    else:
+        lines += [f"V{name} {name} 0 0" for name in rd.split() + ["bus_rst"]]
+    return lines
+
+
+def sources(timeline, probe=True):
+    """Bench sources. Every control reaches the chip through 50 ohm."""
+    vdd = timeline.vdd
+    lines = [
+        "* supply ramp with a corner every nanosecond, which keeps the steps short there",
+        "Vdd vdd 0 pwl(" + " ".join(f"{k}n {{vdd*{k}/20}}" for k in range(21)) + ")",
+        "Vctrl vctrl 0 0.6",
+        "* input levels for vtrk 0.15 V and 0.35 V, set by the level search",
+        "Vlo lo 0 0.8",
+        "Vhi hi 0 1.0",
+        f"Vunit unit 0 pwl({timeline.unit.pwl()})",
+        "* a slow ramp for the level search, while probing",
+        f"Vsweep sweep 0 pwl(0 {LEVEL_SWEEP[0]} {SETTLE:.4e} {LEVEL_SWEEP[0]} "
+        f"{SETTLE + LEVEL_SWEEP[2]:.4e} {LEVEL_SWEEP[1]})",
+        "Bin ins 0 v=v(probe)*v(sweep)+(1-v(probe))*(v(lo)+(v(hi)-v(lo))*v(unit))",
+        "Rin ins in 50",
+        "* clock: the main timeline, or a single edge held high while probing",
+        f"Vclkm clkm 0 pwl({timeline.clk.pwl(vdd)})",
+        f"Vclkp clkp 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + EDGE:.4e} {vdd})",
+        f"Vprobe probe 0 {1 if probe else 0}",
+        "Bclk clks 0 v=v(probe)*v(clkp)+(1-v(probe))*v(clkm)",
+        "Rclk clks clk 50",
+        f"Vstop stops 0 pwl({timeline.stop.pwl(vdd)})",
+        "Rstop stops stop 50",
+        f"Vrst rsts 0 pwl({timeline.rst.pwl(vdd)})",
+        "Rrst rsts rst 50",
+        f"Vrstn rst_n 0 pwl({timeline.rst_n.pwl(vdd)})",
+        f"Vstart start 0 pwl({timeline.start.pwl(vdd)})",
+        f"Vrclk rclk 0 pwl({timeline.rclk.pwl(vdd)})",
+    ]
+    return lines
+
+
+def trim_control(vdd, tap_first="xch.xcore.xdl.t6", tap_last="xch.xcore.xdl.t21", probes=6):
+    """Secant on log(interval) over single clock edges, at most `probes` runs.
+
+    The interval is the mean stage delay between the closing taps of cells 0
+    and 15. The result is left in vctrl and printed as a trim line. Every
+    variable lives in the const plot, since each tran opens a plot of its own.
+    """
+    return f"""
+setplot const
+let target = {TARGET_PS}
+let count = 0
+let xs = vector({probes})
+let ys = vector({probes})
+let x = 0.55
+let y = 0
+let xa = 0
+let xb = 0
+let ya = 0
+let yb = 0
+alter vprobe dc = 1
+while const.count < {probes}
+  if const.count = 1
+    let const.x = 0.75
+  end
+  if const.count > 1
+    let const.xa = const.xs[const.count - 2]
+    let const.xb = const.xs[const.count - 1]
+    let const.ya = ln(const.ys[const.count - 2])
+    let const.yb = ln(const.ys[const.count - 1])
+    let const.x = const.xb + (ln(const.target) - const.yb) * (const.xb - const.xa) / (const.yb - const.ya)
+    if const.x < 0.3
+      let const.x = 0.3
+    end
+    if const.x > 1.0
+      let const.x = 1.0
+    end
+  end
+  alter vctrl dc = $&const.x
+  tran 5p {PROBE_EDGE + 6e-9:.4e} 0 20p uic
+  meas tran ta when v({tap_first})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
+  meas tran tb when v({tap_last})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
+  let const.y = (tb - ta) / 15 * 1e12
+  let const.xs[const.count] = const.x
+  let const.ys[const.count] = const.y
+  echo "probe $&const.count vctrl $&const.x interval_ps $&const.y"
+  let const.count = const.count + 1
+  if abs(const.y - const.target) < 3
+    break
+  end
+end
+alter vctrl dc = $&const.x
+alter vprobe dc = 0
+echo "trim vctrl $&const.x interval_ps $&const.y probes $&const.count"
+"""
+
+
+def level_control():
+    """Input levels that put vtrk at 0.15 V and 0.35 V, from a slow input ramp."""
+    low, high, duration = LEVEL_SWEEP
+    return f"""
+alter vprobe dc = 1
+tran 1n {SETTLE + duration + 2e-9:.4e} 0 2n uic
+meas tran inlo find v(ins) when v(xch.vtrk)={VTRK_LOW} rise=1 td={SETTLE:.4e}
+meas tran inhi find v(ins) when v(xch.vtrk)={VTRK_HIGH} rise=1 td={SETTLE:.4e}
+alter vlo dc = $&inlo
+alter vhi dc = $&inhi
+echo "levels in_low $&inlo in_high $&inhi"
+"""
+
+
+def prepare_logic(folder):
+    """Link the logic's vvp into the run folder; ngspice lowers the case of sim_args."""
+    vvp = root() / "build" / "readout.vvp"
+    if not vvp.exists():
+        raise SystemExit(f"{vvp} is missing; run make first")
+    target = folder / "readout.vvp"
+    if target.exists() or target.is_symlink():
+        target.unlink()
+    target.symlink_to(vvp)
+    text = (root() / "spice" / "readout.sp").read_text()
+    (folder / "readout.sp").write_text(text.replace("$ROOT/build/readout.vvp", "readout.vvp"))
+
+
+def deck(env, title, body, control, with_logic=True):
+    folder = env.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* ringsampler {title} at {env.corner}",
+             f".include {env.header}",
+             f".include {env.netlist}",
+             f".include {root() / 'spice' / 'channel.sp'}"]
+    if with_logic:
+        prepare_logic(folder)
+        lines.append(f".include {folder / 'readout.sp'}")
+    lines += [".option method=gear reltol=1e-3"]
+    lines += body
+    lines += [".control", "set wr_singlescale"]
+    lines += [control, ".endc", ".end"]
+    path = folder / f"{title}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(env, path):
+    return measure.run_ngspice(path, env.folder)
+
+
+def find(log, key):
+    """Numbers of the last log line that starts with key."""
+    for line in reversed(log.splitlines()):
+        if line.startswith(key + " "):
+            words = line.split()
+            return {words[k]: float(words[k + 1]) for k in range(1, len(words) - 1, 2)}
+    raise measure.NgspiceError(f"no '{key}' line in the log")
+
+
+def hold_nodes():
+    return [f"xch.xcore.xm{k}.hold" for k in range(CELLS)]
+
+
+def gate_nodes():
+    return [f"xch.xcore.wr{k}" for k in range(CELLS)]
+
+
+def main_control(timeline, vectors, name="main"):
+    """The main transient, saving only what the figures need."""
+    saved = " ".join(f"v({v})" for v in vectors)
+    return f"""
+save {saved}
+tran 100p {timeline.now:.6e} 0 10n uic
+wrdata {name}.txt {saved}
+"""
+
+
+def load(env, vectors, name="main"):
+    return measure.read_wrdata(env.folder / f"{name}.txt", vectors, single_scale=True)
+
+
+def value_at(t, v, when):
+    return np.interp(when, t, v)
+
+
+def reads(wave, record, vdd):
+    """Read values at the ADC's sampling instants, with the decoded word."""
+    t = wave["time"]
+    times = sample_times(record)
+    if times[-1] > t[-1]:
+        raise measure.NgspiceError("the run ended before the last read")
+    volts = np.interp(times, t, wave["out"])
+    end = record["read_end"]
+    bits = [value_at(t, wave[f"stop{k}"], end) > vdd / 2 for k in range(4)]
+    stop = sum(1 << k for k, bit in enumerate(bits))
+    valid = bool(value_at(t, wave["valid"], end) > vdd / 2)
+    return volts, stop, valid
+
+
+def closes(wave, vdd):
+    """Falling edges of every write gate, a list of arrays of instants."""
+    return [measure.edge_times(wave["time"], wave[f"wr{k}"], vdd / 2, rising=False)
+            for k in range(CELLS)]
+
+
+def last_close(edges, before):
+    earlier = edges[edges < before]
+    if len(earlier) == 0:
+        raise measure.NgspiceError(f"no close before {before:g}")
+    return earlier[-1]

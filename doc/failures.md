@@ -1,0 +1,50 @@
+# Design failures
+
+Each failure met while building the channel, with its cause and fix.
+
+## Delay line and core
+
+### Reset armed every cell and set every parity
+The first arm latch made `armb = NOR(m, rst)`, so `rst` drove `armb` low and armed every cell, and the parity toggle's `parb = NOR(sa, rst)` set every parity to 1. Both resets acted on the wrong polarity. The latch now makes `arm = NOR(not m, rst)` and the toggle `par = NOR(not sa, rst)`, so `rst` leaves every cell unarmed and every parity at 0.
+
+### Windows never closed
+The closing pulse was `NAND(tap k, starved node of stage k+1)`. The starved node starts to fall as soon as tap k passes threshold, so the pulse was a runt that reached only 0.56 V and never reset a window latch. The pulse now ends on the starved node of stage k+3, which makes it about two stages wide. Three stages (22 to 24) were added at the end of the line to end the last pulses, with matching loads on the first starved nodes.
+
+### Cells 0 to 3 opened only once
+With the interlock that holds a cell's opening until the cell four places back has closed, cells 0 to 3 wait for cells 12 to 15 of the previous edge. At vctrl 0.55 V the stage was 216 ps, so the overlap was 260 ps, longer than the one-stage set pulse, and the opening was lost for every later pass. The two-stage pulse above also fixes this for stages up to about 225 ps, and the trim holds the stage within 3 ps of 200 ps.
+
+### Duplicate instance name
+Two instances named `Xmb` in the column subcircuit stopped ngspice with "device already exists". The arm latch's inverter is now `Xam`.
+
+## Simulation
+
+### Cold operating point of the line
+With vctrl at 0.3 V the operating point did not converge ("timestep too small"), and at other values it took up to 1,800 iterations. Every transient now starts from 0 V with `uic` and the supply ramped in 2 ns, as the chip powers up. The delay bench measures only edges after its clock edge (`td`), because the taps also cross mid-supply while powering up.
+
+### Run time
+A time point of the channel costs 40 to 60 ms, because every PSP instance is evaluated at every iteration. With `reltol=1e-4` a write period cost four times as many iterations as with the default `1e-3`, so the channel benches run with `method=gear reltol=1e-3`. The logic's co-simulation doubled the time points of a write period.
+
+### Variables lost in the trim loop
+ngspice's `let` puts a vector in the current plot, and every `tran` opens a new plot, so the secant lost its state after the first probe. The trim keeps every variable in the `const` plot.
+
+## Readout logic
+
+### Testbench did not compile on a port named `cell`
+
+The reference model's output was first called `cell`, which Icarus rejects with a syntax error, because `cell` is a Verilog configuration keyword. It is now called `stop`.
+
+### Function outputs in Icarus
+
+Icarus 13 accepts only input ports on a function, so the decoder of the reference model could not return the stop cell and the valid flag through outputs. It is a task now.
+
+### Unknown outputs reported while every bit was known
+
+The reset check first used `$isunknown` on a concatenation of all outputs. After an output changed, Icarus 13 returned 1 for that concatenation although every bit was 0 or 1, and the bench reported about 10,000 unknown outputs on a correct design. The check now takes the reduction XOR of the outputs, which is X exactly when some bit is X or Z.
+
+### Partial sensitivity warnings from always_comb
+
+The stop cell decode was first an `always_comb` loop over bit selects of `par`, and Icarus warned that constant selects in `always_*` processes are not fully supported. It is now three continuous assignments using `$countones`, which give no warning in Icarus and synthesise in Yosys.
+
+### Summary line hidden behind $fatal
+
+Icarus prints the location and time of a `$fatal` after its message, so a summary printed before `$fatal` was not the last line. The testbench prints `N passed, M failed` from a `final` block, which runs after `$fatal` and still leaves the exit code at 1.
