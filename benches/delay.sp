@@ -19,24 +19,25 @@ Xcore vdd 0 clk stop vctrl rst vtrk bus vref rd
 + wrap core
 Cw_vtrk vtrk 0 40f
 Cw_bus bus 0 40f
+Cw_clk clk 0 10f
 .option method=gear reltol=1e-3
 .csparam half={vdd/2}
 .control
 save v(xcore.xdl.t6) v(xcore.xdl.t21)
 
-tran 100p 5.1u 0 20n uic
+tran 100p 5.1u 0 2n uic
 * At slow_cold the edge may not reach the last tap in 5 us. The measure then keeps
 * the run's end, and the figure is a lower bound on an interval far above 200 ps.
 let a21 = 5.1e-6
 meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=99n
 meas tran a21 when v(xcore.xdl.t21)=$&half rise=1 td=99n
 let i03 = (a21 - a6) / 15 * 1e12
+echo "interval_0v3_ps = $&i03"
 alter vctrl dc = 1.0
 tran 5p 110n 0 1n uic
 meas tran b6 when v(xcore.xdl.t6)=$&half rise=1 td=99n
 meas tran b21 when v(xcore.xdl.t21)=$&half rise=1 td=99n
 let i10 = (b21 - b6) / 15 * 1e12
-echo "interval_0v3_ps = $&i03"
 echo "interval_1v0_ps = $&i10"
 .endc
 .end

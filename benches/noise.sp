@@ -14,19 +14,23 @@ Ccells vtrk 0 336f
 
 * read path: the OTA follower with the bus at its input and the ADC load
 Xbias2 vdd 0 vbn2 vbp2 vref2 bias
-Vbus bus 0 dc 0.25
+Vbus bus 0 dc 0.25 ac 1
 Xota vdd 0 bus out out vbp2 ota
 Cadc out 0 1p
+.nodeset v(out)=0.25 v(vtrk)=0.25
+
+* absolute temperature, for kT
+Bkelvin kelvin 0 v=temper+273.15
+Rkelvin kelvin 0 1meg
 
 * the hold capacitor, to take its value from the kit at this corner
 Vcap cap 0 dc 0 ac 1
 Xch cap 0 cap_cmim w=7u l=7u
 
-.csparam kelvin={temper + 273.15}
 .control
 * every result is kept in the const plot, since each analysis opens its own
 setplot const
-let kt = 1.380649e-23 * kelvin
+let kt = 0
 let gain = 0
 let chold = 0
 let buffer = 0
@@ -38,6 +42,7 @@ meas dc vmid find v(in) when v(vtrk)=0.25
 meas dc vlow find v(in) when v(vtrk)=0.24
 meas dc vhigh find v(in) when v(vtrk)=0.26
 let const.gain = 0.02 / (vhigh - vlow)
+let const.kt = 1.380649e-23 * v(kelvin)[0]
 alter vsrc dc = $&vmid
 
 * hold capacitance at this corner

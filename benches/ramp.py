@@ -70,12 +70,11 @@ def main():
     nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
     nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})
     nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
-    body = session.sources(timeline) + session.channel_instance()
-    control = (session.level_control() + session.trim_control(env.vdd)
-               + session.main_control(timeline, nodes.values()))
-    deck = session.deck(env, "ramp", body, control)
-    log = session.run(env, deck)
-    trim = session.find(log, "trim")
+    vctrl, low, high, interval = session.trimmed(env, timeline, "ramp")
+    body = (session.sources(timeline, probe=False, vctrl=vctrl, low=low, high=high)
+            + session.channel_instance())
+    deck = session.deck(env, "ramp", body, session.main_control(timeline, nodes.values()))
+    session.run(env, deck)
     wave = session.load(env, nodes.keys())
 
     # read back, and keep the records as a sample file
@@ -107,7 +106,7 @@ def main():
     true = timing.intervals_from_instants(theta, session.PERIOD * 1e12)
     error = timing.rms_error(recovered, true)
 
-    lines = [f"trim vctrl {trim['vctrl']:.4f} V, mean interval {trim['interval_ps']:.1f} ps",
+    lines = [f"trim vctrl {vctrl:.4f} V, mean interval {interval:.1f} ps",
              f"stop cells {stops}",
              "cell  recovered_ps  effective_ps"]
     lines += [f"{k:4d}  {recovered[k]:12.2f}  {true[k]:12.2f}" for k in range(session.CELLS)]

@@ -35,15 +35,12 @@ def main():
     nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
     nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})
     nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
-    body = session.sources(timeline) + session.channel_instance()
-    control = (session.level_control() + session.trim_control(env.vdd)
-               + session.main_control(timeline, nodes.values()))
-    deck = session.deck(env, "writeread", body, control)
-    log = session.run(env, deck)
+    vctrl, low, high, interval = session.trimmed(env, timeline, "writeread")
+    body = (session.sources(timeline, probe=False, vctrl=vctrl, low=low, high=high)
+            + session.channel_instance())
+    deck = session.deck(env, "writeread", body, session.main_control(timeline, nodes.values()))
+    session.run(env, deck)
 
-    levels = session.find(log, "levels")
-    low, high = levels["in_low"], levels["in_high"]
-    trim = session.find(log, "trim")
     wave = session.load(env, nodes.keys())
 
     # reads and hold voltages of every record
@@ -75,7 +72,7 @@ def main():
     for number, (stop, valid) in enumerate(words):
         record = timeline.records[number]
         print(f"record {number} {record['kind']} stop_cell {stop} valid {int(valid)}")
-    print(f"trim vctrl {trim['vctrl']:.4f} V, interval {trim['interval_ps']:.1f} ps")
+    print(f"trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
     print(f"input levels {low:.4f} V to {high:.4f} V for vtrk 0.15 V to 0.35 V")
     print(f"dc worst cell {worst.cell} at {worst.level:.4f} V")
     print(f"dc_error_mv = {dc_error:.3f}")

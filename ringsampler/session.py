@@ -25,7 +25,7 @@ TARGET_PS = 200.0
 # Every transient starts from 0 V with the supply ramping over 20 ns, because a cold
 # operating point of the latches and the starved line does not converge. The
 # bias and the read amplifier then need this long to settle.
-SETTLE = 1.5e-6
+SETTLE = 0.6e-6
 PROBE_EDGE = 30e-9
 LEVEL_SWEEP = (0.5, 1.3, 60e-9)
 
@@ -135,8 +135,10 @@ class Timeline:
         """Write one record and read it back.
 
         kind is "dc" (input at `level`) or "ramp" (rising for slope 1, falling
-        for -1, spanning the range over two periods, the second of which is the
-        record). After the record closes the input moves to hold_level.
+        for -1). Stop is released with the clock running, as arming must walk
+        behind the edge from cell 0, and the first whole pass writes a flat
+        level. A ramp then runs for a period before the record and through
+        it. After the record closes the input moves to hold_level.
         """
         self.rst.move(self.now, 1.0)
         self.now += 2e-9
@@ -145,20 +147,25 @@ class Timeline:
         start_level = level if kind == "dc" else (0.0 if slope > 0 else 1.0)
         self.unit.move(self.now, start_level, 200e-12)
         self.now += 1e-9
-        self.stop.move(self.now, 0.0)
-        self.now += 0.5e-9
+        release = self.now + 1e-9
         edges = self.clock(1)
+        self.stop.move(release, 0.0)
+        edges += self.clock(2 if kind == "dc" else 3)
+        record_edge = edges[-1]
+        # Aim between the arm decisions of stop_cell and the next cell: an arm
+        # tap rises about 0.26 ns plus a stage for each cell after the edge, the
+        # latch decides about 0.1 ns before that, and stop takes about 0.1 ns to
+        # reach it. The decoded word says where it fell.
+        stop_time = record_edge + 0.15e-9 + stop_cell * TARGET_PS * 1e-12
         if kind == "ramp":
-            # the ramp starts a period before the record and ends after it
-            ramp_start = self.now + 0.25 * PERIOD
-            self.unit.ramp(ramp_start, 1.0 - start_level, 2.2 * PERIOD)
-        edges += self.clock(3)
-        # Aim between the arm taps of stop_cell and the next cell: a tap is
-        # about 0.26 ns plus a stage for each cell after the edge, and stop takes
-        # about 0.1 ns to reach the latches. The decoded word says where it fell.
-        stop_time = edges[-1] + 0.25e-9 + stop_cell * TARGET_PS * 1e-12
+            # cells close about 1.6 ns plus a stage each after their edge
+            first = record_edge - PERIOD + 1.6e-9 + (stop_cell + 1) * TARGET_PS * 1e-12
+            last = record_edge + 1.6e-9 + stop_cell * TARGET_PS * 1e-12
+            ramp_start = first - PERIOD
+            self.unit.ramp(ramp_start, 1.0 - start_level, last + 0.3e-9 - ramp_start)
         self.stop.move(stop_time, 1.0)
-        self.clock(2)
+        edges += self.clock(1)
+        self.now += PERIOD
         if hold_level is not None:
             self.unit.move(self.now, hold_level, 200e-12)
         record = {"kind": kind, "level": level, "hold_level": hold_level, "slope": slope,
@@ -199,16 +206,16 @@ def channel_instance(with_logic=True):
     return lines
 
 
-def sources(timeline, probe=True):
+def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0):
     """Bench sources. Every control reaches the chip through 50 ohm."""
     vdd = timeline.vdd
     lines = [
         "* supply ramp with a corner every nanosecond, which keeps the steps short there",
         "Vdd vdd 0 pwl(" + " ".join(f"{k}n {{vdd*{k}/20}}" for k in range(21)) + ")",
-        "Vctrl vctrl 0 0.6",
+        f"Vctrl vctrl 0 {vctrl:.6f}",
         "* input levels for vtrk 0.15 V and 0.35 V, set by the level search",
-        "Vlo lo 0 0.8",
-        "Vhi hi 0 1.0",
+        f"Vlo lo 0 {low:.6f}",
+        f"Vhi hi 0 {high:.6f}",
         f"Vunit unit 0 pwl({timeline.unit.pwl()})",
         "* a slow ramp for the level search, while probing",
         f"Vsweep sweep 0 pwl(0 {LEVEL_SWEEP[0]} {SETTLE:.4e} {LEVEL_SWEEP[0]} "
@@ -270,7 +277,7 @@ while const.count < {probes}
     end
   end
   alter vctrl dc = $&const.x
-  tran 5p {PROBE_EDGE + 6e-9:.4e} 0 20p uic
+  tran 5p {PROBE_EDGE + 6e-9:.4e} 0 200p uic
   meas tran ta when v({tap_first})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
   meas tran tb when v({tap_last})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
   let const.y = (tb - ta) / 15 * 1e12
@@ -398,3 +405,19 @@ def last_close(edges, before):
     if len(earlier) == 0:
         raise measure.NgspiceError(f"no close before {before:g}")
     return earlier[-1]
+
+
+def trimmed(env, timeline, title):
+    """Level search and trim in a session of their own, without the logic.
+
+    Icarus runs once an ngspice session, so the logic cannot sit through the
+    probes. The channel's devices stand in the same order in both decks, so a
+    seed draws the same mismatch in both. Returns (vctrl, low, high, interval).
+    """
+    body = sources(timeline) + channel_instance(with_logic=False)
+    path = deck(env, f"{title}_trim", body, level_control() + trim_control(env.vdd),
+                with_logic=False)
+    log = run(env, path)
+    levels = find(log, "levels")
+    trim = find(log, "trim")
+    return trim["vctrl"], levels["in_low"], levels["in_high"], trim["interval_ps"]

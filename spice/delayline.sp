@@ -26,14 +26,11 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 *   rstn  active-low pulse from the closing tap, four stages later
 *   qbx   window of the cell four places back (high when closed)
 *   darmb previous cell's armb, or rst for cell 0
-*   dckb  previous cell's inverted arm tap, or vss for cell 0
-.subckt dl_cell ck set rstn qbx darmb dckb stop rst wr setdb par q qb armb ckb vdd vss
+.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb armb vdd vss
 
 * arm latch: transparent while ck is low, so stop has two stages to settle.
-* It arms only from the previous cell's decision while that cell's latch is
-* shut (its tap high), so arming walks down the line with the edge and never
-* ripples through latches that are all open while the clock is idle.
-Xd stop darmb dckb d vdd vss rs_nor3
+* A cell arms only behind an armed neighbour, so writing starts at cell 0.
+Xd stop darmb d vdd vss rs_nor2
 Xckb ck ckb vdd vss rs_inv
 Xtgi d m ckb ck vdd vss rs_tg
 Xam m amb vdd vss rs_inv
@@ -184,22 +181,22 @@ Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
 * columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
-Xc0 t0 p2 pn6 qb12 rst_i vss stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 ckb0 vdd vss dl_cell
-Xc1 t1 p3 pn7 qb13 ab0 ckb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 ckb1 vdd vss dl_cell
-Xc2 t2 p4 pn8 qb14 ab1 ckb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 ckb2 vdd vss dl_cell
-Xc3 t3 p5 pn9 qb15 ab2 ckb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 ckb3 vdd vss dl_cell
-Xc4 t4 p6 pn10 qb0 ab3 ckb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 ckb4 vdd vss dl_cell
-Xc5 t5 p7 pn11 qb1 ab4 ckb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 ckb5 vdd vss dl_cell
-Xc6 t6 p8 pn12 qb2 ab5 ckb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 ckb6 vdd vss dl_cell
-Xc7 t7 p9 pn13 qb3 ab6 ckb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 ckb7 vdd vss dl_cell
-Xc8 t8 p10 pn14 qb4 ab7 ckb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 ckb8 vdd vss dl_cell
-Xc9 t9 p11 pn15 qb5 ab8 ckb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 ckb9 vdd vss dl_cell
-Xc10 t10 p12 pn16 qb6 ab9 ckb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 ckb10 vdd vss dl_cell
-Xc11 t11 p13 pn17 qb7 ab10 ckb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 ckb11 vdd vss dl_cell
-Xc12 t12 p14 pn18 qb8 ab11 ckb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 ckb12 vdd vss dl_cell
-Xc13 t13 p15 pn19 qb9 ab12 ckb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 ckb13 vdd vss dl_cell
-Xc14 t14 p16 pn20 qb10 ab13 ckb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 ckb14 vdd vss dl_cell
-Xc15 t15 p17 pn21 qb11 ab14 ckb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 ckb15 vdd vss dl_cell
+Xc0 t0 p2 pn6 qb12 rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 vdd vss dl_cell
+Xc1 t1 p3 pn7 qb13 ab0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 vdd vss dl_cell
+Xc2 t2 p4 pn8 qb14 ab1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 vdd vss dl_cell
+Xc3 t3 p5 pn9 qb15 ab2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 vdd vss dl_cell
+Xc4 t4 p6 pn10 qb0 ab3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 vdd vss dl_cell
+Xc5 t5 p7 pn11 qb1 ab4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 vdd vss dl_cell
+Xc6 t6 p8 pn12 qb2 ab5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 vdd vss dl_cell
+Xc7 t7 p9 pn13 qb3 ab6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 vdd vss dl_cell
+Xc8 t8 p10 pn14 qb4 ab7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 vdd vss dl_cell
+Xc9 t9 p11 pn15 qb5 ab8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 vdd vss dl_cell
+Xc10 t10 p12 pn16 qb6 ab9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 vdd vss dl_cell
+Xc11 t11 p13 pn17 qb7 ab10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 vdd vss dl_cell
+Xc12 t12 p14 pn18 qb8 ab11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 vdd vss dl_cell
+Xc13 t13 p15 pn19 qb9 ab12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 vdd vss dl_cell
+Xc14 t14 p16 pn20 qb10 ab13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 vdd vss dl_cell
+Xc15 t15 p17 pn21 qb11 ab14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4
 Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy

@@ -41,16 +41,6 @@ XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
 XMPB p1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends rs_nor2
 
-* a is the input nearest the output
-.subckt rs_nor3 a b c y vdd vss wn=0.5u wp=2u
-XMNA y a vss vss sg13_lv_nmos w={wn} l=0.13u
-XMNB y b vss vss sg13_lv_nmos w={wn} l=0.13u
-XMNC y c vss vss sg13_lv_nmos w={wn} l=0.13u
-XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
-XMPB p1 b p2 vdd sg13_lv_pmos w={wp} l=0.13u
-XMPC p2 c vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends rs_nor3
-
 * transmission gate, on while en is high and enb low
 .subckt rs_tg a b en enb vdd vss
 XMN a en b vss sg13_lv_nmos w=0.5u l=0.13u

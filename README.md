@@ -1,0 +1,87 @@
+# ringsampler
+
+ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). It samples a detector pulse at 5 GS/s, one cell every 200 ps on a 312.5 MHz clock, and reads it back at 20 MHz for the timing front end of a time-of-flight PET chip. Its main figure is the sampling-interval error after the two-step time calibration, whose code ships in the `ringsampler` Python package.
+
+```
+ source 50 ohm          +------------------------ core --------------------------------+
+ in ---> [buffer] vtrk ->| 16 sampcells: write NMOS, C_h, read NMOS  + 4 dummy loads     |-- bus --> [ota] --> out --> ADC (1 pF)
+             ^ vbn       |      ^ wr0..15                   ^ rd0..15 (drivers)  ^ bus_rst |      ^ vbp
+ clk ------------------->| delayline: 2 + 16 + 4 starved stages, arm latches,            |      |
+ vctrl, stop, rst ------>| set-reset windows, parity toggles, wrap flag                   |      |
+                         +--------------+--------------------------------------------------+      |
+                                        | par0..15, wrap        ^ rd0..15, bus_rst                |
+ rclk, rst_n, start --------------> [readout, SystemVerilog] ---+--> addr, sample, stop_cell, valid|
+ [bias] ---- vbn, vbp, vref ----------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure below was made by `signoff sim signoff/ringsampler.toml BENCH --corner CORNER` on the schematic netlists (no block is drawn yet), on this machine, with the run named in the last column. The model and the extracted core come later, so their rows are open.
+
+RESULTS_TABLE
+
+Rows still open, and why, are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+Two commands do all the set-up and work on a fresh machine that has the tools below:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the logic's co-simulation image and runs the main job: the channel at typical writes rising and falling ramps, reads them back through the logic and prints the 16 intervals recovered by the local step, beside the effective intervals of the same run. |
+| `make test` | What CI runs: pytest, the logic's testbench, `signoff run` on every configuration in `signoff/`, then the pending list. |
+
+`.ci/run` installs the Python packages into a venv of its own and calls `make test`.
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off command. It judges the benches' figures against the specification's locked limits in `signoff/ringsampler.limits.toml`. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- ngspice 45 with the XSPICE code models and the Icarus co-simulation library (`ivlng`), Icarus Verilog 13, and GNU make.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its OSDI models.
+- Python 3.11 with numpy, scipy and pytest.
+
+## How the channel works
+
+A source follower drives the input onto the tracking line `vtrk`. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Cell i tracks from the rising edge of tap i to that of tap i + 4 and samples as its window closes. The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. The close path from a pulse is two gates and the open path five, and a cell only opens once the cell four places back has closed, so the charge of a newly opened cell never reaches one that is still sampling.
+
+Each cell has an arm latch that is transparent while the tap two stages before its opening tap is low, so `stop` has two stage delays to settle. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, so four capacitors are on `vtrk` at every close. Each cell's parity toggles when its window opens, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
+
+The read is a charge share onto the bus, which a unity-gain OTA drives into the ADC. The logic reads cells 0 to 15 in index order, four `rclk` cycles a cell: bus reset to `vref`, idle, and two cycles with the read switch closed. `bus_rst` and `rd` change on opposite `rclk` edges, and the ADC samples `out` on the falling edge of the second read cycle.
+
+### Use
+
+| Step | Rule |
+|---|---|
+| Before an acquisition | Pulse `rst` while `stop` is high. |
+| Start | Release `stop` with `clk` running, or at least 6 ns before the first clock edge. Arming walks down the line behind the clock edge, and from an idle line it ripples through the open latches at about 0.33 ns a cell. |
+| Trigger | Raise `stop` at any time. Windows already open complete. |
+| Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
+| Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `in` | in | Detector signal, driven through 50 ohm. The levels that give 0.15 V and 0.35 V at `vtrk` are found per run (about 0.77 V and 1.03 V at typical). |
+| `clk` | in | 312.5 MHz sampling clock, through 50 ohm. |
+| `vctrl` | in | Delay-line control, 0.3 to 1.0 V; about 0.6 V gives 200 ps at typical. |
+| `stop`, `rst` | in | Trigger and reset of the parities, `wrap` and the arm latches. |
+| `rd0`..`rd15`, `bus_rst` | in | Read and bus-reset controls, from the logic. |
+| `par0`..`par15`, `wrap` | out | Parity word and first-pass flag, to the logic. |
+| `out` | out | Read amplifier output into the ADC (1 pF). |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | One block a file: `bias.sp`, `buffer.sp`, `delayline.sp` (with its gates in `gates.sp`), `sampcell.sp`, `core.sp`, `ota.sp`, `channel.sp`, and `readout.sp`, the logic's co-simulation wrapper. |
+| `rtl/` | `readout.sv`, its co-simulation wrapper and its testbench. |
+| `benches/` | ngspice decks (`delay.sp`, `noise.sp`, `ota.sp`, `startup.sp`) and command benches in Python that build one ngspice session each (`writeread.py`, `ramp.py`, `bandwidth.py`, `power.py`). |
+| `ringsampler/` | Sample files, per-cell voltage calibration, the two-step time calibration, the stop-cell decoder, bench post-processing and the channel session driver. |
+| `signoff/` | The locked limits, the project's configuration and the pending list. |
+| `tests/` | pytest, the planted fault, inputs written by the project (`cases/`) and the few figures taken from papers (`fixtures/`). |
+| `doc/` | `design_review.rst` (findings and what covers them), `failures.md` (design failures with cause and fix), `results.md` (runs made outside CI). |
+
+## Run time
+
+CI_TIME
