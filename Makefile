@@ -33,7 +33,7 @@ signoff-run: build/readout.vvp
 
 # stop swept across one stage delay in the channel: every record must be whole
 stop-sweep: build/readout.vvp
-	$(SIGNOFF) sim signoff/ringsampler.toml stopsweep --corner tt
+	$(PYTHON) benches/stopsweep.py
 
 clean:
 	rm -rf build

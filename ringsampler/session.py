@@ -421,3 +421,32 @@ def trimmed(env, timeline, title):
     levels = find(log, "levels")
     trim = find(log, "trim")
     return trim["vctrl"], levels["in_low"], levels["in_high"], trim["interval_ps"]
+
+
+def standalone(name, corner="tt"):
+    """An environment for a run outside signoff (make targets): the kit's
+    corner libraries and the leaf cells, written into build/run/NAME."""
+    corners = {
+        "tt": ("tt", "typ", "typ", "tt", 1.2, 27),
+        "slow": ("ss", "wcs", "wcs", "ss", 1.08, 85),
+        "fast": ("ff", "bcs", "bcs", "ff", 1.32, 0),
+        "slow_cold": ("ss", "wcs", "wcs", "ss", 1.08, 0),
+        "fast_hot": ("ff", "bcs", "bcs", "ff", 1.32, 85),
+    }
+    process, res, cap, dio, vdd, temp = corners[corner]
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder = root() / "build" / "run" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f"* {corner}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".lib {models / 'cornerDIO.lib'} dio_{dio}",
+        f".temp {temp}",
+        f".param vdd={vdd}", ""]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {root() / 'spice' / cell}.sp\n"
+                               for cell in ("bias", "buffer", "core", "ota")))
+    return Environment(header, netlist, folder, vdd, corner)
