@@ -25,7 +25,7 @@ TARGET_PS = 200.0
 # Every transient starts from 0 V with the supply ramping over 20 ns, because a cold
 # operating point of the latches and the starved line does not converge. The
 # bias and the read amplifier then need this long to settle.
-SETTLE = 0.6e-6
+SETTLE = 0.3e-6
 PROBE_EDGE = 30e-9
 LEVEL_SWEEP = (0.5, 1.3, 60e-9)
 
@@ -200,7 +200,7 @@ def channel_instance(with_logic=True):
              "Cadc out 0 1p"]
     if with_logic:
         lines += [f"Xlogic vdd 0 rclk rst_n start {par} wrap {rd} bus_rst "
-                  "addr0 addr1 addr2 addr3 sample stop0 stop1 stop2 stop3 valid busy readout"]
+                  "stop0 stop1 stop2 stop3 valid busy readout"]
     else:
         lines += [f"V{name} {name} 0 0" for name in rd.split() + ["bus_rst"]]
     return lines
@@ -240,12 +240,16 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0):
 
 
 def trim_control(vdd, tap_first="xch.xcore.xdl.t6", tap_last="xch.xcore.xdl.t21", probes=6):
-    """Secant on log(interval) over single clock edges, at most `probes` runs.
+    """Level search, then a secant on log(interval) over single clock edges.
 
-    The interval is the mean stage delay between the closing taps of cells 0
-    and 15. The result is left in vctrl and printed as a trim line. Every
-    variable lives in the const plot, since each tran opens a plot of its own.
+    The first probe also sweeps the input slowly once the bias has settled, to
+    find the input levels that put vtrk at 0.15 V and 0.35 V. The interval is
+    the mean stage delay between the closing taps of cells 0 and 15; at most
+    `probes` runs. Results are left in vctrl, Vlo and Vhi and printed as
+    levels and trim lines. Every variable lives in the const plot, since each
+    tran opens a plot of its own.
     """
+    low, high, duration = LEVEL_SWEEP
     return f"""
 setplot const
 let target = {TARGET_PS}
@@ -259,9 +263,16 @@ let xb = 0
 let ya = 0
 let yb = 0
 alter vprobe dc = 1
+alter vctrl dc = 0.55
+tran 5p {SETTLE + duration + 2e-9:.4e} 0 200p uic
+meas tran inlo find v(ins) when v(xch.vtrk)={VTRK_LOW} rise=1 td={SETTLE:.4e}
+meas tran inhi find v(ins) when v(xch.vtrk)={VTRK_HIGH} rise=1 td={SETTLE:.4e}
+alter vlo dc = $&inlo
+alter vhi dc = $&inhi
+echo "levels in_low $&inlo in_high $&inhi"
 while const.count < {probes}
   if const.count = 1
-    let const.x = 0.75
+    let const.x = 0.60
   end
   if const.count > 1
     let const.xa = const.xs[const.count - 2]
@@ -276,8 +287,10 @@ while const.count < {probes}
       let const.x = 1.0
     end
   end
-  alter vctrl dc = $&const.x
-  tran 5p {PROBE_EDGE + 6e-9:.4e} 0 200p uic
+  if const.count > 0
+    alter vctrl dc = $&const.x
+    tran 5p {PROBE_EDGE + 6e-9:.4e} 0 200p uic
+  end
   meas tran ta when v({tap_first})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
   meas tran tb when v({tap_last})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
   let const.y = (tb - ta) / 15 * 1e12
@@ -292,20 +305,6 @@ end
 alter vctrl dc = $&const.x
 alter vprobe dc = 0
 echo "trim vctrl $&const.x interval_ps $&const.y probes $&const.count"
-"""
-
-
-def level_control():
-    """Input levels that put vtrk at 0.15 V and 0.35 V, from a slow input ramp."""
-    low, high, duration = LEVEL_SWEEP
-    return f"""
-alter vprobe dc = 1
-tran 1n {SETTLE + duration + 2e-9:.4e} 0 2n uic
-meas tran inlo find v(ins) when v(xch.vtrk)={VTRK_LOW} rise=1 td={SETTLE:.4e}
-meas tran inhi find v(ins) when v(xch.vtrk)={VTRK_HIGH} rise=1 td={SETTLE:.4e}
-alter vlo dc = $&inlo
-alter vhi dc = $&inhi
-echo "levels in_low $&inlo in_high $&inhi"
 """
 
 
@@ -415,8 +414,7 @@ def trimmed(env, timeline, title):
     seed draws the same mismatch in both. Returns (vctrl, low, high, interval).
     """
     body = sources(timeline) + channel_instance(with_logic=False)
-    path = deck(env, f"{title}_trim", body, level_control() + trim_control(env.vdd),
-                with_logic=False)
+    path = deck(env, f"{title}_trim", body, trim_control(env.vdd), with_logic=False)
     log = run(env, path)
     levels = find(log, "levels")
     trim = find(log, "trim")

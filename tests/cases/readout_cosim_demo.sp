@@ -25,7 +25,7 @@ rlow low_source low 50
 xlogic vdd 0 rclk rst_n start
 + high high high high high high high high high high low low low low low low high
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 bus_rst
-+ addr0 addr1 addr2 addr3 sample stop0 stop1 stop2 stop3 valid busy readout
++ stop0 stop1 stop2 stop3 valid busy readout
 
 .option method=gear reltol=1e-4
 .tran 10p 150n 0 10p
