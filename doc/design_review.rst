@@ -56,7 +56,11 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - Every trim and every parameter is measured on the unchanged channel
        netlist inside the bench's own ngspice session.
      - Comes with the model (pending: sine600, calib). The command benches
-       already trim inside their own session.
+       trim on the unchanged channel netlist. Icarus runs once an ngspice
+       session, so the benches with the logic trim in a first session and run
+       the records in a second one with the channel's devices in the same
+       order; that both draw the same mismatch is to be shown once samples
+       run (pending: mismatch_samples).
    * - R6
      - ``.ac`` at the operating point has no tracking cell, so f3db has no
        value.
@@ -74,9 +78,11 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - Bisection trims cost 70 to 300 core-minutes and the run went over
        budget.
      - serious
-     - Secant on log(interval), at most six single-edge probes, clocks held
-       still during the hold.
-     - The CI run's core-minutes, recorded in the README.
+     - Secant on log(interval) from 0.55 V and 0.60 V, at most six
+       single-edge probes (three at typical), the level search folded into
+       the first probe, clocks held still during the hold.
+     - The CI run's core-minutes, recorded in the README. Still over budget
+       (pending: run_time).
    * - R9
      - After ``stop`` the last samples close with fewer capacitors on
        ``vtrk`` and lag by a stop-dependent amount.

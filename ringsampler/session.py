@@ -388,7 +388,7 @@ def reads(wave, record, vdd):
     volts = np.interp(times, t, wave["out"])
     end = record["read_end"]
     bits = [value_at(t, wave[f"stop{k}"], end) > vdd / 2 for k in range(4)]
-    stop = sum(1 << k for k, bit in enumerate(bits))
+    stop = sum(1 << k for k, bit in enumerate(bits) if bit)
     valid = bool(value_at(t, wave["valid"], end) > vdd / 2)
     return volts, stop, valid
 
