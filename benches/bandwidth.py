@@ -48,7 +48,7 @@ def main():
     nodes = {f"hold{k}": node for k, node in enumerate(session.hold_nodes())}
     nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
     body = session.sources(timeline) + session.channel_instance(with_logic=False)
-    control = (session.trim_control(env.vdd)
+    control = (session.trim_control(env.vdd, env.corner)
                + session.main_control(timeline, nodes.values()))
     deck = session.deck(env, "bandwidth", body, control, with_logic=False)
     log = session.run(env, deck)

@@ -30,7 +30,7 @@ def main():
     end = timeline.now
 
     body = session.sources(timeline) + session.channel_instance(with_logic=False)
-    control = (session.trim_control(env.vdd) + f"""
+    control = (session.trim_control(env.vdd, env.corner) + f"""
 save i(vdd)
 tran 100p {end:.6e} 0 10n uic
 meas tran supply avg i(vdd) from={start:.6e} to={end:.6e}

@@ -78,7 +78,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - Bisection trims cost 70 to 300 core-minutes and the run went over
        budget.
      - serious
-     - Secant on log(interval) from 0.55 V and 0.60 V, at most six
+     - Secant on log(interval) from a first guess for the corner and 40 mV
+       above it, at most six
        single-edge probes (three at typical), the level search folded into
        the first probe, clocks held still during the hold.
      - The CI run's core-minutes, recorded in the README. Still over budget

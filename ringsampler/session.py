@@ -239,7 +239,12 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0):
     return lines
 
 
-def trim_control(vdd, tap_first="xch.xcore.xdl.t6", tap_last="xch.xcore.xdl.t21", probes=6):
+# first guesses of vctrl for 200 ps, from earlier trims at each corner
+TRIM_START = {"tt": 0.57, "slow": 0.78, "slow_cold": 0.72, "fast": 0.50, "fast_hot": 0.47}
+
+
+def trim_control(vdd, corner="tt", tap_first="xch.xcore.xdl.t6", tap_last="xch.xcore.xdl.t21",
+                 probes=6):
     """Level search, then a secant on log(interval) over single clock edges.
 
     The first probe also sweeps the input slowly once the bias has settled, to
@@ -250,20 +255,21 @@ def trim_control(vdd, tap_first="xch.xcore.xdl.t6", tap_last="xch.xcore.xdl.t21"
     tran opens a plot of its own.
     """
     low, high, duration = LEVEL_SWEEP
+    start = TRIM_START.get(corner, 0.6)
     return f"""
 setplot const
 let target = {TARGET_PS}
 let count = 0
 let xs = vector({probes})
 let ys = vector({probes})
-let x = 0.55
+let x = {start}
 let y = 0
 let xa = 0
 let xb = 0
 let ya = 0
 let yb = 0
 alter vprobe dc = 1
-alter vctrl dc = 0.55
+alter vctrl dc = {start}
 tran 5p {SETTLE + duration + 2e-9:.4e} 0 200p uic
 meas tran inlo find v(ins) when v(xch.vtrk)={VTRK_LOW} rise=1 td={SETTLE:.4e}
 meas tran inhi find v(ins) when v(xch.vtrk)={VTRK_HIGH} rise=1 td={SETTLE:.4e}
@@ -272,7 +278,7 @@ alter vhi dc = $&inhi
 echo "levels in_low $&inlo in_high $&inhi"
 while const.count < {probes}
   if const.count = 1
-    let const.x = 0.60
+    let const.x = {start + 0.04}
   end
   if const.count > 1
     let const.xa = const.xs[const.count - 2]
@@ -289,7 +295,7 @@ while const.count < {probes}
   end
   if const.count > 0
     alter vctrl dc = $&const.x
-    tran 5p {PROBE_EDGE + 6e-9:.4e} 0 200p uic
+    tran 5p {PROBE_EDGE + 12e-9:.4e} 0 200p uic
   end
   meas tran ta when v({tap_first})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
   meas tran tb when v({tap_last})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
@@ -414,7 +420,8 @@ def trimmed(env, timeline, title):
     seed draws the same mismatch in both. Returns (vctrl, low, high, interval).
     """
     body = sources(timeline) + channel_instance(with_logic=False)
-    path = deck(env, f"{title}_trim", body, trim_control(env.vdd), with_logic=False)
+    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner),
+                with_logic=False)
     log = run(env, path)
     levels = find(log, "levels")
     trim = find(log, "trim")
