@@ -3,9 +3,9 @@ the local step recovers the 16 intervals, which are held against the effective
 intervals of the same session.
 
 Each ramp runs for a period before its record. The first pass of every record
-writes a flat level, which gives each cell's pedestal on its own hold
-capacitor at both ends of the range. The effective sampling instant of a cell
-is where vtrk equals its held value less that pedestal.
+writes a flat level, which gives each cell's held value at both ends of the
+range on its own hold capacitor. The effective sampling instant of a cell is
+where the source's ramp equals the input that its held value stands for.
 """
 
 import sys
@@ -21,37 +21,41 @@ RISING = [2, 6, 10, 14]
 FALLING = [4, 8, 12, 0]
 
 
-def pedestals(wave, closes, timeline):
-    """Hold minus vtrk after each cell's first close of every record, at the flat level."""
+def held_lines(wave, closes, timeline):
+    """Each cell's held value against the normalised input, from the flat first
+    pass of every record: rising records start at 0, falling ones at 1."""
     low, high = [], []
     for record in timeline.records:
-        first = record["edges"][0]
+        # the first whole pass follows the edge after stop is released
+        first = record["edges"][1]
         values = []
         for k, edges in enumerate(closes):
             when = edges[(edges > first) & (edges < first + 2 * session.PERIOD)][0]
-            after = when + 100e-12
-            values.append(np.interp(after, wave["time"], wave[f"hold{k}"])
-                          - np.interp(when, wave["time"], wave["vtrk"]))
+            values.append(np.interp(when + 100e-12, wave["time"], wave[f"hold{k}"]))
         (low if record["slope"] > 0 else high).append(values)
-    return np.mean(low, axis=0), np.mean(high, axis=0)
+    offset = np.mean(low, axis=0)
+    return offset, np.mean(high, axis=0) - offset
 
 
-def instants(wave, closes, timeline, pedestal_low, pedestal_high, vtrk_low, vtrk_high):
-    """Effective instants of every cell, relative to the clock edge of its own pass."""
+def instants(wave, closes, timeline, offset, gain):
+    """Effective instants of every cell, relative to the clock edge of its own pass.
+
+    A cell's held value, less its pedestal line, gives the input it sampled, and
+    the instant is where the source's ramp had that value. The source is a clean
+    straight line, while vtrk carries the small kicks of every switching cell.
+    """
     t = wave["time"]
     per_record = []
     for record in timeline.records:
-        stop = record["stop_time"]
+        start, end, first_level, last_level = record["ramp"]
         theta = []
         for k, edges in enumerate(closes):
-            when = session.last_close(edges, stop + 2 * session.PERIOD)
+            when = session.last_close(edges, record["stop_time"] + 2 * session.PERIOD)
             held = np.interp(when + 100e-12, t, wave[f"hold{k}"])
-            share = (held - vtrk_low) / (vtrk_high - vtrk_low)
-            pedestal = pedestal_low[k] + share * (pedestal_high[k] - pedestal_low[k])
-            window = (t > when - 400e-12) & (t < when + 100e-12)
-            effective = timing.effective_instants(
-                t[window], wave["vtrk"][window], [when], [held], [pedestal])[0]
-            edge = max(e for e in record["edges"] if e < when - 0.3e-9)
+            level = (held - offset[k]) / gain[k]
+            effective = start + (level - first_level) / (last_level - first_level) * (end - start)
+            # cells close 1.6 to 4.6 ns after the edge of their own pass
+            edge = max(e for e in record["edges"] if when - e > 1.45e-9)
             theta.append(effective - edge)
         per_record.append(theta)
     return np.mean(per_record, axis=0) * 1e12
@@ -101,8 +105,8 @@ def main():
 
     # effective intervals of the same session from the hold capacitors
     closes = session.closes(wave, env.vdd)
-    low, high = pedestals(wave, closes, timeline)
-    theta = instants(wave, closes, timeline, low, high, session.VTRK_LOW, session.VTRK_HIGH)
+    offset, gain = held_lines(wave, closes, timeline)
+    theta = instants(wave, closes, timeline, offset, gain)
     true = timing.intervals_from_instants(theta, session.PERIOD * 1e12)
     error = timing.rms_error(recovered, true)
 

@@ -150,7 +150,9 @@ class Timeline:
         release = self.now + 1e-9
         edges = self.clock(1)
         self.stop.move(release, 0.0)
-        edges += self.clock(2 if kind == "dc" else 3)
+        # a ramp's record pass is the fourth, so the ramp's lead-in period
+        # starts after the flat first pass has closed
+        edges += self.clock(2 if kind == "dc" else 4)
         record_edge = edges[-1]
         # Aim between the arm decisions of stop_cell and the next cell: an arm
         # tap rises about 0.26 ns plus a stage for each cell after the edge, the
@@ -162,7 +164,8 @@ class Timeline:
             first = record_edge - PERIOD + 1.6e-9 + (stop_cell + 1) * TARGET_PS * 1e-12
             last = record_edge + 1.6e-9 + stop_cell * TARGET_PS * 1e-12
             ramp_start = first - PERIOD
-            self.unit.ramp(ramp_start, 1.0 - start_level, last + 0.3e-9 - ramp_start)
+            ramp_end = last + 0.3e-9
+            self.unit.ramp(ramp_start, 1.0 - start_level, ramp_end - ramp_start)
         self.stop.move(stop_time, 1.0)
         edges += self.clock(1)
         self.now += PERIOD
@@ -170,6 +173,8 @@ class Timeline:
             self.unit.move(self.now, hold_level, 200e-12)
         record = {"kind": kind, "level": level, "hold_level": hold_level, "slope": slope,
                   "edges": edges, "stop_time": stop_time, "aim": stop_cell}
+        if kind == "ramp":
+            record["ramp"] = (ramp_start, ramp_end, start_level, 1.0 - start_level)
         self.now = stop_time + HOLD
         record["read_start"] = self.now
         self.start.move(self.now - 3e-9, 1.0, LOGIC_EDGE)
