@@ -26,8 +26,7 @@ def held_lines(wave, closes, timeline):
     pass of every record: rising records start at 0, falling ones at 1."""
     low, high = [], []
     for record in timeline.records:
-        # the first whole pass follows the edge after stop is released
-        first = record["edges"][1]
+        first = record["edges"][0]
         values = []
         for k, edges in enumerate(closes):
             when = edges[(edges > first) & (edges < first + 2 * session.PERIOD)][0]

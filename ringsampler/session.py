@@ -28,6 +28,7 @@ TARGET_PS = 200.0
 SETTLE = 0.3e-6
 PROBE_EDGE = 30e-9
 LEVEL_SWEEP = (0.5, 1.3, 60e-9)
+RELEASE_WAIT = 10e-9
 
 # held range at vtrk; the input levels that give it are found per session
 VTRK_LOW = 0.15
@@ -135,10 +136,9 @@ class Timeline:
         """Write one record and read it back.
 
         kind is "dc" (input at `level`) or "ramp" (rising for slope 1, falling
-        for -1). Stop is released with the clock running, as arming must walk
-        behind the edge from cell 0, and the first whole pass writes a flat
-        level. A ramp then runs for a period before the record and through
-        it. After the record closes the input moves to hold_level.
+        for -1). The first pass writes a flat level, and a ramp then runs for
+        a period before the record and through it. After the record closes
+        the input moves to hold_level.
         """
         self.rst.move(self.now, 1.0)
         self.now += 2e-9
@@ -146,13 +146,16 @@ class Timeline:
         self.now += 1e-9
         start_level = level if kind == "dc" else (0.0 if slope > 0 else 1.0)
         self.unit.move(self.now, start_level, 200e-12)
-        self.now += 1e-9
-        release = self.now + 1e-9
+        # Stop is released with the clock idle, so arming ripples through all
+        # the open latches from cell 0 before the first edge, and the first
+        # pass is whole. The wait also lets the buffer settle at the new level.
+        self.now += RELEASE_WAIT
+        self.stop.move(self.now, 0.0)
+        self.now += RELEASE_WAIT
         edges = self.clock(1)
-        self.stop.move(release, 0.0)
         # a ramp's record pass is the fourth, so the ramp's lead-in period
         # starts after the flat first pass has closed
-        edges += self.clock(2 if kind == "dc" else 4)
+        edges += self.clock(1 if kind == "dc" else 3)
         record_edge = edges[-1]
         # Aim between the arm decisions of stop_cell and the next cell: an arm
         # tap rises about 0.26 ns plus a stage for each cell after the edge, the

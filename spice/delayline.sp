@@ -25,15 +25,17 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 *   set   active-high pulse from the opening tap
 *   rstn  active-low pulse from the closing tap, four stages later
 *   qbx   window of the cell four places back (high when closed)
-*   darmb previous cell's armb, or rst for cell 0
-.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb armb vdd vss
+*   darmb previous cell's latch node, inverted (amb), or rst for cell 0
+.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb amb vdd vss
 
 * arm latch: transparent while ck is low, so stop has two stages to settle.
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
-Xd stop darmb d vdd vss rs_nor2
+* The chain to the next cell leaves from the latch node itself, three gates a
+* cell, because arming must ripple through open latches faster than the edge.
+Xd darmb stop d vdd vss rs_nor2 wn=1u wp=2.8u
 Xckb ck ckb vdd vss rs_inv
 Xtgi d m ckb ck vdd vss rs_tg
-Xam m amb vdd vss rs_inv
+Xam m amb vdd vss rs_inv wn=1u wp=2u
 Xarm amb rst arm vdd vss rs_nor2
 Xab arm armb vdd vss rs_inv
 Xtgf arm m ck ckb vdd vss rs_tg

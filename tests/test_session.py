@@ -55,4 +55,4 @@ def test_record_stop_lies_between_its_clock_edges():
     record = timeline.record("dc", level=0.5, hold_level=0.0, stop_cell=6)
     edges = record["edges"]
     assert edges[-2] < record["stop_time"] < edges[-1]
-    assert record["read_start"] - record["stop_time"] >= session.HOLD
+    assert record["read_start"] - record["stop_time"] >= session.HOLD * (1 - 1e-9)
