@@ -61,12 +61,16 @@ def main():
         word = decoder.decode(par, wrap)
         level = np.interp(when, t, wave["vtrk"])
         holds = np.array([np.interp(when, t, wave[f"hold{k}"]) for k in range(16)])
-        worst = np.max(np.abs(holds - level)) * 1e3
-        ok = word.valid and worst < 30
+        # every cell sits a pedestal (about 40 mV) below vtrk; a runt window
+        # would keep most of the other record's level, 0.2 V away
+        pedestal = holds - level
+        worst = np.max(np.abs(pedestal - np.median(pedestal))) * 1e3
+        ok = word.valid and worst < 15
         whole += ok
         print(f"record {number}: stop at +{(record['stop_time'] % session.PERIOD) * 1e12:.0f} ps "
               f"in the period, stop cell {word.stop_cell}, valid {int(word.valid)}, "
-              f"worst cell {worst:.1f} mV from vtrk, {'whole' if ok else 'NOT WHOLE'}")
+              f"worst cell {worst:.1f} mV off the median pedestal, "
+              f"{'whole' if ok else 'NOT WHOLE'}")
     print(f"{whole} of {len(records)} records whole")
     return 0 if whole == len(records) else 1
 
