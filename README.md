@@ -18,7 +18,21 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 Every figure below was made by `signoff sim signoff/ringsampler.toml BENCH --corner CORNER` on the schematic netlists (no block is drawn yet), on this machine, with the run named in the last column. The model and the extracted core come later, so their rows are open.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | From | Run |
+|---|---|---|---|---|---|
+| interval_at_0v3 | at least 200 ps | 922 ps at fast_hot (the worst); 3148 fast, 6776 tt, 7744 slow, 41622 slow_cold | all five | schematic (the row asks for the extracted core) | `signoff sim ... delay --corner C`, 2026-12-19 |
+| interval_at_1v0 | at most 200 ps | 180.9 ps at slow_cold (the worst); 180.7 slow, 114.7 tt, 84.1 fast_hot, 79.2 fast | all five | schematic | same runs |
+| interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | same run |
+| bandwidth | at least 700 MHz | above 3000 MHz at every corner (held amplitude still above -3 dB at the highest frequency run, so 3000 is printed as a lower bound); 0.76 of the 50 MHz amplitude at 3 GHz at slow_cold | all five | schematic | `signoff sim ... bandwidth --corner C`, 2026-12-19 |
+| write_read | at most 5 mV | WRITE_READ | WRITE_READ_CORNERS | schematic, with the logic | WRITE_READ_RUN |
+| ramp_recovery | at most 2 ps rms | RAMP | tt | schematic, with the logic | RAMP_RUN |
+| noise | at most 0.8 mV | 0.725 mV (estimate: buffer 0.28, hold 0.30, bus reset 0.24, reading 0.38, OTA 0.35) | tt | schematic, .noise and kT/C | `signoff sim ... noise --corner tt`, 2026-12-19 |
+| power | at most 7 mW | 5.45 mW | tt | schematic | `signoff run`, 2026-12-19 |
+| ota_phase_margin | at least 60 deg | 79.1 deg (worst, slow_cold); 79.8 tt | all five | schematic | `signoff run`, 2026-12-19 |
+| bias_startup | at most 1000 ns | 78.9 ns (worst, slow_cold); 49.7 tt | all five | schematic | `signoff run`, 2026-12-19 |
+| cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
+| logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 0 failed and 0 unknown outputs | | Icarus | `make rtl-test` |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 

@@ -16,6 +16,12 @@ With the interlock that holds a cell's opening until the cell four places back h
 ### Duplicate instance name
 Two instances named `Xmb` in the column subcircuit stopped ngspice with "device already exists". The arm latch's inverter is now `Xam`.
 
+### Write-read error from the vbn filter
+The first buffer filtered vbn with 20u of rppd into a 20u x 20u cap_cmim. The sink's Cgd kicks that node whenever vtrk moves, and the kick decayed over microseconds, so each record carried the level of the one before: 11 mV of input-referred error at mid-range at tt. The filter is now rppd 4u into a 7u x 7u cap_cmim (about 1.2 ns with the sink's gate), each record waits 10 ns at its level before stop is released, and the error at tt fell to 4.4 mV. The noise estimate rose from 0.70 to 0.73 mV.
+
+### Write-read at fast_hot
+At fast_hot the worst cell reads 9.6 mV from its input after the end-level line, against 5 mV. The run shows three parts at mid-range: the buffer's own curvature (vtrk steps of 47.6 to 52.4 mV between equal input steps, 2.9 mV at the input), the hold pedestal's curvature (1 to 3 mV), and the write switch leaking over the 1 us hold with the input at the far end (up to 3.4 mV at the hold). Not fixed yet; the row stays on the pending list.
+
 ## Bias and read amplifier
 
 ### Bias: vref from the PTAT current alone
