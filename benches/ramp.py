@@ -53,8 +53,9 @@ def instants(wave, closes, timeline, offset, gain):
             held = np.interp(when + 100e-12, t, wave[f"hold{k}"])
             level = (held - offset[k]) / gain[k]
             effective = start + (level - first_level) / (last_level - first_level) * (end - start)
-            # cells close 1.6 to 4.6 ns after the edge of their own pass
-            edge = max(e for e in record["edges"] if when - e > 1.45e-9)
+            # cell k closes about 1.6 ns plus k stages after the edge of its own pass
+            expected = 1.6e-9 + k * session.TARGET_PS * 1e-12
+            edge = min(record["edges"], key=lambda e: abs(when - e - expected))
             theta.append(effective - edge)
         per_record.append(theta)
     return np.mean(per_record, axis=0) * 1e12
