@@ -33,7 +33,7 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - The arm latch of cell i is transparent while the tap two stages before
        cell i's opening tap is low, so ``stop`` has 400 ps to settle.
      - ``make stop-sweep``: a stop swept across one stage delay in the
-       channel, every record whole. Result in ``doc/results.md``.
+       channel, every record whole at tt. Result in ``doc/results.md``.
    * - R3
      - The tap edge that closes cell i opens cell i+4, whose stale charge
        kicks cell i+1 200 ps later.
@@ -90,7 +90,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - serious
      - A blocked cell's window opens one of four dummy capacitors of C_h's
        size, one for each class i mod 4.
-     - ``ramp`` bench over eight stop cells.
+     - ``ramp`` bench over eight stop cells (its row is not met yet:
+       7.2 ps rms at tt).
    * - R10
      - Scoring the calibration against tap edges ignores each cell's own
        turn-off delay.
@@ -143,14 +144,19 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        in order. ``rst`` is needed before each acquisition.
      - Every channel bench releases ``stop`` with the clock running; the
        decoded word of every record is checked in ``writeread`` and
-       ``ramp``. Two records in a row with the clock running: ``stop-sweep``.
+       ``ramp``. Five records in a row with the clock running, stop swept
+       across one stage: ``make stop-sweep``, all whole at tt
+       (``doc/results.md``). At slow corners arming ripples at about the
+       edge's speed, so stop is released with the clock idle (pending:
+       arm_chain_running_clock).
    * - S2
      - A DC write-read bench keeps the input at the held level, so the write
        switch leaks nothing during the hold.
      - serious
      - The write-read bench moves the input to the far end of the range for
        the hold and read, and judges every read with one line per cell.
-     - ``writeread`` at every corner (fast_hot included).
+     - ``writeread`` at every corner. At fast_hot the row is not met yet
+       (9.6 mV, of which up to 3.4 mV at the hold is this leakage).
    * - S3
      - Cells 0 to 3 are opened by the next clock edge, so at a slow trim they
        open before cells 12 to 15 close.
@@ -159,7 +165,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        (an interlock), and the set pulse lasts two stages, so an opening held
        back by up to two stages is not lost.
      - ``ramp`` and ``writeread`` (every cell written in every record); the
-       trim keeps the interval within 3 ps of 200 ps.
+       trim keeps the interval within 3 ps of 200 ps. The kick at both ends
+       of the trim tolerance is not measured yet (pending: kick_trim_ends).
    * - S4
      - With equal cells a bus-reset residue looks like a gain change, and
        swapped read lines pass.

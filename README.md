@@ -24,8 +24,8 @@ Every figure below was made by `signoff sim signoff/ringsampler.toml BENCH --cor
 | interval_at_1v0 | at most 200 ps | 180.9 ps at slow_cold (the worst); 180.7 slow, 114.7 tt, 84.1 fast_hot, 79.2 fast | all five | schematic | same runs |
 | interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | same run |
 | bandwidth | at least 700 MHz | above 3000 MHz at every corner (held amplitude still above -3 dB at the highest frequency run, so 3000 is printed as a lower bound); 0.76 of the 50 MHz amplitude at 3 GHz at slow_cold | all five | schematic | `signoff sim ... bandwidth --corner C`, 2026-12-19 |
-| write_read | at most 5 mV | WRITE_READ | WRITE_READ_CORNERS | schematic, with the logic | WRITE_READ_RUN |
-| ramp_recovery | at most 2 ps rms | RAMP | tt | schematic, with the logic | RAMP_RUN |
+| write_read | at most 5 mV | 4.42 mV at tt, 3.29 mV at slow_cold; not met at fast_hot (9.58 mV); WR_SLOW_FAST | all five | schematic, with the logic | `signoff sim ... writeread --corner C`, 2026-12-19; slow and fast from the CI run |
+| ramp_recovery | at most 2 ps rms | not met: 7.17 ps rms (recovered intervals 191 to 216 ps) | tt | schematic, with the logic | `signoff sim ... ramp --corner tt`, 2026-12-19 |
 | noise | at most 0.8 mV | 0.725 mV (estimate: buffer 0.28, hold 0.30, bus reset 0.24, reading 0.38, OTA 0.35) | tt | schematic, .noise and kT/C | `signoff sim ... noise --corner tt`, 2026-12-19 |
 | power | at most 7 mW | 5.45 mW | tt | schematic | `signoff run`, 2026-12-19 |
 | ota_phase_margin | at least 60 deg | 79.1 deg (worst, slow_cold); 79.8 tt | all five | schematic | `signoff run`, 2026-12-19 |
