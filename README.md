@@ -16,7 +16,7 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below was made by `signoff sim signoff/ringsampler.toml BENCH --corner CORNER` on the schematic netlists (no block is drawn yet), on this machine, with the run named in the last column. The model and the extracted core come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | Step | Rule |
 |---|---|
 | Before an acquisition | Pulse `rst` while `stop` is high. |
-| Start | Release `stop` with `clk` running, or at least 6 ns before the first clock edge. Arming walks down the line behind the clock edge, and from an idle line it ripples through the open latches at about 0.33 ns a cell. |
+| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge; that works at tt, but at the slow corners it is no faster than the edge and the first passes can be cut short. |
 | Trigger | Raise `stop` at any time. Windows already open complete. |
 | Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
 | Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |
