@@ -146,8 +146,9 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        decoded word of every record is checked in ``writeread`` and
        ``ramp``. Five records in a row with the clock running, stop swept
        across one stage: ``make stop-sweep``, all whole at tt
-       (``doc/results.md``). At slow corners arming ripples at about the
-       edge's speed, so stop is released with the clock idle (pending:
+       (``doc/results.md``). An earlier, slower chain cut the first passes
+       short at slow, and the present one is shown with the clock running at
+       tt only, so the benches release stop with the clock idle (pending:
        arm_chain_running_clock).
    * - S2
      - A DC write-read bench keeps the input at the held level, so the write

@@ -67,7 +67,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | Step | Rule |
 |---|---|
 | Before an acquisition | Pulse `rst` while `stop` is high. |
-| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge; that works at tt, but at the slow corners it is no faster than the edge and the first passes can be cut short. |
+| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge; `make stop-sweep` shows that at tt only. An earlier, slower chain cut the first passes short at slow, and the present one has not been run with the clock running there. |
 | Trigger | Raise `stop` at any time. Windows already open complete. |
 | Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
 | Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |
