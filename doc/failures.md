@@ -84,5 +84,5 @@ Icarus prints the location and time of a `$fatal` after its message, so a summar
 ### Icarus runs once an ngspice session
 The first channel benches ran the level search, the trim probes and the records as transients of one session. Icarus's co-simulation can run only once an ngspice session ("This VVP simulation has already run and can not be reused"), so the logic sat dead through the records, with zero ports. The benches that need the logic now run the level search and the trim in a first session without the logic, and the records in a second session with it. Both decks hold the channel's devices in the same order, so a seed draws the same mismatch in both.
 
-### First pass cut short after an idle release
-Releasing `stop` while the clock was idle left every arm latch open, and arming rippled from cell 0 at about 0.33 ns a cell, slower than the first clock edge (0.2 ns a cell). That pass wrote only cells 0 to 5, and the next pass all cells, which breaks the parity count. The benches now release `stop` with the clock running, where arming walks behind the edge, and the README gives the rule. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped.
+### First passes cut short
+Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell at tt (five gates a cell), slower than the edge's 0.2 ns. Released just before the first edge, the first pass wrote only cells 0 to 5; released with the clock running at slow, the passes grew from 0 to 5, then 0 to 11, then all cells. Cut passes break the parity count. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped. The chain now leaves from the latch node (three gates a cell, upsized), and the benches release stop with the clock idle, 10 ns before the first edge, so the ripple finishes first. With the clock running the present chain is shown at tt only (`make stop-sweep`).
