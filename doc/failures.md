@@ -22,6 +22,9 @@ The first buffer filtered vbn with 20u of rppd into a 20u x 20u cap_cmim. The si
 ### Write-read at fast_hot
 At fast_hot the worst cell reads 9.6 mV from its input after the end-level line, against 5 mV. The run shows three parts at mid-range: the buffer's own curvature (vtrk steps of 47.6 to 52.4 mV between equal input steps, 2.9 mV at the input), the hold pedestal's curvature (1 to 3 mV), and the write switch leaking over the 1 us hold with the input at the far end (up to 3.4 mV at the hold). Not fixed yet; the row stays on the pending list.
 
+### First passes cut short
+Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell at tt (five gates a cell), slower than the edge's 0.2 ns. Released just before the first edge, the first pass wrote only cells 0 to 5; released with the clock running at slow, the passes grew from 0 to 5, then 0 to 11, then all cells. Cut passes break the parity count. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped. The chain now leaves from the latch node (three gates a cell, upsized), and the benches release stop with the clock idle, 10 ns before the first edge, so the ripple finishes first. With the clock running the present chain is shown at tt only (`make stop-sweep`).
+
 ## Bias and read amplifier
 
 ### Bias: vref from the PTAT current alone
@@ -59,6 +62,9 @@ A time point of the channel costs 40 to 60 ms, because every PSP instance is eva
 ### Variables lost in the trim loop
 ngspice's `let` puts a vector in the current plot, and every `tran` opens a new plot, so the secant lost its state after the first probe. The trim keeps every variable in the `const` plot.
 
+### Icarus runs once an ngspice session
+The first channel benches ran the level search, the trim probes and the records as transients of one session. Icarus's co-simulation can run only once an ngspice session ("This VVP simulation has already run and can not be reused"), so the logic sat dead through the records, with zero ports. The benches that need the logic now run the level search and the trim in a first session without the logic, and the records in a second session with it. Both decks hold the channel's devices in the same order, so a seed draws the same mismatch in both.
+
 ## Readout logic
 
 ### Testbench did not compile on a port named `cell`
@@ -80,9 +86,3 @@ The stop cell decode was first an `always_comb` loop over bit selects of `par`, 
 ### Summary line hidden behind $fatal
 
 Icarus prints the location and time of a `$fatal` after its message, so a summary printed before `$fatal` was not the last line. The testbench prints `N passed, M failed` from a `final` block, which runs after `$fatal` and still leaves the exit code at 1.
-
-### Icarus runs once an ngspice session
-The first channel benches ran the level search, the trim probes and the records as transients of one session. Icarus's co-simulation can run only once an ngspice session ("This VVP simulation has already run and can not be reused"), so the logic sat dead through the records, with zero ports. The benches that need the logic now run the level search and the trim in a first session without the logic, and the records in a second session with it. Both decks hold the channel's devices in the same order, so a seed draws the same mismatch in both.
-
-### First passes cut short
-Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell at tt (five gates a cell), slower than the edge's 0.2 ns. Released just before the first edge, the first pass wrote only cells 0 to 5; released with the clock running at slow, the passes grew from 0 to 5, then 0 to 11, then all cells. Cut passes break the parity count. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped. The chain now leaves from the latch node (three gates a cell, upsized), and the benches release stop with the clock idle, 10 ns before the first edge, so the ripple finishes first. With the clock running the present chain is shown at tt only (`make stop-sweep`).
