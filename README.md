@@ -20,19 +20,21 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 922 ps at fast_hot (the worst); 3148 fast, 6776 tt, 7744 slow, 41622 slow_cold | all five | schematic (the row asks for the extracted core) | `signoff sim ... delay --corner C`, 2026-12-19 |
-| interval_at_1v0 | at most 200 ps | 180.9 ps at slow_cold (the worst); 180.7 slow, 114.7 tt, 84.1 fast_hot, 79.2 fast | all five | schematic | same runs |
-| interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | same run |
-| bandwidth | at least 700 MHz | above 3000 MHz at every corner (held amplitude still above -3 dB at the highest frequency run, so 3000 is printed as a lower bound); 0.76 of the 50 MHz amplitude at 3 GHz at slow_cold | all five | schematic | `signoff sim ... bandwidth --corner C`, 2026-12-19 |
-| write_read | at most 5 mV | 4.42 mV at tt, 3.29 mV at slow_cold; not met at fast_hot (9.58 mV); WR_SLOW_FAST | all five | schematic, with the logic | `signoff sim ... writeread --corner C`, 2026-12-19; slow and fast from the CI run |
-| ramp_recovery | at most 2 ps rms | not met: 7.17 ps rms (recovered intervals 191 to 216 ps) | tt | schematic, with the logic | `signoff sim ... ramp --corner tt`, 2026-12-19 |
-| noise | at most 0.8 mV | 0.725 mV (estimate: buffer 0.28, hold 0.30, bus reset 0.24, reading 0.38, OTA 0.35) | tt | schematic, .noise and kT/C | `signoff sim ... noise --corner tt`, 2026-12-19 |
-| power | at most 7 mW | 5.45 mW | tt | schematic | `signoff run`, 2026-12-19 |
-| ota_phase_margin | at least 60 deg | 79.1 deg (worst, slow_cold); 79.8 tt | all five | schematic | `signoff run`, 2026-12-19 |
-| bias_startup | at most 1000 ns | 78.9 ns (worst, slow_cold); 49.7 tt | all five | schematic | `signoff run`, 2026-12-19 |
+| interval_at_0v3 | at least 200 ps | 922.6 ps at fast_hot (the worst); 6778 tt, 7730 slow, 40388 slow_cold; at fast the edge had not reached the last tap within the 5 us run, so 331873 ps is printed as a lower bound (a run the same day measured 3148 ps) | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 180.3 ps at slow (the worst); 180.1 slow_cold, 114.7 tt, 84.1 fast_hot, 79.3 fast | all five | schematic | CI |
+| interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | CI |
+| bandwidth | at least 700 MHz | 2192 MHz at slow (the worst), 2315 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 4.42 mV tt, 4.31 slow, 4.37 fast, WR_SC slow_cold; not met at fast_hot (WR_FH) | all five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | not met: RAMP_CI ps rms (recovered intervals 191 to 216 ps) | tt | schematic, with the logic | CI |
+| noise | at most 0.8 mV | 0.725 mV (estimate: buffer 0.28, hold 0.30, bus reset 0.24, reading 0.38, OTA 0.35) | tt | schematic, .noise and kT/C | CI |
+| power | at most 7 mW | 5.35 mW | tt | schematic | CI |
+| ota_phase_margin | at least 60 deg | 79.07 deg at slow_cold (the worst); 79.75 tt; GBW 61 to 102 MHz | all five | schematic | CI |
+| bias_startup | at most 1000 ns | 78.9 ns at slow_cold (the worst); 49.7 tt | all five | schematic | CI |
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
-| logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 0 failed and 0 unknown outputs | | Icarus | `make rtl-test` |
+| logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,911 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
+
+CI is `.ci/run` in a fresh clone on 2026-12-19, which runs `signoff run signoff/ringsampler.toml` at the five corners. The planted fault (the OTA's Miller capacitor at a tenth) is caught: its phase margin falls to 34 to 37 deg.
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
