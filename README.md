@@ -20,8 +20,8 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 922.6 ps at fast_hot (the worst); 6778 tt, 7730 slow, 40388 slow_cold; at fast the edge had not reached the last tap within the 5 us run, so 331873 ps is printed as a lower bound (a run the same day measured 3148 ps) | all five | schematic (the row asks for the extracted core) | CI |
-| interval_at_1v0 | at most 200 ps | 180.3 ps at slow (the worst); 180.1 slow_cold, 114.7 tt, 84.1 fast_hot, 79.3 fast | all five | schematic | CI |
+| interval_at_0v3 | at least 200 ps | 922.6 ps at fast_hot (the worst); 6778 tt, 7730 slow, 40388 slow_cold. Not met at fast: that transient stops with "timestep too small" 50 ns after the edge, so the run gives no value (an earlier run the same day, before the arm chain was upsized, measured 3148 ps) | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 180.3 ps at slow (the worst); 180.1 slow_cold, 114.7 tt, 84.1 fast_hot, and 79.3 fast, whose run is void through its 0.3 V transient | all five | schematic | CI |
 | interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | CI |
 | bandwidth | at least 700 MHz | 2192 MHz at slow (the worst), 2315 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
 | write_read | at most 5 mV | 4.42 mV tt, 4.31 slow, 4.37 fast, 3.29 slow_cold; not met at fast_hot (9.58 mV) | all five | schematic, with the logic | CI |
