@@ -63,7 +63,7 @@ A time point of the channel costs 40 to 60 ms, because every PSP instance is eva
 ngspice's `let` puts a vector in the current plot, and every `tran` opens a new plot, so the secant lost its state after the first probe. The trim keeps every variable in the `const` plot.
 
 ### Delay bench at fast
-With the upsized arm chain, the delay bench's 0.3 V transient at fast (ff, 1.32 V, 0 C) stops with "timestep too small" at vtrk about 50 ns after the clock edge. A smaller maximum step (1 ns, 0.5 ns) and a smaller gmin did not help. Before the change the same bench measured 3148 ps there. Not fixed yet; both delay rows stand on the pending list for that run.
+Since the arm chain was upsized, the delay bench's 0.3 V transient at fast (ff, 1.32 V, 0 C) stops with "timestep too small" at vtrk about 50 ns after the clock edge. A smaller maximum step (1 ns, 0.5 ns) and a smaller gmin did not help. Before the change the same bench measured 3148 ps there. Not fixed yet; both delay rows stand on the pending list for that run.
 
 ### Icarus runs once an ngspice session
 The first channel benches ran the level search, the trim probes and the records as transients of one session. Icarus's co-simulation can run only once an ngspice session ("This VVP simulation has already run and can not be reused"), so the logic sat dead through the records, with zero ports. The benches that need the logic now run the level search and the trim in a first session without the logic, and the records in a second session with it. Both decks hold the channel's devices in the same order, so a seed draws the same mismatch in both.
