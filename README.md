@@ -25,7 +25,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | CI |
 | bandwidth | at least 700 MHz | 2192 MHz at slow (the worst), 2315 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
 | write_read | at most 5 mV | 4.42 mV tt, 4.31 slow, 4.37 fast, 3.29 slow_cold; not met at fast_hot (9.58 mV) | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | not met: RAMP_CI ps rms (recovered intervals 191 to 216 ps) | tt | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | not met: 7.17 ps rms (recovered intervals 191 to 216 ps) | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.725 mV (estimate: buffer 0.28, hold 0.30, bus reset 0.24, reading 0.38, OTA 0.35) | tt | schematic, .noise and kT/C | CI |
 | power | at most 7 mW | 5.35 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 79.07 deg at slow_cold (the worst); 79.75 tt; GBW 61 to 102 MHz | all five | schematic | CI |
