@@ -100,4 +100,4 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 ## Run time
 
-A channel bench costs 40 to 60 ms a time point, since every PSP instance is evaluated at every iteration, so a channel run takes far longer than the 5 minutes planned for one corner on one core. Benches that need the logic run about 30 minutes (writeread) and 40 minutes (ramp) on one core, and bandwidth about 15. The whole CI run on 8 cores took CI_WALL minutes of wall time and CI_CPU core-minutes, against a budget of 120 core-minutes; this is on the pending list as `run_time`. `signoff run -j 8` runs the benches and corners in parallel.
+A channel bench costs 40 to 60 ms a time point, since every PSP instance is evaluated at every iteration, so a channel run takes far longer than the 5 minutes planned for one corner on one core. Benches that need the logic run about 30 minutes (writeread) and 40 minutes (ramp) on one core, and bandwidth about 15. The first CI run on 8 cores took 52 minutes of wall time. The CPU times of its benches, read while it ran, add up to about 260 core-minutes, against a budget of 120 core-minutes; this is on the pending list as `run_time`. `signoff run -j 8` runs the benches and corners in parallel.
