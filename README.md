@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,911 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-CI is `.ci/run` in a fresh clone on 2026-12-19, which runs `signoff run signoff/ringsampler.toml` at the five corners. The planted fault (the OTA's Miller capacitor at a tenth) is caught: its phase margin falls to 34 to 37 deg.
+CI is `.ci/run` in a fresh clone (runs of 2026-12-19 and 2026-12-20, with the same netlists and benches), which runs `signoff run signoff/ringsampler.toml` at the five corners. The planted fault (the OTA's Miller capacitor at a tenth) is caught: its phase margin falls to 34 to 37 deg.
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -100,4 +100,4 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 ## Run time
 
-A channel bench costs 40 to 60 ms a time point, since every PSP instance is evaluated at every iteration, so a channel run takes far longer than the 5 minutes planned for one corner on one core. Benches that need the logic run about 30 minutes (writeread) and 40 minutes (ramp) on one core, and bandwidth about 15. The first CI run on 8 cores took 52 minutes of wall time. The CPU times of its benches, read while it ran, add up to about 260 core-minutes, against a budget of 120 core-minutes; this is on the pending list as `run_time`. `signoff run -j 8` runs the benches and corners in parallel.
+A channel bench costs 40 to 60 ms a time point, since every PSP instance is evaluated at every iteration, so a channel run takes far longer than the 5 minutes planned for one corner on one core. Benches that need the logic run about 30 minutes (writeread) and 40 minutes (ramp) on one core, and bandwidth about 15. The last CI run (`.ci/run` in a fresh clone, 2026-12-20) took 49 minutes of wall time on 8 cores and 238 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 120 core-minutes; this is on the pending list as `run_time`. It ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel.
