@@ -69,9 +69,6 @@ class Source:
     def __post_init__(self):
         self.points = [(0.0, self.start)]
 
-    def level(self):
-        return self.points[-1][1]
-
     def move(self, time, value, edge=EDGE):
         last_time, last = self.points[-1]
         if time < last_time:
@@ -262,7 +259,7 @@ def trim_control(vdd, corner="tt", tap_first="xch.xcore.xdl.t6", tap_last="xch.x
     levels and trim lines. Every variable lives in the const plot, since each
     tran opens a plot of its own.
     """
-    low, high, duration = LEVEL_SWEEP
+    duration = LEVEL_SWEEP[2]
     start = TRIM_START.get(corner, 0.6)
     return f"""
 setplot const
