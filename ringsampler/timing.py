@@ -1,8 +1,11 @@
 """Two-step time calibration, after "Novel Calibration Method for Switched Capacitor
 Arrays Enables Time Measurements with Sub-Picosecond Resolution", section IV.B."""
 
+from typing import NamedTuple
+
 import numpy as np
 
+from . import triangle
 from .measure import edge_times
 from .records import Records, time_cells, to_index_order
 
@@ -106,6 +109,152 @@ def local_step(rising, falling, period_ps, stop_cells=None):
         raise ValueError(f"intervals {bad} come out non-positive, so the ramps are too noisy "
                          "or not linear")
     return steps * period_ps / steps.sum()
+
+
+def interval_name(interval, cells=16):
+    """How an error names an interval, the wrap interval by both its cells."""
+    if interval == cells - 1:
+        return f"interval {interval} (cell {interval} to cell 0 of the next pass)"
+    return f"interval {interval} (cell {interval} to cell {interval + 1})"
+
+
+def triangle_local_step(values, instants_ps, triangles, tau_ps, period_ps,
+                        settle=triangle.SETTLE, inside=triangle.INSIDE, tolerance=0.15):
+    """Intervals from the settled straight parts of triangle records.
+
+    `values` holds one record a row, the cells' input-referred values in index
+    order (each read through its own curve from fit_curve). `instants_ps`
+    holds each cell's nominal instant on the record's own time axis (one row
+    a record, or one row for all), and `triangles` one triangle.Triangle a
+    record on the same axis and in the units of the values. The pairs that
+    count are those of triangle.counted_pairs, and each gives a time step,
+    its voltage step over the slope of its segment, so records of different
+    slopes mix. Each interval's rising steps and sign-flipped falling steps
+    are averaged over every record that holds them, the two directions are
+    averaged so that pedestals cancel, and the sixteen are scaled to the
+    period (the paper's section IV.B.1, eqs. 6 to 9).
+
+    `values` may also be Records in either order, whose stop cells must then
+    be those of the instants.
+
+    An interval without a counted pair on both slopes is an error that names
+    it. So is a record whose values go against its slope, or that lies off
+    its tracked triangle by more than `tolerance` of the range (None leaves
+    out both checks of the records).
+    """
+    if isinstance(values, Records):
+        values = _indexed(values, instants_ps, period_ps)
+    pairs = triangle_pairs(values, instants_ps, triangles, tau_ps, period_ps, settle, inside,
+                           tolerance)
+    return _mean_intervals(pairs, np.asarray(values).shape[-1], period_ps)
+
+
+def triangle_pairs(values, instants_ps, triangles, tau_ps, period_ps,
+                   settle=triangle.SETTLE, inside=triangle.INSIDE, tolerance=0.15):
+    """The pairs that triangle_local_step counts, with the same arguments, one entry
+    a pair (triangle.Pairs); triangle.counts() gives their coverage."""
+    if isinstance(values, Records):
+        values = _indexed(values, instants_ps, period_ps)
+    return triangle.counted_pairs(values, instants_ps, triangles, tau_ps, period_ps,
+                                    settle, inside, tolerance)
+
+
+def _indexed(records, instants_ps, period_ps):
+    """Values in index order from Records, checked against the instants' stop cells."""
+    volts, stops = _records(records, None, "triangle")
+    instants = np.broadcast_to(np.asarray(instants_ps, dtype=float), volts.shape)
+    order = np.argsort(instants, axis=1, kind="stable")
+    implied = order[:, -1]
+    wrong = np.flatnonzero(implied != stops)
+    if len(wrong):
+        record = wrong[0]
+        raise ValueError(f"triangle record {record} stops at cell {stops[record]}, "
+                         f"but its nominal instants end at cell {implied[record]}")
+    return volts
+
+
+def _mean_intervals(pairs, cells, period_ps):
+    """Mean rising and sign-flipped falling step of every interval, averaged and scaled."""
+    means, missing = [], {}
+    for direction, kind in ((1, "rising"), (-1, "falling")):
+        on = pairs.direction == direction
+        total = np.bincount(pairs.interval[on], pairs.step_ps[on], minlength=cells)
+        count = np.bincount(pairs.interval[on], minlength=cells)
+        means.append(np.divide(total, count, out=np.zeros(cells), where=count > 0))
+        for interval in np.flatnonzero(count == 0):
+            missing.setdefault(interval, []).append(kind)
+    if missing:
+        names = [f"{interval_name(interval, cells)} on no {' and no '.join(kinds)} slope"
+                 for interval, kinds in sorted(missing.items())]
+        raise ValueError("no counted pair holds " + ", ".join(names)
+                         + ", so the records need other phases or stop cells")
+
+    steps = (means[0] + means[1]) / 2
+    if np.any(steps <= 0):
+        bad = np.flatnonzero(steps <= 0).tolist()
+        raise ValueError(f"intervals {bad} come out non-positive, so the records are too "
+                         "noisy or not on their triangles")
+    return steps * period_ps / steps.sum()
+
+
+class Quadrature(NamedTuple):
+    instants_ps: np.ndarray
+    spread_ps: np.ndarray
+
+
+def quadrature_instants(sine, cosine, offset, frequency_hz, reference_ps, nominal_ps,
+                        amplitude=None):
+    """Each cell's effective sampling instant from two sines in quadrature.
+
+    Pass n of the sine record writes offset + A sin(w (t - edge_n - reference))
+    and the same pass of the cosine record offset + A cos(w (t - edge_n -
+    reference)), where edge_n is the clock edge of the pass that the cell
+    samples in and w = 2 pi `frequency_hz`. `sine` and `cosine` hold the
+    cells' held values, input-referred through their DC curves, one pass a
+    row in index order, and `reference_ps` is one time or one a pass. The
+    tracking response scales both sines of a cell alike, so atan2 gives the
+    phase whatever the cell's gain, and the instant (relative to its own
+    pass's edge, in ps) is taken within half a sine period of `nominal_ps`,
+    then averaged over the passes. `spread_ps` is the rms over the passes.
+
+    With `amplitude`, a cell whose held sine has under half that amplitude
+    or over 1.2 times it is an error, because its values are then not a
+    quadrature pair.
+    """
+    sine = np.atleast_2d(np.asarray(sine, dtype=float))
+    cosine = np.atleast_2d(np.asarray(cosine, dtype=float))
+    nominal = np.asarray(nominal_ps, dtype=float).reshape(-1)
+    if sine.shape != cosine.shape or sine.shape[1] != len(nominal) or sine.size == 0:
+        raise ValueError(f"sine {sine.shape}, cosine {cosine.shape} and {len(nominal)} "
+                         "nominal instants do not make the same passes and cells")
+    if not (np.all(np.isfinite(sine)) and np.all(np.isfinite(cosine))):
+        raise ValueError("held values must be finite")
+    if not frequency_hz > 0:
+        raise ValueError("the sine frequency must be positive")
+    reference = np.broadcast_to(np.asarray(reference_ps, dtype=float).reshape(-1, 1),
+                                (len(sine), 1))
+
+    in_phase = sine - offset
+    quadrature = cosine - offset
+    if amplitude is not None:
+        radius = np.hypot(in_phase, quadrature)
+        bad = (radius < 0.5 * amplitude) | (radius > 1.2 * amplitude)
+        if np.any(bad):
+            row, cell = np.argwhere(bad)[0]
+            raise ValueError(f"pass {row}, cell {cell}: held sine of amplitude "
+                             f"{radius[row, cell]:.4g} against {amplitude:.4g} at the input, "
+                             "so the sine and cosine values do not belong together")
+
+    sine_period_ps = 1e12 / frequency_hz
+    instants = reference + np.arctan2(in_phase, quadrature) / (2 * np.pi) * sine_period_ps
+
+    # each pass within half a sine period of the nominal instant
+    instants -= sine_period_ps * np.round((instants - nominal) / sine_period_ps)
+    # then of the passes' circular mean, so that passes astride a boundary agree
+    angle = 2 * np.pi * (instants - nominal) / sine_period_ps
+    centre = nominal + np.angle(np.exp(1j * angle).mean(axis=0)) / (2 * np.pi) * sine_period_ps
+    instants -= sine_period_ps * np.round((instants - centre) / sine_period_ps)
+    return Quadrature(instants.mean(axis=0), instants.std(axis=0))
 
 
 def _crossing_fraction(before, after, interval_ps, omega, interpolation):

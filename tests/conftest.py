@@ -73,3 +73,85 @@ def make_sines():
 @pytest.fixture
 def times():
     return sample_times
+
+
+def one_pole(turns, levels, tau, t):
+    """A piecewise-linear input through a one-pole response, settled at levels[0]
+    before turns[0], stepped exactly from turn to turn."""
+    turns = np.asarray(turns, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    t = np.asarray(t, dtype=float)
+
+    # output at each turn
+    held = [levels[0]]
+    for k in range(len(turns) - 1):
+        span = turns[k + 1] - turns[k]
+        slope = (levels[k + 1] - levels[k]) / span
+        lag = slope * tau
+        held.append(levels[k + 1] - lag + (held[k] - levels[k] + lag) * np.exp(-span / tau))
+
+    out = np.full(t.shape, levels[0])
+    for index, when in np.ndenumerate(t):
+        k = np.searchsorted(turns, when, side="right") - 1
+        if k < 0:
+            continue
+        age = when - turns[k]
+        if k == len(turns) - 1:
+            out[index] = levels[k] + (held[k] - levels[k]) * np.exp(-age / tau)
+            continue
+        slope = (levels[k + 1] - levels[k]) / (turns[k + 1] - turns[k])
+        lag = slope * tau
+        out[index] = (levels[k] + slope * age - lag
+                      + (held[k] - levels[k] + lag) * np.exp(-age / tau))
+    return out
+
+
+def triangle_records(intervals, stops, rises, slope_ps, tau, delay=1600.0, low=0.15,
+                     high=0.35, pedestal=0.0, rising=True):
+    """Triangle records sampled at the planted instants through a one-pole response.
+
+    Each record's triangle turns at `low` at its rise time, given in ps after the
+    nominal instant of its oldest cell, and runs two slopes before that and two
+    periods after. Nominal instants are `delay` plus 200 ps a cell after the
+    edge of each pass. Returns the values, nominal instants and triangles.
+    """
+    from ringsampler.triangle import Triangle, nominal_instants
+
+    cells = len(intervals)
+    period = float(np.sum(intervals))
+    delays = delay + np.arange(cells) * period / cells
+    values, instants, triangles = [], [], []
+    for stop, rise in zip(stops, rises):
+        nominal = nominal_instants(stop, delays, period)
+        turn = nominal.min() + rise
+        turns = turn + slope_ps * np.arange(-2, 2 * period / slope_ps + 2)
+        ends = (low, high) if rising else (high, low)
+        levels = np.resize(ends, len(turns))
+        true = sample_times(intervals, stop) + delay
+        values.append(one_pole(turns, levels, tau, true) + pedestal)
+        instants.append(nominal)
+        triangles.append(Triangle(turns, low, high, rising))
+    return np.array(values), np.array(instants), triangles
+
+
+def table_records(intervals, tau=55.0, pedestal=0.0, delay=1600.0):
+    """The bench's record table sampled at the planted instants through a one-pole
+    response. Returns the values, nominal instants, triangles and stop cells."""
+    from ringsampler.triangle import record_table
+
+    delays = delay + np.arange(len(intervals)) * np.sum(intervals) / len(intervals)
+    table = record_table(delays, 0.15, 0.35, np.sum(intervals))
+    values = [one_pole(record.triangle.turns_ps, record.triangle.levels, tau,
+                       sample_times(intervals, record.stop) + delay) for record in table]
+    return (np.array(values) + pedestal, np.array([record.instants_ps for record in table]),
+            [record.triangle for record in table], [record.stop for record in table])
+
+
+@pytest.fixture
+def make_triangles():
+    return triangle_records
+
+
+@pytest.fixture
+def make_table():
+    return table_records

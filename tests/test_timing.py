@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from ringsampler import records, timing
+from ringsampler.triangle import Triangle
 
 PERIOD_PS = 3200.0
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -295,3 +296,210 @@ def test_rms_error():
     assert timing.rms_error([201.0, 199.0, 203.0, 197.0], [200.0] * 4) == pytest.approx(np.sqrt(5))
     with pytest.raises(ValueError):
         timing.rms_error([1.0, 2.0], [1.0])
+
+
+# local step on triangle records
+
+TAU = 55.0
+
+
+@pytest.mark.parametrize("order", ["index", "time"])
+def test_triangle_local_step_recovers_planted_intervals(make_table, planted, order):
+    values, instants, triangles, stops = make_table(planted, pedestal=pedestals())
+    written = as_records(values, stops)
+    if order == "time":
+        written = records.to_time_order(written)
+    intervals = timing.triangle_local_step(written, instants, triangles, TAU, PERIOD_PS)
+    # what is left is the tail of the turning point, 2 tau exp(-8.3) at the first cell
+    np.testing.assert_allclose(intervals, planted, atol=0.02)
+    assert intervals.sum() == pytest.approx(PERIOD_PS)
+
+    from_arrays = timing.triangle_local_step(values, instants, triangles, TAU, PERIOD_PS)
+    np.testing.assert_allclose(from_arrays, intervals, atol=1e-9)
+
+
+def test_triangle_records_of_different_slopes_mix(planted, make_triangles):
+    rng = np.random.default_rng(11)
+    parts = [make_triangles(planted, rng.integers(0, 16, 20), rng.uniform(-3000, 0, 20),
+                            slope, TAU) for slope in (1200.0, 1600.0)]
+    values = np.vstack([part[0] for part in parts])
+    instants = np.vstack([part[1] for part in parts])
+    triangles = parts[0][2] + parts[1][2]
+    intervals = timing.triangle_local_step(values, instants, triangles, TAU, PERIOD_PS)
+    np.testing.assert_allclose(intervals, planted, atol=0.1)
+
+
+def test_pair_near_a_turning_point_is_left_out_and_would_bias(make_table, make_triangles,
+                                                               planted):
+    # at slow, where 6 tau is 430 ps
+    tau = 72.0
+    values, instants, triangles, _ = make_table(planted, tau=tau)
+
+    # Stop cell 10 puts cell 5 ten places into the record. The rising turn of
+    # the first extra record and the falling turn of the second lie 360 ps
+    # before cell 5, inside 6 tau but with cells 5 and 6 inside the middle.
+    rise = 10 * 200.0 - 360.0
+    extra = [make_triangles(planted, [10], [start], 1200.0, tau)
+             for start in (rise, rise - 1200.0)]
+    values = np.vstack([values] + [e[0] for e in extra])
+    instants = np.vstack([instants] + [e[1] for e in extra])
+    triangles = triangles + extra[0][2] + extra[1][2]
+
+    kept = timing.triangle_pairs(values, instants, triangles, tau, PERIOD_PS)
+    early = timing.triangle_pairs(values, instants, triangles, tau, PERIOD_PS, settle=4.0)
+    near = (early.record >= 8) & (early.interval == 5)
+    assert not np.any((kept.record >= 8) & (kept.interval == 5))
+    assert sorted(early.direction[near]) == [-1, 1]
+    assert np.all(early.step_ps[near] < planted[5] - 1.0)
+
+    good = timing.triangle_local_step(values, instants, triangles, tau, PERIOD_PS)
+    biased = timing.triangle_local_step(values, instants, triangles, tau, PERIOD_PS,
+                                        settle=4.0)
+    np.testing.assert_allclose(good, planted, atol=0.1)
+    assert biased[5] - planted[5] < -0.25
+
+
+def test_interval_on_one_slope_only_is_named(make_table, planted):
+    values, instants, triangles, stops = make_table(planted)
+    # the records whose falling slopes hold intervals 14 and 15
+    keep = [k for k, stop in enumerate(stops) if stop not in (2, 5)]
+    message = r"interval 15 \(cell 15 to cell 0 of the next pass\) on no falling slope"
+    with pytest.raises(ValueError, match=message) as error:
+        timing.triangle_local_step(values[keep], instants[keep],
+                                   [triangles[k] for k in keep], TAU, PERIOD_PS)
+    assert "interval 14 (cell 14 to cell 15) on no falling slope" in str(error.value)
+    assert "interval 15 (cell 15 to cell 0 of the next pass) on no rising" not in str(error.value)
+
+
+def test_records_that_stop_at_cell_15_never_show_the_wrap(planted, make_triangles):
+    rng = np.random.default_rng(12)
+    values, instants, triangles = make_triangles(planted, [15] * 40, rng.uniform(-3000, 0, 40),
+                                                 1600.0, TAU)
+    message = (r"interval 15 \(cell 15 to cell 0 of the next pass\) "
+               "on no rising and no falling slope")
+    with pytest.raises(ValueError, match=message):
+        timing.triangle_local_step(values, instants, triangles, TAU, PERIOD_PS)
+
+
+def test_swapped_slope_sign_is_an_error(make_table, planted):
+    values, instants, triangles, _ = make_table(planted)
+
+    # inputs written upside down against the triangle that the bench describes
+    with pytest.raises(ValueError, match="record 0: its values go against the rising slope"):
+        timing.triangle_local_step(0.5 - values, instants, triangles, TAU, PERIOD_PS)
+
+    # one triangle described as falling first
+    flipped = list(triangles)
+    flipped[3] = Triangle(flipped[3].turns_ps, 0.15, 0.35, rising=False)
+    with pytest.raises(ValueError, match="record 3: its values go against the falling slope"):
+        timing.triangle_local_step(values, instants, flipped, TAU, PERIOD_PS)
+
+
+def test_doubled_interval_on_triangles(make_table):
+    intervals = np.full(16, PERIOD_PS / 17)
+    intervals[6] *= 2
+    values, instants, triangles, _ = make_table(intervals, pedestal=pedestals())
+    recovered = timing.triangle_local_step(values, instants, triangles, TAU, PERIOD_PS)
+    others = np.delete(recovered, 6)
+    # the tail of the turning point leaves a few hundredths of a ps
+    assert recovered[6] / others.mean() == pytest.approx(2.0, abs=1e-3)
+    np.testing.assert_allclose(others, PERIOD_PS / 17, atol=0.05)
+
+
+def test_garbled_triangle_records_are_errors(make_table, planted):
+    values, instants, triangles, stops = make_table(planted)
+
+    timed = records.to_time_order(as_records(values, stops))
+    with pytest.raises(ValueError, match="record 0: cell .* so its nominal instants, "
+                                         "stop cell or cell order are wrong"):
+        timing.triangle_local_step(timed.volts, instants, triangles, TAU, PERIOD_PS)
+
+    # instants of another stop cell than the records carry
+    wrong = as_records(values, np.roll(stops, 1))
+    with pytest.raises(ValueError, match="stops at cell .* but its nominal instants end"):
+        timing.triangle_local_step(wrong, instants, triangles, TAU, PERIOD_PS)
+
+    shuffled = instants.copy()
+    shuffled[2, [4, 5]] = shuffled[2, [5, 4]]
+    with pytest.raises(ValueError, match="record 2: nominal instants are not in the cell order"):
+        timing.triangle_local_step(values, shuffled, triangles, TAU, PERIOD_PS)
+
+    with pytest.raises(ValueError, match="do not make the same records"):
+        timing.triangle_local_step(values, instants, triangles[:-1], TAU, PERIOD_PS)
+    with pytest.raises(ValueError, match="finite"):
+        timing.triangle_local_step(np.where(values > 0.3, np.nan, values), instants, triangles,
+                                   TAU, PERIOD_PS)
+    with pytest.raises(ValueError, match="not a Triangle"):
+        timing.triangle_local_step(values, instants, [(0.0, 1.0)] * 8, TAU, PERIOD_PS)
+
+
+# truth from quadrature sines
+
+def quadrature_passes(instants, frequency, passes, rng, offset=0.25, amplitude=0.1,
+                      gains=None, phases=None):
+    """Held values of every cell over several passes, a random phase reference a pass."""
+    cells = len(instants)
+    gains = np.ones(cells) if gains is None else gains
+    phases = np.zeros(cells) if phases is None else phases
+    reference = rng.uniform(0, 1e12 / frequency, passes)
+    angle = (2 * np.pi * frequency * 1e-12 * (instants[None, :] - reference[:, None])
+             - phases[None, :])
+    sine = offset + amplitude * gains * np.sin(angle)
+    cosine = offset + amplitude * gains * np.cos(angle)
+    return sine, cosine, reference
+
+
+def test_quadrature_instants_of_planted_cells(planted):
+    rng = np.random.default_rng(21)
+    truth = 1600.0 + np.concatenate([[0.0], np.cumsum(planted)[:-1]])
+    truth += rng.normal(0, 5, 16)
+    nominal = 1600.0 + 200.0 * np.arange(16)
+    gains = rng.uniform(0.9, 0.99, 16)
+    sine, cosine, reference = quadrature_passes(truth, 600e6, 6, rng, gains=gains)
+
+    result = timing.quadrature_instants(sine, cosine, 0.25, 600e6, reference, nominal,
+                                        amplitude=0.1)
+    np.testing.assert_allclose(result.instants_ps, truth, atol=1e-6)
+    np.testing.assert_allclose(result.spread_ps, 0, atol=1e-6)
+    np.testing.assert_allclose(timing.intervals_from_instants(result.instants_ps, PERIOD_PS),
+                               timing.intervals_from_instants(truth, PERIOD_PS), atol=1e-6)
+
+
+def test_quadrature_instants_average_noisy_passes_across_the_boundary():
+    rng = np.random.default_rng(22)
+    sine_period = 1e12 / 600e6
+    nominal = 200.0 * np.arange(16)
+    # cell 3 sits half a sine period from its nominal instant, less 2 ps
+    truth = nominal + rng.normal(0, 20, 16)
+    truth[3] = nominal[3] + sine_period / 2 - 2.0
+    sine, cosine, reference = quadrature_passes(truth, 600e6, 400, rng)
+    sine += rng.normal(0, 0.5e-3, sine.shape)
+    cosine += rng.normal(0, 0.5e-3, cosine.shape)
+
+    result = timing.quadrature_instants(sine, cosine, 0.25, 600e6, reference, nominal)
+    np.testing.assert_allclose(result.instants_ps, truth, atol=0.2)
+    # 0.5 mV on a 0.1 V sine of 1667 ps is about 1.3 ps a pass
+    assert np.all((result.spread_ps > 0.9) & (result.spread_ps < 1.8))
+
+
+def test_quadrature_conventions():
+    nominal = np.array([1000.0, 1200.0])
+    truth = np.array([1010.0, 1190.0])
+    rng = np.random.default_rng(23)
+    sine, cosine, reference = quadrature_passes(truth, 600e6, 3, rng)
+
+    # Swapped sine and cosine, or a reference of the wrong sign, mirror the phase,
+    # so passes of different reference disagree by tens of ps.
+    right = timing.quadrature_instants(sine, cosine, 0.25, 600e6, reference, nominal)
+    np.testing.assert_allclose(right.instants_ps, truth, atol=1e-6)
+    for wrong in (timing.quadrature_instants(cosine, sine, 0.25, 600e6, reference, nominal),
+                  timing.quadrature_instants(sine, cosine, 0.25, 600e6, -reference, nominal)):
+        assert np.all(wrong.spread_ps > 20)
+        assert not np.allclose(wrong.instants_ps, truth, atol=5.0)
+
+    # raw reads, or an offset left out, fail the amplitude check
+    with pytest.raises(ValueError, match="pass 0, cell 0: held sine of amplitude 0.3"):
+        timing.quadrature_instants(sine, cosine, 0.0, 600e6, reference, nominal,
+                                   amplitude=0.1)
+    with pytest.raises(ValueError, match="do not make the same passes"):
+        timing.quadrature_instants(sine, cosine[:2], 0.25, 600e6, reference, nominal)
