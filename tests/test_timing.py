@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ringsampler import records, timing
+from ringsampler import records, timing, voltage
 from ringsampler.triangle import Triangle
 
 PERIOD_PS = 3200.0
@@ -503,3 +503,29 @@ def test_quadrature_conventions():
                                    amplitude=0.1)
     with pytest.raises(ValueError, match="do not make the same passes"):
         timing.quadrature_instants(sine, cosine[:2], 0.25, 600e6, reference, nominal)
+
+
+def test_read_curves_from_three_levels_before_the_local_step(make_table, planted):
+    rng = np.random.default_rng(9)
+    curve = voltage.Curve(0.10 + rng.uniform(-0.02, 0.02, 16), rng.uniform(0.55, 0.65, 16),
+                          rng.uniform(-0.4, 0.4, 16))
+
+    def read(levels):
+        return curve.pedestal + curve.gain * levels + curve.curvature * levels ** 2
+
+    levels = np.repeat([0.15, 0.25, 0.35], 2)
+    dc = read(levels[:, None])
+
+    # The table holds each interval's rising and falling pairs at mirrored levels,
+    # so a read error even about mid-range cancels. A triangle 20 mV below the
+    # middle of the DC levels breaks that symmetry.
+    values, instants, triangles, _ = make_table(planted)
+    values = values - 0.02
+    triangles = [Triangle(t.turns_ps, t.low - 0.02, t.high - 0.02) for t in triangles]
+    errors = []
+    for calibration in (voltage.fit_curve(levels, dc), voltage.fit(levels, dc, ends_only=True)):
+        recovered = timing.triangle_local_step(voltage.correct(read(values), calibration),
+                                               instants, triangles, TAU, PERIOD_PS)
+        errors.append(timing.rms_error(recovered, planted))
+    assert errors[0] < 0.02
+    assert errors[1] > 1.0
