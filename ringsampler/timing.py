@@ -203,7 +203,7 @@ class Quadrature(NamedTuple):
 
 
 def quadrature_instants(sine, cosine, offset, frequency_hz, reference_ps, nominal_ps,
-                        amplitude=None):
+                        amplitude=None, cosine_reference_ps=None):
     """Each cell's effective sampling instant from two sines in quadrature.
 
     Pass n of the sine record writes offset + A sin(w (t - edge_n - reference))
@@ -217,9 +217,14 @@ def quadrature_instants(sine, cosine, offset, frequency_hz, reference_ps, nomina
     pass's edge, in ps) is taken within half a sine period of `nominal_ps`,
     then averaged over the passes. `spread_ps` is the rms over the passes.
 
+    Where the cosine passes have references of their own, they go in
+    `cosine_reference_ps`, and the cosine is first turned back to the sine's
+    reference. They must lie within a sixth of a sine period of the sine's
+    reference (modulo half a period), so that the two stay far from in phase.
+
     With `amplitude`, a cell whose held sine has under half that amplitude
     or over 1.2 times it is an error, because its values are then not a
-    quadrature pair.
+    quadrature pair. The check is made after the cosine is turned.
     """
     sine = np.atleast_2d(np.asarray(sine, dtype=float))
     cosine = np.atleast_2d(np.asarray(cosine, dtype=float))
@@ -234,8 +239,18 @@ def quadrature_instants(sine, cosine, offset, frequency_hz, reference_ps, nomina
     reference = np.broadcast_to(np.asarray(reference_ps, dtype=float).reshape(-1, 1),
                                 (len(sine), 1))
 
+    sine_period_ps = 1e12 / frequency_hz
     in_phase = sine - offset
     quadrature = cosine - offset
+    if cosine_reference_ps is not None:
+        # cos(u + d) = cos(u) cos(d) - sin(u) sin(d), with u on the sine's reference
+        shift = np.broadcast_to(np.asarray(cosine_reference_ps, dtype=float).reshape(-1, 1),
+                                (len(sine), 1))
+        turn = 2 * np.pi * (reference - shift) / sine_period_ps
+        if np.any(np.abs(np.cos(turn)) < 0.5):
+            raise ValueError("the cosine's references lie too near a quarter period from "
+                             "the sine's, so the two are nearly in phase")
+        quadrature = (quadrature + in_phase * np.sin(turn)) / np.cos(turn)
     if amplitude is not None:
         radius = np.hypot(in_phase, quadrature)
         bad = (radius < 0.5 * amplitude) | (radius > 1.2 * amplitude)
@@ -245,7 +260,6 @@ def quadrature_instants(sine, cosine, offset, frequency_hz, reference_ps, nomina
                              f"{radius[row, cell]:.4g} against {amplitude:.4g} at the input, "
                              "so the sine and cosine values do not belong together")
 
-    sine_period_ps = 1e12 / frequency_hz
     instants = reference + np.arctan2(in_phase, quadrature) / (2 * np.pi) * sine_period_ps
 
     # each pass within half a sine period of the nominal instant

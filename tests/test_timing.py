@@ -436,14 +436,12 @@ def test_garbled_triangle_records_are_errors(make_table, planted):
 # truth from quadrature sines
 
 def quadrature_passes(instants, frequency, passes, rng, offset=0.25, amplitude=0.1,
-                      gains=None, phases=None):
+                      gains=None, reference=None):
     """Held values of every cell over several passes, a random phase reference a pass."""
-    cells = len(instants)
-    gains = np.ones(cells) if gains is None else gains
-    phases = np.zeros(cells) if phases is None else phases
-    reference = rng.uniform(0, 1e12 / frequency, passes)
-    angle = (2 * np.pi * frequency * 1e-12 * (instants[None, :] - reference[:, None])
-             - phases[None, :])
+    gains = np.ones(len(instants)) if gains is None else gains
+    if reference is None:
+        reference = rng.uniform(0, 1e12 / frequency, passes)
+    angle = 2 * np.pi * frequency * 1e-12 * (instants[None, :] - reference[:, None])
     sine = offset + amplitude * gains * np.sin(angle)
     cosine = offset + amplitude * gains * np.cos(angle)
     return sine, cosine, reference
@@ -503,6 +501,31 @@ def test_quadrature_conventions():
                                    amplitude=0.1)
     with pytest.raises(ValueError, match="do not make the same passes"):
         timing.quadrature_instants(sine, cosine[:2], 0.25, 600e6, reference, nominal)
+
+
+def test_quadrature_with_cosine_passes_of_their_own_reference(planted):
+    rng = np.random.default_rng(24)
+    truth = 1600.0 + np.concatenate([[0.0], np.cumsum(planted)[:-1]])
+    nominal = 1600.0 + 200.0 * np.arange(16)
+    sine, _, reference = quadrature_passes(truth, 600e6, 5, rng)
+
+    # within a sixth of a period of the sine's, modulo half a period
+    sine_period = 1e12 / 600e6
+    cosine_reference = (reference + rng.integers(-3, 4, 5) * sine_period / 2
+                        + rng.uniform(-0.15, 0.15, 5) * sine_period)
+    _, cosine, _ = quadrature_passes(truth, 600e6, 5, rng, reference=cosine_reference)
+
+    result = timing.quadrature_instants(sine, cosine, 0.25, 600e6, reference, nominal,
+                                        amplitude=0.1, cosine_reference_ps=cosine_reference)
+    np.testing.assert_allclose(result.instants_ps, truth, atol=1e-6)
+
+    # as if on the sine's references, they are wrong
+    unturned = timing.quadrature_instants(sine, cosine, 0.25, 600e6, reference, nominal)
+    assert np.all(unturned.spread_ps > 5)
+
+    with pytest.raises(ValueError, match="nearly in phase"):
+        timing.quadrature_instants(sine, cosine, 0.25, 600e6, reference, nominal,
+                                   cosine_reference_ps=reference + sine_period / 4)
 
 
 def test_read_curves_from_three_levels_before_the_local_step(make_table, planted):
