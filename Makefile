@@ -1,12 +1,18 @@
 # ringsampler: build, main job and tests
-#   make        builds the logic and runs the channel at typical: a ramp written,
-#               read back, and the 16 intervals recovered
+#   make        sets up build/venv, builds the logic and runs the channel at
+#               typical: triangle records written, read back, and the 16
+#               intervals recovered
 #   make test   what CI runs: pytest, the logic's testbench, signoff on every
 #               configuration, then the pending list
 
-PYTHON ?= python3
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
+CORNER ?= tt
+
+# signoff starts the command benches as python3, which must be the venv's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/readout.mk
 
@@ -14,25 +20,30 @@ include mk/readout.mk
 
 all: main
 
-main: build/readout.vvp
-	$(SIGNOFF) sim signoff/ringsampler.toml ramp --corner tt
-	@cat build/signoff/ringsampler.sim.ramp/spec/ramp/tt/intervals.txt
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q numpy scipy pytest
+	touch $@
 
-test: build/readout.vvp pytest rtl-test signoff-run
+main: $(VENV)/ready build/readout.vvp
+	$(PYTHON) benches/ramp.py --corner $(CORNER)
+
+test: $(VENV)/ready build/readout.vvp pytest rtl-test signoff-run
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop make
-signoff-run: build/readout.vvp
+signoff-run: $(VENV)/ready build/readout.vvp
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
 # stop swept across one stage delay in the channel: every record must be whole
-stop-sweep: build/readout.vvp
+stop-sweep: $(VENV)/ready build/readout.vvp
 	$(PYTHON) benches/stopsweep.py
 
 clean:

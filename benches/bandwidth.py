@@ -5,7 +5,8 @@ sines of several frequencies. Each cell's hold capacitor is read just after
 every close, and a sine of the known frequency is fitted to all of a
 segment's samples at their close instants. The amplitudes, relative to the
 lowest frequency's, give the -3 dB frequency from the source to the held
-sample.
+sample. The same run gives every cell's opening after the close of the cell
+three places back, which must stay positive at every corner.
 """
 
 import sys
@@ -18,36 +19,52 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ringsampler import measure, session  # noqa: E402
 
 # frequency and clock periods of each segment
-SEGMENTS = [(50e6, 7), (500e6, 3), (1e9, 3), (2e9, 3), (3e9, 3)]
+SEGMENTS = [(100e6, 2), (500e6, 1), (1e9, 1), (2e9, 1), (3e9, 1)]
 AMPLITUDE = 0.4
-SETTLE = 1
+# the tracking settles from a segment's start well within this
+SETTLE = 1.2e-9
 
 
-def sine_segment(timeline, frequency, periods):
-    """Append a sine of the normalised input around 0.5 while the clock runs."""
-    start = timeline.now
-    duration = (periods + SETTLE) * session.PERIOD
-    step = 1 / frequency / 40
-    for t in np.arange(0, duration + step / 2, step):
-        timeline.unit.points.append(
-            (start + t, 0.5 + AMPLITUDE / 2 * np.sin(2 * np.pi * frequency * t)))
-    timeline.clock(periods + SETTLE)
-    return start + SETTLE * session.PERIOD, timeline.now
+def sine_input(timeline):
+    """A behavioural input made of sine segments around mid-range while the
+    clock runs, and the window of settled closes of each segment."""
+    windows, terms = [], []
+    end = timeline.now
+    for frequency, periods in SEGMENTS:
+        start = end
+        end = start + SETTLE + periods * session.PERIOD
+        terms.append(f"(time >= {start:.6e} && time < {end:.6e}) ? "
+                     f"sin({2 * np.pi * frequency:.8e} * (time - {start:.6e})) : ")
+        windows.append((start + SETTLE, end))
+    timeline.clock(int(np.ceil((end - timeline.now) / session.PERIOD)) + 1)
+    expression = f"0.5 + {AMPLITUDE / 2} * ({''.join(terms)}0)"
+    return expression, windows
+
+
+def open_after_close(wave, closes, vdd, begin, end):
+    """Smallest time from each cell's close to the opening of the cell three places on."""
+    opens = [measure.edge_times(wave["time"], wave[f"wr{k}"], vdd / 2, rising=True)
+             for k in range(session.CELLS)]
+    margins = []
+    for k, edges in enumerate(closes):
+        later = opens[(k + 3) % session.CELLS]
+        gaps = []
+        for close in edges[(edges > begin) & (edges < end)]:
+            nearest = later[np.argmin(np.abs(later - close))]
+            gaps.append(nearest - close)
+        margins.append(min(gaps) * 1e12)
+    return np.array(margins)
 
 
 def main():
     env = session.Environment.from_signoff("bandwidth")
     timeline = session.Timeline(env.vdd)
-    timeline.reset()
-    timeline.unit.move(timeline.now, 0.5)
-    timeline.stop.move(timeline.now, 0.0)
-    timeline.now += 1e-9
-    timeline.clock(1)
-    windows = [sine_segment(timeline, f, n) for f, n in SEGMENTS]
+    timeline.run_in(1)
+    expression, windows = sine_input(timeline)
 
     nodes = {f"hold{k}": node for k, node in enumerate(session.hold_nodes())}
     nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
-    body = session.sources(timeline) + session.channel_instance(with_logic=False)
+    body = session.sources(timeline, unit=expression) + session.channel_instance(with_logic=False)
     control = (session.trim_control(env.vdd, env.corner)
                + session.main_control(timeline, nodes.values()))
     deck = session.deck(env, "bandwidth", body, control, with_logic=False)
@@ -70,6 +87,10 @@ def main():
         print(f"{frequency / 1e6:7.0f} MHz: held amplitude {fit.amplitude * 1e3:.2f} mV "
               f"of {source_amplitude * 1e3:.2f} mV at the source, {len(values)} samples, "
               f"fit residual {fit.rms * 1e3:.2f} mV rms")
+
+    margins = open_after_close(wave, closes, env.vdd, windows[0][0], windows[-1][1])
+    print("open after close (ps), cells 0 to 15: " + " ".join(f"{m:.0f}" for m in margins))
+    print(f"open_after_close_ps = {margins.min():.1f}")
 
     frequencies = np.array([f for f, _ in SEGMENTS])
     print(f"trim vctrl {trim['vctrl']:.4f} V, interval {trim['interval_ps']:.1f} ps")

@@ -1,7 +1,7 @@
 """Power bench: mean supply power of the channel over ten clock periods of writing.
 
-The line runs at the trimmed vctrl with a mid-range input, after one pass
-that brings every window into step. The read side is idle, as it is while
+The line runs at the trimmed vctrl with a mid-range input, after two passes
+that bring every window into step. The read side is idle, as it is while
 writing, and the logic's own supply is not part of the channel.
 """
 
@@ -20,11 +20,7 @@ PERIODS = 10
 def main():
     env = session.Environment.from_signoff("power")
     timeline = session.Timeline(env.vdd)
-    timeline.reset()
-    timeline.unit.move(timeline.now, 0.5)
-    timeline.stop.move(timeline.now, 0.0)
-    timeline.now += 1e-9
-    timeline.clock(2)
+    timeline.run_in(2)
     start = timeline.now
     timeline.clock(PERIODS)
     end = timeline.now
@@ -32,10 +28,11 @@ def main():
     body = session.sources(timeline) + session.channel_instance(with_logic=False)
     control = (session.trim_control(env.vdd, env.corner) + f"""
 save i(vdd)
-tran 100p {end:.6e} 0 10n uic
+tran 100p {end:.6e} 0 {session.MAX_STEP:.1e}
 meas tran supply avg i(vdd) from={start:.6e} to={end:.6e}
 let write_mw = -supply * {env.vdd} * 1e3
 echo "write_mw = $&write_mw"
+rusage totiter traniter tranpoints trantime
 """)
     deck = session.deck(env, "power", body, control, with_logic=False)
     log = session.run(env, deck)

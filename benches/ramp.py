@@ -1,11 +1,12 @@
-"""Ramp bench: the channel writes rising and falling ramps, reads them back, and
-the local step recovers the 16 intervals, which are held against the effective
-intervals of the same session.
+"""Ramp bench: the channel writes triangle records, reads them back, and the local
+step recovers the 16 intervals, which are held against the effective intervals
+of the same session.
 
-Each ramp runs for a period before its record. The first pass of every record
-writes a flat level, which gives each cell's held value at both ends of the
-range on its own hold capacitor. The effective sampling instant of a cell is
-where the source's ramp equals the input that its held value stands for.
+Three DC records give each cell's read curve, and eight triangle records from
+the table in ringsampler.triangle put every interval on two rising and two
+falling slopes. The truth does not come from the triangles: two settled 600 MHz
+sines in quadrature are written in the same run but not read, and each cell's
+hold capacitor gives its phase, and so its effective instant.
 """
 
 import sys
@@ -15,108 +16,123 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ringsampler import records, session, timing  # noqa: E402
+from ringsampler import session, timing, triangle, voltage  # noqa: E402
 
-RISING = [2, 6, 10, 14]
-FALLING = [4, 8, 12, 0]
+# cell k closes about 1.6 ns plus k stages after the clock edge of its pass
+DELAYS_PS = 1600.0 + session.TARGET_PS * np.arange(session.CELLS)
+# tracking time constant at tt, from the bandwidth bench's held sines
+TAU_PS = 55.0
+DC_LEVELS = [0.0, 0.5, 1.0]
+HOLD_LEVEL = 0.5
 
-
-def held_lines(wave, closes, timeline):
-    """Each cell's held value against the normalised input, from the flat first
-    pass of every record: rising records start at 0, falling ones at 1."""
-    low, high = [], []
-    for record in timeline.records:
-        first = record["edges"][0]
-        values = []
-        for k, edges in enumerate(closes):
-            when = edges[(edges > first) & (edges < first + 2 * session.PERIOD)][0]
-            values.append(np.interp(when + 100e-12, wave["time"], wave[f"hold{k}"]))
-        (low if record["slope"] > 0 else high).append(values)
-    offset = np.mean(low, axis=0)
-    return offset, np.mean(high, axis=0) - offset
+# quadrature sines: frequency, half amplitude of the normalised input, passes
+SINE_HZ = 600e6
+SINE_AMPLITUDE = 0.2
+SINE_PASSES = 3
+# each sine starts this long before its first pass's edge, so cell 0 has settled
+SINE_LEAD = 0.8e-9
 
 
-def instants(wave, closes, timeline, offset, gain):
-    """Effective instants of every cell, relative to the clock edge of its own pass.
+def quadrature_input(timeline):
+    """Write a sine and then a cosine of one phase reference, pass by pass.
 
-    A cell's held value, less its pedestal line, gives the input it sampled, and
-    the instant is where the source's ramp had that value. The source is a clean
-    straight line, while vtrk carries the small kicks of every switching cell.
+    Returns the behavioural input, which falls back to the timeline's own
+    piecewise-linear one outside the sines, and the two segments' pass edges.
     """
-    t = wave["time"]
-    per_record = []
-    for record in timeline.records:
-        start, end, first_level, last_level = record["ramp"]
-        theta = []
-        for k, edges in enumerate(closes):
-            when = session.last_close(edges, record["stop_time"] + 2 * session.PERIOD)
-            held = np.interp(when + 100e-12, t, wave[f"hold{k}"])
-            level = (held - offset[k]) / gain[k]
-            effective = start + (level - first_level) / (last_level - first_level) * (end - start)
-            # cell k closes about 1.6 ns plus k stages after the edge of its own pass
-            expected = 1.6e-9 + k * session.TARGET_PS * 1e-12
-            edge = min(record["edges"], key=lambda e: abs(when - e - expected))
-            theta.append(effective - edge)
-        per_record.append(theta)
-    return np.mean(per_record, axis=0) * 1e12
+    timeline.run_in(1)
+    sine_edges = timeline.clock(SINE_PASSES)
+    cosine_edges = timeline.clock(SINE_PASSES)
+    timeline.stop.move(timeline.now, 1.0)
+    timeline.clock(1)
+    timeline.now += session.PERIOD
+
+    omega = 2 * np.pi * SINE_HZ
+    terms = []
+    for edges, function in ((sine_edges, "sin"), (cosine_edges, "cos")):
+        begin = edges[0] - SINE_LEAD
+        end = edges[-1] + session.PERIOD - SINE_LEAD
+        terms.append(f"(time >= {begin:.6e} && time < {end:.6e}) ? "
+                     f"0.5 + {SINE_AMPLITUDE} * {function}({omega:.8e} * (time - {edges[0]:.6e})) : ")
+    return "".join(terms) + "v(unitpwl)", sine_edges, cosine_edges
+
+
+def settled_passes(edges):
+    """Passes whose every cell closes inside its sine's segment."""
+    end = edges[-1] + session.PERIOD - SINE_LEAD
+    return [edge for edge in edges if edge + (DELAYS_PS[-1] + 300) * 1e-12 < end]
+
+
+def held_after(wave, closes, when, cell, after=150e-12):
+    """Hold voltage of `cell` just after its close nearest to `when`."""
+    edges = closes[cell]
+    close = edges[np.argmin(np.abs(edges - when))]
+    return np.interp(close + after, wave["time"], wave[f"hold{cell}"])
 
 
 def main():
-    env = session.Environment.from_signoff("ramp")
+    env = session.Environment.for_bench("ramp")
     timeline = session.Timeline(env.vdd)
-    timeline.reset()
-    for aim in RISING:
-        timeline.record("ramp", slope=1, hold_level=0.5, stop_cell=aim)
-    for aim in FALLING:
-        timeline.record("ramp", slope=-1, hold_level=0.5, stop_cell=aim)
+    expression, sine_edges, cosine_edges = quadrature_input(timeline)
+    for level, aim in zip(DC_LEVELS, (9, 3, 12)):
+        timeline.record("dc", level=level, hold_level=HOLD_LEVEL, stop_cell=aim)
+    table = triangle.record_table(DELAYS_PS, low=0.0, high=1.0, period_ps=session.PERIOD * 1e12)
+    for entry in table:
+        shape = [(when * 1e-12, level) for when, level in entry.triangle.points()]
+        timeline.record("shape", shape=shape, stop_cell=entry.stop, hold_level=HOLD_LEVEL)
+    wave, (vctrl, low, high, interval) = session.record_session(env, timeline, "ramp",
+                                                                unit=expression)
 
-    nodes = {"out": "out", "valid": "valid", "vtrk": "xch.vtrk"}
-    nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
-    nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})
-    nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
-    vctrl, low, high, interval = session.trimmed(env, timeline, "ramp")
-    body = (session.sources(timeline, probe=False, vctrl=vctrl, low=low, high=high)
-            + session.channel_instance())
-    deck = session.deck(env, "ramp", body, session.main_control(timeline, nodes.values()))
-    session.run(env, deck)
-    wave = session.load(env, nodes.keys())
-
-    # read back, and keep the records as a sample file
-    volts, stops, valid = [], [], []
+    # read back
+    reads, stops, valid = [], [], []
     for record in timeline.records:
         values, stop, ok = session.reads(wave, record, env.vdd)
-        volts.append(values)
+        reads.append(values)
         stops.append(stop)
         valid.append(ok)
-    samples = records.Records(cells=session.CELLS, period_ps=session.PERIOD * 1e12,
-                              order="index", stop=np.array(stops), valid=np.array(valid),
-                              volts=np.array(volts))
-    records.write(env.folder / "ramp_records.txt", samples)
+    reads = np.array(reads)
+    dc = slice(0, len(DC_LEVELS))
+    print(f"trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
+    print(f"stop cells {stops}, aimed at {[r['aim'] for r in timeline.records]}")
+    print("time points " + ", ".join(f"{phase} {count}" for phase, count
+                                     in session.phase_points(wave, timeline).items()))
     if not all(valid):
-        print(f"records not valid: stop cells {stops}, valid {valid}", file=sys.stderr)
+        print(f"records not valid: {valid}", file=sys.stderr)
         return 1
 
-    # local step from the read values
-    rising = len(RISING)
-    recovered = timing.local_step(
-        samples.volts[:rising],
-        samples.volts[rising:],
-        session.PERIOD * 1e12, stop_cells=(stops[:rising], stops[rising:]))
+    # local step on the triangle records, each read through its own cell's curve
+    read_curve = voltage.fit_curve(DC_LEVELS, reads[dc])
+    values = voltage.correct(reads[len(DC_LEVELS):], read_curve)
+    instants = [triangle.nominal_instants(stop, DELAYS_PS, session.PERIOD * 1e12)
+                for stop in stops[len(DC_LEVELS):]]
+    triangles = [entry.triangle for entry in table]
+    recovered = timing.triangle_local_step(values, instants, triangles, TAU_PS,
+                                           session.PERIOD * 1e12)
 
-    # effective intervals of the same session from the hold capacitors
+    # effective instants from the quadrature sines on the hold capacitors
     closes = session.closes(wave, env.vdd)
-    offset, gain = held_lines(wave, closes, timeline)
-    theta = instants(wave, closes, timeline, offset, gain)
-    true = timing.intervals_from_instants(theta, session.PERIOD * 1e12)
+    holds = np.array([[held_after(wave, closes, record["stop_time"] - session.PERIOD, k)
+                       for k in range(session.CELLS)] for record in timeline.records[dc]])
+    hold_curve = voltage.fit_curve(DC_LEVELS, holds)
+    sampled = {}
+    for name, edges in (("sine", sine_edges), ("cosine", cosine_edges)):
+        raw = [[held_after(wave, closes, edge + DELAYS_PS[k] * 1e-12, k)
+                for k in range(session.CELLS)] for edge in settled_passes(edges)]
+        sampled[name] = voltage.correct(np.array(raw), hold_curve)
+    # both sines are referred to their first edge, so pass n of either lies n periods on
+    references = [(sine_edges[0] - edge) * 1e12 for edge in settled_passes(sine_edges)]
+    quadrature = timing.quadrature_instants(sampled["sine"], sampled["cosine"], 0.5, SINE_HZ,
+                                            references, DELAYS_PS, amplitude=SINE_AMPLITUDE)
+    true = timing.intervals_from_instants(quadrature.instants_ps, session.PERIOD * 1e12)
     error = timing.rms_error(recovered, true)
+    raw_error = timing.rms_error(np.full(session.CELLS, session.TARGET_PS), true)
 
-    lines = [f"trim vctrl {vctrl:.4f} V, mean interval {interval:.1f} ps",
-             f"stop cells {stops}",
-             "cell  recovered_ps  effective_ps"]
-    lines += [f"{k:4d}  {recovered[k]:12.2f}  {true[k]:12.2f}" for k in range(session.CELLS)]
+    lines = ["cell  recovered_ps  effective_ps  instant_ps  spread_ps"]
+    lines += [f"{k:4d}  {recovered[k]:12.2f}  {true[k]:12.2f}  {quadrature.instants_ps[k]:10.1f}"
+              f"  {quadrature.spread_ps[k]:9.2f}" for k in range(session.CELLS)]
     summary = "\n".join(lines)
     (env.folder / "intervals.txt").write_text(summary + "\n")
     print(summary)
+    print(f"raw_err_ps = {raw_error:.3f}")
     print(f"interval_err_ps = {error:.3f}")
     return 0
 

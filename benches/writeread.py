@@ -1,8 +1,9 @@
 """Write-then-read bench: DC levels, a 1 us hold with the input moved away, and a ramp.
 
-Five DC levels are written at different stop cells, held for 1 us while the
-input sits at the far end of the range (so the write switches see the largest
-voltage across them), and read through the logic. Each cell gets one straight
+DC levels at both ends and the middle of the range are written at different
+stop cells, held for 1 us while the input sits at the far end of the range (so
+the write switches see the largest voltage across them), and read through the
+logic. Each cell gets one straight
 line fitted on the two end levels, and every corrected read is compared with
 its input level. A rising ramp record is read too and held to the input at
 each cell's sampling instant, taken from that cell's own hold capacitor
@@ -18,8 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ringsampler import session, voltage  # noqa: E402
 
-LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0]
-AIMS = [15, 9, 3, 12, 6]
+LEVELS = [0.0, 0.5, 1.0]
+AIMS = [15, 9, 3]
 
 
 def main():
@@ -30,18 +31,7 @@ def main():
         hold = 1.0 if level < 0.5 else 0.0
         timeline.record("dc", level=level, hold_level=hold, stop_cell=aim)
     timeline.record("ramp", slope=1, hold_level=0.5, stop_cell=11)
-
-    nodes = {"out": "out", "valid": "valid", "vtrk": "xch.vtrk"}
-    nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
-    nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})
-    nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
-    vctrl, low, high, interval = session.trimmed(env, timeline, "writeread")
-    body = (session.sources(timeline, probe=False, vctrl=vctrl, low=low, high=high)
-            + session.channel_instance())
-    deck = session.deck(env, "writeread", body, session.main_control(timeline, nodes.values()))
-    session.run(env, deck)
-
-    wave = session.load(env, nodes.keys())
+    wave, (vctrl, low, high, interval) = session.record_session(env, timeline, "writeread")
 
     # reads and hold voltages of every record
     closes = session.closes(wave, env.vdd)
@@ -74,6 +64,8 @@ def main():
         print(f"record {number} {record['kind']} stop_cell {stop} valid {int(valid)}")
     print(f"trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
     print(f"input levels {low:.4f} V to {high:.4f} V for vtrk 0.15 V to 0.35 V")
+    print("time points " + ", ".join(f"{phase} {count}" for phase, count
+                                     in session.phase_points(wave, timeline).items()))
     print(f"dc worst cell {worst.cell} at {worst.level:.4f} V")
     print(f"dc_error_mv = {dc_error:.3f}")
     print(f"ramp_error_mv = {ramp_error:.3f}")

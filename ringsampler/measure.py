@@ -285,8 +285,27 @@ def error_lines(text):
             if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
 
 
-def run_ngspice(deck_path, run_dir, ngspice="ngspice"):
-    """Run one deck with `ngspice -b` in run_dir and return its log."""
+# a value cut off at the end of what has been written so far has no blank after it
+REFERENCE = re.compile(rb"Reference value\s*:\s*(\S+)\s")
+
+
+def latest_reference(text):
+    """The last simulated time that ngspice reported in a stretch of its log, or None."""
+    found = REFERENCE.findall(text)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError:
+        return None
+
+
+def run_ngspice(deck_path, run_dir, ngspice="ngspice", progress=None, poll=2.0):
+    """Run one deck with `ngspice -b` in run_dir and return its log.
+
+    With `progress`, the log is read every `poll` seconds as it grows, and
+    progress(time) is called with the latest simulated time it reports.
+    """
     deck = Path(deck_path).resolve()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -295,8 +314,24 @@ def run_ngspice(deck_path, run_dir, ngspice="ngspice"):
     # the log goes to a file as it grows, so a long run can be watched
     log_path = run_dir / f"{deck.stem}.log"
     with open(log_path, "w") as log_file:
-        result = subprocess.run([ngspice, "-b", str(deck)], cwd=run_dir,
-                                stdout=log_file, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen([ngspice, "-b", str(deck)], cwd=run_dir,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        if progress is None:
+            process.wait()
+        else:
+            with open(log_path, "rb") as reader:
+                while True:
+                    try:
+                        process.wait(timeout=poll)
+                        finished = True
+                    except subprocess.TimeoutExpired:
+                        finished = False
+                    when = latest_reference(reader.read())
+                    if when is not None:
+                        progress(when)
+                    if finished:
+                        break
+    result = process
     log = log_path.read_text(errors="replace")
     errors = error_lines(log)
     if result.returncode != 0 or errors:

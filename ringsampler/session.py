@@ -3,11 +3,12 @@
 A bench builds a Timeline of records, turns it into piecewise-linear sources,
 and runs one deck that first finds the input levels and trims vctrl by a
 secant on single clock edges, then runs every record in one transient. All
-figures then come from the same mismatch draw.
+figures then come from the same mismatch draw. Every analysis starts from
+the channel's operating point, so no session spends time settling.
 """
 
 import os
-import shutil
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,13 +23,23 @@ EDGE = 40e-12
 LOGIC_EDGE = 100e-12
 HOLD = 1e-6
 TARGET_PS = 200.0
-# Every transient starts from 0 V with the supply ramping over 20 ns, because a cold
-# operating point of the latches and the starved line does not converge. The
-# bias and the read amplifier then need this long to settle.
-SETTLE = 0.3e-6
-PROBE_EDGE = 30e-9
-LEVEL_SWEEP = (0.5, 1.3, 60e-9)
+# Transients start from the operating point with rst and stop high and clk low,
+# which dynamic gmin stepping finds in about 600 iterations at every corner.
+# The timeline starts after the level search and the trim probes, whose runs
+# would otherwise take every corner of its sources as a breakpoint.
+START = 45e-9
+PROBE_EDGE = 1e-9
+PROBE_END = 8e-9
+# input swept from 0.5 V to 1.3 V in 40 ns: vtrk lags the sweep by under 1 mV
+LEVEL_SWEEP = (0.5, 1.3, 40e-9)
 RELEASE_WAIT = 10e-9
+# rclk is a free-running sine whose rising mid-supply crossings lie on this
+# grid; a sine has no corners, so the read takes far fewer time points than
+# with a piecewise-linear clock
+RCLK_PHASE = RCLK / 4
+# The largest time step. The logic's input bridge sees rclk only at time
+# points, and under 6.25 ns no half cycle is skipped.
+MAX_STEP = 5e-9
 
 # held range at vtrk; the input levels that give it are found per session
 VTRK_LOW = 0.15
@@ -59,6 +70,19 @@ class Environment:
             raise SystemExit(f"{name}: {missing} is not set; run it through signoff") from None
         return cls(header, netlist, folder, vdd, os.environ.get("SIGNOFF_CORNER", "?"))
 
+    @classmethod
+    def for_bench(cls, name, arguments=None):
+        """signoff's environment, or a stand-alone run's from `--corner C` (make targets)."""
+        arguments = sys.argv[1:] if arguments is None else arguments
+        if "SIGNOFF_HEADER" in os.environ:
+            return cls.from_signoff(name)
+        corner = "tt"
+        if arguments[:1] == ["--corner"] and len(arguments) == 2:
+            corner = arguments[1]
+        elif arguments:
+            raise SystemExit(f"{name}: usage: {name}.py [--corner C]")
+        return standalone(name, corner)
+
 
 @dataclass
 class Source:
@@ -85,6 +109,13 @@ class Source:
         self.points.append((time, last))
         self.points.append((time + duration, value))
 
+    def to(self, time, value):
+        """A straight line from the last point to this one."""
+        last_time, _ = self.points[-1]
+        if time < last_time:
+            raise ValueError(f"point at {time:g} before {last_time:g}")
+        self.points.append((time, value))
+
     def pwl(self, scale=1.0):
         return " ".join(f"{t:.6e} {v * scale:.6g}" for t, v in self.points)
 
@@ -99,10 +130,10 @@ class Timeline:
         self.rst = Source(1.0)
         self.rst_n = Source(0.0)
         self.start = Source(0.0)
-        self.rclk = Source(0.0)
         self.unit = Source(0.0)
-        self.now = SETTLE
+        self.now = START
         self.records = []
+        self.milestones = []
 
     def clock(self, periods):
         """Run clk for whole periods from now; returns the rising edges."""
@@ -115,10 +146,17 @@ class Timeline:
         return edges
 
     def rclock(self, cycles):
-        for _ in range(cycles):
-            self.rclk.move(self.now, 1.0, LOGIC_EDGE)
-            self.rclk.move(self.now + RCLK / 2, 0.0, LOGIC_EDGE)
-            self.now += RCLK
+        """Let rclk run for whole cycles from the next rising edge on."""
+        self.now = next_rclk_edge(self.now)
+        self.now += cycles * RCLK
+
+    def run_in(self, periods, level=0.5):
+        """Reset, then write a steady input with stop released and the clock running."""
+        self.reset()
+        self.unit.move(self.now, level)
+        self.stop.move(self.now, 0.0)
+        self.now += 1e-9
+        self.clock(periods)
 
     def reset(self):
         """Clear parities and wrap with stop high and the clock running."""
@@ -129,20 +167,26 @@ class Timeline:
         self.now += 1e-9
         self.rst_n.move(self.now, 1.0)
 
-    def record(self, kind, level=0.5, hold_level=None, stop_cell=15, slope=1):
+    def record(self, kind, level=0.5, hold_level=None, stop_cell=15, slope=1, shape=None):
         """Write one record and read it back.
 
-        kind is "dc" (input at `level`) or "ramp" (rising for slope 1, falling
-        for -1). The first pass writes a flat level, and a ramp then runs for
-        a period before the record and through it. After the record closes
-        the input moves to hold_level.
+        kind is "dc" (input at `level`), "ramp" (rising for slope 1, falling
+        for -1) or "shape", whose input runs through the (time, level) points
+        of `shape`, times in seconds from the clock edge of the record's last
+        pass. The first pass writes a flat level, and a ramp then runs for a
+        period before the record and through it. After the record closes the
+        input moves to hold_level.
         """
         self.rst.move(self.now, 1.0)
         self.now += 2e-9
         self.rst.move(self.now, 0.0)
         self.now += 1e-9
-        start_level = level if kind == "dc" else (0.0 if slope > 0 else 1.0)
+        if kind == "shape":
+            start_level = shape[0][1]
+        else:
+            start_level = level if kind == "dc" else (0.0 if slope > 0 else 1.0)
         self.unit.move(self.now, start_level, 200e-12)
+        settled = self.now + 200e-12
         # Stop is released with the clock idle, so arming ripples through all
         # the open latches from cell 0 before the first edge, and the first
         # pass is whole. The wait also lets the buffer settle at the new level.
@@ -150,9 +194,10 @@ class Timeline:
         self.stop.move(self.now, 0.0)
         self.now += RELEASE_WAIT
         edges = self.clock(1)
-        # a ramp's record pass is the fourth, so the ramp's lead-in period
-        # starts after the flat first pass has closed
-        edges += self.clock(1 if kind == "dc" else 3)
+        # A ramp's record pass is the fourth, so the ramp's lead-in period
+        # starts after the flat first pass has closed. A shape's record pass is
+        # the third: what the first pass holds is overwritten anyway.
+        edges += self.clock({"dc": 1, "ramp": 3, "shape": 2}[kind])
         record_edge = edges[-1]
         # Aim between the arm decisions of stop_cell and the next cell: an arm
         # tap rises about 0.26 ns plus a stage for each cell after the edge, the
@@ -166,35 +211,51 @@ class Timeline:
             ramp_start = first - PERIOD
             ramp_end = last + 0.3e-9
             self.unit.ramp(ramp_start, 1.0 - start_level, ramp_end - ramp_start)
+        if kind == "shape":
+            if record_edge + shape[0][0] < settled:
+                raise ValueError("the shape starts before its record")
+            self.unit.to(record_edge + shape[0][0], start_level)
+            for when, value in shape[1:]:
+                self.unit.to(record_edge + when, value)
         self.stop.move(stop_time, 1.0)
         edges += self.clock(1)
         self.now += PERIOD
         if hold_level is not None:
             self.unit.move(self.now, hold_level, 200e-12)
         record = {"kind": kind, "level": level, "hold_level": hold_level, "slope": slope,
-                  "edges": edges, "stop_time": stop_time, "aim": stop_cell}
+                  "edges": edges, "stop_time": stop_time, "aim": stop_cell,
+                  "record_edge": record_edge}
         if kind == "ramp":
             record["ramp"] = (ramp_start, ramp_end, start_level, 1.0 - start_level)
-        self.now = stop_time + HOLD
+        self.now = next_rclk_edge(stop_time + HOLD)
         record["read_start"] = self.now
         self.start.move(self.now - 3e-9, 1.0, LOGIC_EDGE)
         self.rclock(1)
         self.start.move(self.now, 0.0, LOGIC_EDGE)
         self.rclock(4 * CELLS + 2)
         record["read_end"] = self.now
+        number = len(self.records)
+        self.milestones += [(stop_time + PERIOD, f"record {number} ({kind}) written"),
+                            (record["read_end"], f"record {number} read")]
         self.now += 5e-9
         self.records.append(record)
         return record
 
 
-def sample_times(record):
-    """The ADC takes out on the falling rclk edge of each cell's fourth cycle.
+def next_rclk_edge(time):
+    """First rising rclk edge at or after `time`."""
+    return RCLK_PHASE + np.ceil((time - RCLK_PHASE) / RCLK - 1e-9) * RCLK
 
-    The first rclk cycle of a read only latches start, so cell k's cycles are
-    1 + 4k to 4 + 4k.
+
+def sample_times(record):
+    """The ADC takes out on the falling rclk edge of each cell's second read cycle.
+
+    The edge at read_start latches start, and cell k's cycles then begin at
+    edges 4k (bus reset from the falling edge), 4k + 1 (idle), 4k + 2 and
+    4k + 3 (read switch closed until edge 4k + 4).
     """
     first = record["read_start"]
-    return np.array([first + (1 + 4 * k + 3) * RCLK + RCLK / 2 for k in range(CELLS)])
+    return np.array([first + (4 * k + 3) * RCLK + RCLK / 2 for k in range(CELLS)])
 
 
 def channel_instance(with_logic=True):
@@ -211,27 +272,32 @@ def channel_instance(with_logic=True):
     return lines
 
 
-def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0):
-    """Bench sources. Every control reaches the chip through 50 ohm."""
+def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0, unit=None):
+    """Bench sources. Every control reaches the chip through 50 ohm.
+
+    `unit` replaces the timeline's piecewise-linear input with a behavioural
+    expression of `time` and v(unitpwl), the piecewise-linear one, for
+    stimuli that should put no breakpoints in the run.
+    """
     vdd = timeline.vdd
     lines = [
-        "* supply ramp with a corner every nanosecond, which keeps the steps short there",
-        "Vdd vdd 0 pwl(" + " ".join(f"{k}n {{vdd*{k}/20}}" for k in range(21)) + ")",
+        f"Vdd vdd 0 {vdd}",
         f"Vctrl vctrl 0 {vctrl:.6f}",
         "* input levels for vtrk 0.15 V and 0.35 V, set by the level search",
         f"Vlo lo 0 {low:.6f}",
         f"Vhi hi 0 {high:.6f}",
-        f"Vunit unit 0 pwl({timeline.unit.pwl()})",
-        "* a slow ramp for the level search, while probing",
-        f"Vsweep sweep 0 pwl(0 {LEVEL_SWEEP[0]} {SETTLE:.4e} {LEVEL_SWEEP[0]} "
-        f"{SETTLE + LEVEL_SWEEP[2]:.4e} {LEVEL_SWEEP[1]})",
+        f"Vunitpwl unitpwl 0 pwl({timeline.unit.pwl()})",
+        f"Bunit unit 0 v={unit if unit is not None else 'v(unitpwl)'}",
+        "* a slow ramp for the level search",
+        f"Vsweep sweep 0 pwl(0 {LEVEL_SWEEP[0]} {LEVEL_SWEEP[2]:.4e} {LEVEL_SWEEP[1]})",
         "Bin ins 0 v=v(probe)*v(sweep)+(1-v(probe))*(v(lo)+(v(hi)-v(lo))*v(unit))",
         "Rin ins in 50",
         "* clock: the main timeline, or a single edge held high while probing",
         f"Vclkm clkm 0 pwl({timeline.clk.pwl(vdd)})",
         f"Vclkp clkp 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + EDGE:.4e} {vdd})",
         f"Vprobe probe 0 {1 if probe else 0}",
-        "Bclk clks 0 v=v(probe)*v(clkp)+(1-v(probe))*v(clkm)",
+        f"Vedge edge 0 {1 if probe else 0}",
+        "Bclk clks 0 v=v(edge)*v(clkp)+(1-v(edge))*v(clkm)",
         "Rclk clks clk 50",
         f"Vstop stops 0 pwl({timeline.stop.pwl(vdd)})",
         "Rstop stops stop 50",
@@ -239,7 +305,8 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0):
         "Rrst rsts rst 50",
         f"Vrstn rst_n 0 pwl({timeline.rst_n.pwl(vdd)})",
         f"Vstart start 0 pwl({timeline.start.pwl(vdd)})",
-        f"Vrclk rclk 0 pwl({timeline.rclk.pwl(vdd)})",
+        "* rclk reaches only the logic's input bridge, which makes its edges",
+        f"Vrclk rclk 0 sin({vdd / 2} {vdd / 2} {1 / RCLK:.6g} 0 0 {-360 * RCLK_PHASE / RCLK:.6g})",
     ]
     return lines
 
@@ -252,14 +319,13 @@ def trim_control(vdd, corner="tt", tap_first="xch.xcore.xdl.t6", tap_last="xch.x
                  probes=6):
     """Level search, then a secant on log(interval) over single clock edges.
 
-    The first probe also sweeps the input slowly once the bias has settled, to
-    find the input levels that put vtrk at 0.15 V and 0.35 V. The interval is
-    the mean stage delay between the closing taps of cells 0 and 15; at most
-    `probes` runs. Results are left in vctrl, Vlo and Vhi and printed as
-    levels and trim lines. Every variable lives in the const plot, since each
-    tran opens a plot of its own.
+    The level search sweeps the input slowly with the clock idle, to find
+    the levels that put vtrk at 0.15 V and 0.35 V. The interval is the mean stage delay
+    between the closing taps of cells 0 and 15; at most `probes` runs. Results
+    are left in vctrl, Vlo and Vhi and printed as levels and trim lines.
+    Every variable lives in the const plot, since each analysis opens a plot
+    of its own.
     """
-    duration = LEVEL_SWEEP[2]
     start = TRIM_START.get(corner, 0.6)
     return f"""
 setplot const
@@ -274,10 +340,13 @@ let xb = 0
 let ya = 0
 let yb = 0
 alter vprobe dc = 1
+alter vedge dc = 0
 alter vctrl dc = {start}
-tran 5p {SETTLE + duration + 2e-9:.4e} 0 200p uic
-meas tran inlo find v(ins) when v(xch.vtrk)={VTRK_LOW} rise=1 td={SETTLE:.4e}
-meas tran inhi find v(ins) when v(xch.vtrk)={VTRK_HIGH} rise=1 td={SETTLE:.4e}
+tran 100p {LEVEL_SWEEP[2]:.4e} 0 1n
+meas tran inlo find v(sweep) when v(xch.vtrk)={VTRK_LOW} rise=1
+meas tran inhi find v(sweep) when v(xch.vtrk)={VTRK_HIGH} rise=1
+alter vprobe dc = 0
+alter vedge dc = 1
 alter vlo dc = $&inlo
 alter vhi dc = $&inhi
 echo "levels in_low $&inlo in_high $&inhi"
@@ -298,12 +367,10 @@ while const.count < {probes}
       let const.x = 1.0
     end
   end
-  if const.count > 0
-    alter vctrl dc = $&const.x
-    tran 5p {PROBE_EDGE + 12e-9:.4e} 0 200p uic
-  end
-  meas tran ta when v({tap_first})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
-  meas tran tb when v({tap_last})={vdd / 2} rise=1 td={PROBE_EDGE - 1e-9:.4e}
+  alter vctrl dc = $&const.x
+  tran 5p {PROBE_END:.4e} 0 200p
+  meas tran ta when v({tap_first})={vdd / 2} rise=1 td={PROBE_EDGE:.4e}
+  meas tran tb when v({tap_last})={vdd / 2} rise=1 td={PROBE_EDGE:.4e}
   let const.y = (tb - ta) / 15 * 1e12
   let const.xs[const.count] = const.x
   let const.ys[const.count] = const.y
@@ -314,8 +381,9 @@ while const.count < {probes}
   end
 end
 alter vctrl dc = $&const.x
-alter vprobe dc = 0
+alter vedge dc = 0
 echo "trim vctrl $&const.x interval_ps $&const.y probes $&const.count"
+rusage totiter traniter tranpoints trantime
 """
 
 
@@ -342,7 +410,8 @@ def deck(env, title, body, control, with_logic=True):
     if with_logic:
         prepare_logic(folder)
         lines.append(f".include {folder / 'readout.sp'}")
-    lines += [".option method=gear reltol=1e-3"]
+    # KLU gave the same time points as the default solver and ran 12 % faster
+    lines += [".option method=gear reltol=1e-3 klu"]
     lines += body
     lines += [".control", "set wr_singlescale"]
     lines += [control, ".endc", ".end"]
@@ -351,8 +420,18 @@ def deck(env, title, body, control, with_logic=True):
     return path
 
 
-def run(env, path):
-    return measure.run_ngspice(path, env.folder)
+def run(env, path, milestones=()):
+    """Run a deck; each (simulated time, line) of `milestones` is printed as
+    the run passes that time, so a long run shows how far it has got."""
+    waiting = sorted(milestones)
+
+    def progress(when):
+        while waiting and when >= waiting[0][0]:
+            print(waiting.pop(0)[1], flush=True)
+
+    log = measure.run_ngspice(path, env.folder, progress=progress if waiting else None)
+    progress(float("inf"))
+    return log
 
 
 def find(log, key):
@@ -377,8 +456,9 @@ def main_control(timeline, vectors, name="main"):
     saved = " ".join(f"v({v})" for v in vectors)
     return f"""
 save {saved}
-tran 100p {timeline.now:.6e} 0 10n uic
+tran 100p {timeline.now:.6e} 0 {MAX_STEP:.1e}
 wrdata {name}.txt {saved}
+rusage totiter traniter tranpoints trantime
 """
 
 
@@ -431,6 +511,43 @@ def trimmed(env, timeline, title):
     levels = find(log, "levels")
     trim = find(log, "trim")
     return trim["vctrl"], levels["in_low"], levels["in_high"], trim["interval_ps"]
+
+
+def channel_nodes():
+    """What the record benches keep of a run: the output, the logic's word, vtrk,
+    and every cell's hold node and write gate."""
+    nodes = {"out": "out", "valid": "valid", "vtrk": "xch.vtrk"}
+    nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
+    nodes.update({f"hold{k}": node for k, node in enumerate(hold_nodes())})
+    nodes.update({f"wr{k}": node for k, node in enumerate(gate_nodes())})
+    return nodes
+
+
+def record_session(env, timeline, title, unit=None):
+    """Trim, then run every record of the timeline through the channel and its
+    logic. Returns the run's waves and (vctrl, low, high, interval)."""
+    nodes = channel_nodes()
+    trim = trimmed(env, timeline, title)
+    vctrl, low, high, _ = trim
+    body = (sources(timeline, probe=False, vctrl=vctrl, low=low, high=high, unit=unit)
+            + channel_instance())
+    print(f"trim done: vctrl {trim[0]:.4f} V for {trim[3]:.1f} ps", flush=True)
+    run(env, deck(env, title, body, main_control(timeline, nodes.values())), timeline.milestones)
+    return load(env, nodes.keys()), trim
+
+
+def phase_points(wave, timeline):
+    """Time points the run spent writing, holding and reading, over all records."""
+    t = wave["time"]
+    counts = {"write": 0, "hold": 0, "read": 0}
+    begin = t[0]
+    for record in timeline.records:
+        held = record["stop_time"] + 2 * PERIOD
+        counts["write"] += int(np.sum((t >= begin) & (t < held)))
+        counts["hold"] += int(np.sum((t >= held) & (t < record["read_start"])))
+        counts["read"] += int(np.sum((t >= record["read_start"]) & (t < record["read_end"])))
+        begin = record["read_end"]
+    return counts
 
 
 def standalone(name, corner="tt"):

@@ -305,3 +305,12 @@ def test_read_wrdata_refuses_a_garbled_file(rc_run, tmp_path):
 
     with pytest.raises(WrdataError, match="4 columns, expected 6 for 3 vectors"):
         measure.read_wrdata(run_dir / "tran_pairs.txt", ["v(in)", "v(out)", "v(x)"])
+
+
+def test_latest_reference_takes_the_last_whole_value():
+    text = b"Reference value :  1.00000e-09\rReference value :  2.50000e-09\rReference value :  3.7"
+    assert measure.latest_reference(text) == pytest.approx(2.5e-9)
+
+
+def test_latest_reference_without_a_value():
+    assert measure.latest_reference(b"Circuit: deck\nDoing analysis at TEMP = 27\n") is None
