@@ -175,3 +175,113 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - The write-read bench also writes a ramp at every corner and holds each
        cell to the input it sampled, taken from its own hold capacitor.
      - ``writeread`` (``ramp_error_mv``) at every corner.
+   * - R17
+     - A ramp crossing the 0.2 V range in 6.5 ns (0.03 mV/ps) turns 1 mV of
+       pedestal curvature into 30 ps, and ``ramp_recovery`` read 7.2 ps rms.
+     - serious
+     - Triangle records whose slopes cross the range in 1.6 ns, each cell's
+       read corrected by its own quadratic curve from three DC records, and
+       only pairs on the settled straight part of a slope.
+     - ``ramp`` bench at tt; ``tests/test_triangle.py`` and
+       ``tests/test_timing.py`` (planted intervals on partial triangle
+       records in both cell orders, an off-centre triangle with curvature).
+   * - R18
+     - A channel bench cost 30 to 40 minutes at one corner and CI 238
+       core-minutes.
+     - serious
+     - Sessions start from the operating point, only ``writeread`` and
+       ``ramp`` read back, rclk is a sine, bandwidth uses behavioural sine
+       segments of one or two line periods.
+     - CI's printed core-minutes and each bench's measured minutes in the
+       README; the cost of each phase in ``doc/results.md``.
+   * - R19
+     - At reltol = 1e-3 a stage measured 172.3 ps (gear) and 186.0 ps
+       (trapezoidal) against 169.0 ps at 1e-4.
+     - serious
+     - Every bench names its method and tolerance; a row under 3 % margin
+       runs at 1e-4; the delay figure at both tolerances is recorded once.
+     - ``delay`` bench; ``doc/results.md``.
+   * - R20
+     - Hold leakage at fast_hot was judged far under 1 mV, but the
+       transistors showed up to 3.4 mV and ``write_read`` read 9.6 mV.
+     - serious
+     - A circuit fix of the write switch, the hold capacitor or the buffer;
+       the row's definition unchanged.
+     - ``writeread`` at fast_hot.
+   * - R21
+     - On a fresh machine ``make test`` stopped with "No module named
+       pytest", because only ``.ci/run`` made the venv.
+     - serious
+     - ``make`` and ``make test`` set up ``build/venv`` themselves.
+     - ``.ci/run`` in a fresh clone, which only calls ``make test``.
+   * - R22
+     - The arm chain was shown with a running clock at tt only, and users run
+       the clock all the time.
+     - serious
+     - Stop sweep with the clock running at slow_cold and fast_hot; benches
+       release stop with the clock running once that passes.
+     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``.
+   * - R23
+     - About 1,500 transistors drawn one by one by script is not a short
+       script, and LVS of hand-wired gates would take the rest of the
+       project.
+     - serious
+     - Column logic from the kit's standard cells, switches, capacitors and
+       starved stages from PCells.
+     - Comes with the drawn core (pending: core_layout); the column logic's
+       netlist moves to standard cells first.
+   * - R24
+     - After a triangle's turning point the held value is off the settled lag
+       by 2 tau exp(-dt / tau) on both slopes, and a truth taken from the same
+       held values carries the same bias.
+     - serious
+     - Pairs at least 6 tau after a turning point; the truth from two settled
+       600 MHz sines in quadrature on the hold capacitors, written but not
+       read.
+     - ``ramp`` bench; ``tests/test_timing.py`` (a pair within 6 tau left
+       out, and the bias it would bring).
+   * - R25
+     - Four triangle records give about 20 pairs against the 32 needed, and
+       stop cell 15 never shows the wrap interval.
+     - serious
+     - Eight records from a table of phases and stop cells, every interval on
+       two rising and two falling slopes; a missing interval is an error that
+       names it.
+     - ``tests/test_triangle.py`` (the table's coverage, an interval on one
+       slope only); ``ramp`` bench.
+   * - R26
+     - Rebuilt from measured costs, the bench table came to about 350
+       core-minutes against 200.
+     - serious
+     - A budget of 200 core-minutes with each bench's measured minutes in the
+       README, write-only records for the model, the read made cheaper.
+     - CI's printed core-minutes.
+   * - R27
+     - Wires up to 150 um long on timing nets make cell 0 close about 150 ps
+       late at slow.
+     - serious
+     - Every net that leaves a column leaves through its own buffer.
+     - Comes with the drawn core (pending: core_layout).
+   * - R28
+     - Cell 15's instant carries about 70 ps of step error at 1e-3, and a
+       0.5 ps change of the per-stage error moves it 10 ps.
+     - serious
+     - The model's sessions at 1e-4, parameters and compared record from one
+       transient.
+     - Comes with the model (pending: sine600, calib).
+   * - R29
+     - The kit's low-transparent latch takes about 290 ps from D to Q at slow,
+       so an arm chain through sixteen of them falls behind the clock.
+     - minor
+     - The chain's fast path stays outside the latch.
+     - Comes with the standard-cell column logic; ``make stop-sweep`` at
+       slow_cold.
+   * - R30
+     - A window opened five gates after its tap, so the opening of cell i+3
+       landed 58 ps before the close of cell i at fast and 36 ps before that
+       of cell i+1 at slow.
+     - serious
+     - Each opening is triggered by the close of the cell three places back
+       through a short fixed path.
+     - ``bandwidth`` prints every cell's open-after-close at every corner;
+       sine600 (pending).

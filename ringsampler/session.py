@@ -413,7 +413,9 @@ def deck(env, title, body, control, with_logic=True):
     # KLU gave the same time points as the default solver and ran 12 % faster
     lines += [".option method=gear reltol=1e-3 klu"]
     lines += body
-    lines += [".control", "set wr_singlescale"]
+    # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices (the logic's
+    # bridges), which took 2.6 times the time points of the same channel alone
+    lines += [".control", "set wr_singlescale", "set xtrtol=7"]
     lines += [control, ".endc", ".end"]
     path = folder / f"{title}.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -59,33 +59,14 @@ With vctrl at 0.3 V the operating point did not converge ("timestep too small"),
 ### Run time
 A time point of the channel costs 40 to 60 ms, because every PSP instance is evaluated at every iteration. With `reltol=1e-4` a write period cost four times as many iterations as with the default `1e-3`, so the channel benches run with `method=gear reltol=1e-3`. The logic's co-simulation doubled the time points of a write period.
 
-### Variables lost in the trim loop
-ngspice's `let` puts a vector in the current plot, and every `tran` opens a new plot, so the secant lost its state after the first probe. The trim keeps every variable in the `const` plot.
+### Sessions that settled a supply ramp
+Every session ramped the supply from 0 V and then settled for 300 ns (about 150 s at tt), because vref's 3.8 pF sits behind 36 kohm. The channel's operating point converges after all, through dynamic gmin stepping in 500 to 700 iterations (about 15 s), with `rst` and `stop` high and `clk` low, so every analysis now starts from it. A dc sweep for the level search cost 2,700 iterations; a 40 ns transient sweep from the operating point costs a few hundred.
 
-### Delay bench at fast
-Since the arm chain was upsized, the delay bench's 0.3 V transient at fast (ff, 1.32 V, 0 C) stops with "timestep too small" at vtrk about 50 ns after the clock edge. A smaller maximum step (1 ns, 0.5 ns) and a smaller gmin did not help. Before the change the same bench measured 3148 ps there. Not fixed yet; both delay rows stand on the pending list for that run.
+### Trim probes slowed by the record timeline
+The first operating-point trim took 13,700 iterations in the power bench against 4,900 alone. Its probes and level search ran while the record timeline's own sources (the gated clock, `stop`, `rst`) had corners at 5 ns and on, and every corner of a PWL source is a breakpoint, even where a behavioural source multiplies it by zero. The timeline now starts at 45 ns, after the level search (40 ns) and the probes (8 ns).
 
-### Icarus runs once an ngspice session
-The first channel benches ran the level search, the trim probes and the records as transients of one session. Icarus's co-simulation can run only once an ngspice session ("This VVP simulation has already run and can not be reused"), so the logic sat dead through the records, with zero ports. The benches that need the logic now run the level search and the trim in a first session without the logic, and the records in a second session with it. Both decks hold the channel's devices in the same order, so a seed draws the same mismatch in both.
+### Reads sampled after the read switch opened
+The benches took `out` at the falling `rclk` edge 4.5 cycles into each cell's read, which is 6.25 ns after the logic has opened the read switch and the instant the next bus reset starts. With a piecewise-linear `rclk` the edges were exact and the held bus gave steady values. With a sine `rclk` the logic's input bridge sees each edge only at the next time point, up to 4.5 ns late during the read, and reads of one DC level spread over 6 mV. The ADC instant is now the falling edge of the second read cycle, 18.75 ns after the switch closed and while it is still closed, as the logic's `sample` marks. In a trial at tt with the same trim and records (a DC record and a ramp), the sine clock sampled in the second read cycle read within 0.16 mV of the piecewise-linear clock sampled after the switch opened, except cells 0 and 1 of the DC record (1.3 mV and 0.4 mV); the per-cell line absorbs such offsets.
 
-## Readout logic
-
-### Testbench did not compile on a port named `cell`
-
-The reference model's output was first called `cell`, which Icarus rejects with a syntax error, because `cell` is a Verilog configuration keyword. It is now called `stop`.
-
-### Function outputs in Icarus
-
-Icarus 13 accepts only input ports on a function, so the decoder of the reference model could not return the stop cell and the valid flag through outputs. It is a task now.
-
-### Unknown outputs reported while every bit was known
-
-The reset check first used `$isunknown` on a concatenation of all outputs. After an output changed, Icarus 13 returned 1 for that concatenation although every bit was 0 or 1, and the bench reported about 10,000 unknown outputs on a correct design. The check now takes the reduction XOR of the outputs, which is X exactly when some bit is X or Z.
-
-### Partial sensitivity warnings from always_comb
-
-The stop cell decode was first an `always_comb` loop over bit selects of `par`, and Icarus warned that constant selects in `always_*` processes are not fully supported. It is now three continuous assignments using `$countones`, which give no warning in Icarus and synthesise in Yosys.
-
-### Summary line hidden behind $fatal
-
-Icarus prints the location and time of a `$fatal` after its message, so a summary printed before `$fatal` was not the last line. The testbench prints `N passed, M failed` from a `final` block, which runs after `$fatal` and still leaves the exit code at 1.
+### The logic's co-simulation slowed every run
+With the logic in the deck a write period took about 2.6 times the time points of the channel alone (2,009 against 764 points for the same two periods at tt), and the median step fell from 30 ps to 13 ps. It stayed so with every input of the logic's bridge tied low and with the bridge alone, without the logic. The cause is in ngspice: a deck with any XSPICE device has its `trtol` cut from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the log), unless the control variable `xtrtol` says otherwise, so an option line cannot undo it and the `trtol` trial of the first read changed nothing. Every deck now sets `xtrtol=7`, the same truncation control as the decks without the logic, and the two periods take 764 points with the logic too.
