@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/readout.mk
 
-.PHONY: all main test pytest signoff-run stop-sweep clean
+.PHONY: all main test pytest signoff-run stop-sweep crossed mismatch clean
 
 all: main
 
@@ -45,6 +45,16 @@ signoff-run: $(VENV)/ready build/readout.vvp
 # stop swept across one stage delay in the channel: every record must be whole
 stop-sweep: $(VENV)/ready build/readout.vvp
 	$(PYTHON) benches/stopsweep.py
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed: $(VENV)/ready
+	$(PYTHON) benches/crossed.py
+
+# five fixed-seed mismatch samples of the delay, bandwidth and write-read benches at tt
+mismatch: $(VENV)/ready build/readout.vvp
+	@set -e; for bench in delay bandwidth writeread; do \
+	  $(SIGNOFF) sim signoff/ringsampler.toml $$bench --corner tt --samples 5; \
+	done
 
 clean:
 	rm -rf build

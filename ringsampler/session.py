@@ -315,8 +315,11 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0, unit=None):
 TRIM_START = {"tt": 0.57, "slow": 0.78, "slow_cold": 0.72, "fast": 0.50, "fast_hot": 0.47}
 
 
-def trim_control(vdd, corner="tt", tap_first="xch.xcore.xdl.t6", tap_last="xch.xcore.xdl.t21",
-                 probes=6):
+TAP_FIRST = "xch.xcore.xdl.t6"
+TAP_LAST = "xch.xcore.xdl.t21"
+
+
+def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6):
     """Level search, then a secant on log(interval) over single clock edges.
 
     The level search sweeps the input slowly with the clock idle, to find
@@ -522,7 +525,17 @@ def channel_nodes():
     nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
     nodes.update({f"hold{k}": node for k, node in enumerate(hold_nodes())})
     nodes.update({f"wr{k}": node for k, node in enumerate(gate_nodes())})
+    nodes.update({"tap_first": TAP_FIRST, "tap_last": TAP_LAST})
     return nodes
+
+
+def first_edge_interval(wave, vdd):
+    """Mean stage delay of the run's first clock edge, between the same taps as
+    the trim probes, in ps."""
+    taps = [measure.edge_times(wave["time"], wave[name], vdd / 2, rising=True)
+            for name in ("tap_first", "tap_last")]
+    first, last = (edges[edges > START - 1e-9][0] for edges in taps)
+    return (last - first) / 15 * 1e12
 
 
 def record_session(env, timeline, title, unit=None):
@@ -535,7 +548,13 @@ def record_session(env, timeline, title, unit=None):
             + channel_instance())
     print(f"trim done: vctrl {trim[0]:.4f} V for {trim[3]:.1f} ps", flush=True)
     run(env, deck(env, title, body, main_control(timeline, nodes.values())), timeline.milestones)
-    return load(env, nodes.keys()), trim
+    wave = load(env, nodes.keys())
+    # The run's first edge meets the line as the trim's probes do (from the
+    # operating point, stop and rst high), so under one seed the two sessions
+    # must agree on it; they hold the same devices in the same order.
+    print(f"first edge of the record run {first_edge_interval(wave, env.vdd):.2f} ps a stage, "
+          f"last trim probe {trim[3]:.2f} ps at the same vctrl")
+    return wave, trim
 
 
 def phase_points(wave, timeline):

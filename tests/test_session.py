@@ -122,3 +122,14 @@ def test_environment_refuses_unknown_arguments(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         session.Environment.for_bench("ramp", ["--corners", "tt"])
+
+
+def test_first_edge_interval_uses_the_first_edge_after_the_start():
+    t = np.linspace(0, session.START + 20e-9, 20001)
+    def tap(delay):
+        # an early glitch before the start, then the probe edge after it
+        early = (t > 1e-9) & (t < 2e-9)
+        late = t > session.START + delay
+        return np.where(early | late, 1.2, 0.0)
+    wave = {"time": t, "tap_first": tap(2e-9), "tap_last": tap(2e-9 + 15 * 180e-12)}
+    assert session.first_edge_interval(wave, 1.2) == pytest.approx(180.0, abs=0.2)
