@@ -417,8 +417,11 @@ def deck(env, title, body, control, with_logic=True):
     lines += [".option method=gear reltol=1e-3 klu"]
     lines += body
     # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices (the logic's
-    # bridges), which took 2.6 times the time points of the same channel alone
-    lines += [".control", "set wr_singlescale", "set xtrtol=7"]
+    # bridges) unless xtrtol says otherwise. We keep 1 there: at 7 the held
+    # values of one DC record moved by up to 1 mV from cell to cell.
+    lines += [".control", "set wr_singlescale"]
+    if with_logic:
+        lines += ["set xtrtol=1"]
     lines += [control, ".endc", ".end"]
     path = folder / f"{title}.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -68,5 +68,5 @@ The first operating-point trim took 13,700 iterations in the power bench against
 ### Reads sampled after the read switch opened
 The benches took `out` at the falling `rclk` edge 4.5 cycles into each cell's read, which is 6.25 ns after the logic has opened the read switch and the instant the next bus reset starts. With a piecewise-linear `rclk` the edges were exact and the held bus gave steady values. With a sine `rclk` the logic's input bridge sees each edge only at the next time point, up to 4.5 ns late during the read, and reads of one DC level spread over 6 mV. The ADC instant is now the falling edge of the second read cycle, 18.75 ns after the switch closed and while it is still closed, as the logic's `sample` marks. In a trial at tt with the same trim and records (a DC record and a ramp), the sine clock sampled in the second read cycle read within 0.16 mV of the piecewise-linear clock sampled after the switch opened, except cells 0 and 1 of the DC record (1.3 mV and 0.4 mV); the per-cell line absorbs such offsets.
 
-### The logic's co-simulation slowed every run
-With the logic in the deck a write period took about 2.6 times the time points of the channel alone (2,009 against 764 points for the same two periods at tt), and the median step fell from 30 ps to 13 ps. It stayed so with every input of the logic's bridge tied low and with the bridge alone, without the logic. The cause is in ngspice: a deck with any XSPICE device has its `trtol` cut from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the log), unless the control variable `xtrtol` says otherwise, so an option line cannot undo it and the `trtol` trial of the first read changed nothing. Every deck now sets `xtrtol=7`, the same truncation control as the decks without the logic, and the two periods take 764 points with the logic too.
+### The logic's co-simulation slows every run
+With the logic in the deck a write period takes about 2.6 times the time points of the channel alone (2,009 against 764 points for the same two periods at tt), and the median step falls from 30 ps to 13 ps. It stays so with every input of the logic's bridge tied low, and with the bridge alone, without the logic. The cause is in ngspice: a deck with any XSPICE device has its `trtol` cut from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the log) unless the control variable `xtrtol` says otherwise, so an option line cannot undo it and the `trtol` trial of the first read changed nothing. With `xtrtol=7` the same two periods took 764 points with the logic too, but the held values of one DC record then moved by up to 1 mV from cell to cell against the run at 1 (the same pattern with a sine `rclk`, a piecewise-linear one and a 1 ns step limit, so it is the write and hold, not the read's edges), which the write-read row cannot afford. The decks with the logic therefore set `xtrtol=1` in so many words, and their benches are budgeted at that cost.
