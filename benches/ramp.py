@@ -27,8 +27,8 @@ HOLD_LEVEL = 0.5
 
 # quadrature sines: frequency, half amplitude of the normalised input, passes
 SINE_HZ = 600e6
-SINE_AMPLITUDE = 0.2
-SINE_PASSES = 3
+SINE_AMPLITUDE = 0.45
+SINE_PASSES = 4
 # each sine starts this long before its first pass's edge, so cell 0 has settled
 SINE_LEAD = 0.8e-9
 

@@ -199,11 +199,11 @@ class Timeline:
         # the third: what the first pass holds is overwritten anyway.
         edges += self.clock({"dc": 1, "ramp": 3, "shape": 2}[kind])
         record_edge = edges[-1]
-        # Aim between the arm decisions of stop_cell and the next cell: an arm
-        # tap rises about 0.26 ns plus a stage for each cell after the edge, the
-        # latch decides about 0.1 ns before that, and stop takes about 0.1 ns to
-        # reach it. The decoded word says where it fell.
-        stop_time = record_edge + 0.15e-9 + stop_cell * TARGET_PS * 1e-12
+        # Aim between the arm decisions of stop_cell and the next cell. The stop
+        # sweep put the decision of cell c about 0.11 ns before c stages after
+        # the edge, as stop reaches it, so halfway between two is 0.01 ns before.
+        # The decoded word says where it fell.
+        stop_time = record_edge - 0.01e-9 + stop_cell * TARGET_PS * 1e-12
         if kind == "ramp":
             # cells close about 1.6 ns plus a stage each after their edge
             first = record_edge - PERIOD + 1.6e-9 + (stop_cell + 1) * TARGET_PS * 1e-12
