@@ -42,9 +42,10 @@ signoff-run: $(VENV)/ready build/readout.vvp
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-# stop swept across one stage delay in the channel: every record must be whole
+# stop swept across one stage delay in the channel, with the clock running:
+# every record must be whole (make stop-sweep CORNER=slow_cold)
 stop-sweep: $(VENV)/ready build/readout.vvp
-	$(PYTHON) benches/stopsweep.py
+	$(PYTHON) benches/stopsweep.py $(CORNER)
 
 # each block's shortest bench at the crossed corners, outside CI
 crossed: $(VENV)/ready
