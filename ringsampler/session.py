@@ -435,7 +435,8 @@ def trimmed(env, timeline, title):
 
 def standalone(name, corner="tt"):
     """An environment for a run outside signoff (make targets): the kit's
-    corner libraries and the leaf cells, written into build/run/NAME."""
+    corner libraries, its standard cells and the leaf cells, written into
+    build/run/NAME."""
     corners = {
         "tt": ("tt", "typ", "typ", "tt", 1.2, 27),
         "slow": ("ss", "wcs", "wcs", "ss", 1.08, 85),
@@ -444,7 +445,9 @@ def standalone(name, corner="tt"):
         "fast_hot": ("ff", "bcs", "bcs", "ff", 1.32, 85),
     }
     process, res, cap, dio, vdd, temp = corners[corner]
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    models = kit / "libs.tech" / "ngspice" / "models"
+    stdcells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     folder = root() / "build" / "run" / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -454,6 +457,7 @@ def standalone(name, corner="tt"):
         f".lib {models / 'cornerRES.lib'} res_{res}",
         f".lib {models / 'cornerCAP.lib'} cap_{cap}",
         f".lib {models / 'cornerDIO.lib'} dio_{dio}",
+        f".include {stdcells}",
         f".temp {temp}",
         f".param vdd={vdd}", ""]))
     netlist = folder / "cells.spice"

@@ -1,12 +1,14 @@
 * ringsampler core: delay line, 16 cells, dummy loads, bus reset and read drivers
+* The kit's standard cells come from the kit's own netlist, through [spice] include.
 .include gates.sp
 .include delayline.sp
 .include sampcell.sp
 
 * read driver: logic level in, switch gate out
 .subckt rd_driver a y vdd vss
-Xi1 a an vdd vss rs_inv
-Xi2 an y vdd vss rs_inv wn=1u wp=2u
+Xi1 an a vdd vss sg13g2_inv_1
+* inv_2 drives the read switch and the bus reset switch
+Xi2 y an vdd vss sg13g2_inv_2
 .ends rd_driver
 
 .subckt core vdd vss clk stop vctrl rst vtrk bus vref bus_rst

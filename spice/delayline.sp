@@ -1,4 +1,7 @@
-* ringsampler delay line: starved stages, arm latches, windows, parity and wrap
+* ringsampler delay line: starved stages, arm chain, windows, parity and wrap
+* Logic gates are the kit's standard cells (sg13g2_stdcell, included from the kit),
+* at the smallest drive unless a comment gives the reason for more. The starved
+* stages stay transistors, as do the write-gate drivers in gates.sp.
 
 * starved stage: non-inverting, xn is the starved (slow) node
 .subckt dl_stage in out xn vctrl pbias vdd vss
@@ -12,67 +15,64 @@ XMRP out xn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XMRN out xn vss vss sg13_lv_nmos w=0.75u l=0.13u
 .ends dl_stage
 
-* gate load of an arm latch's clock input, for taps that clock no latch
+* load of a column's arm latch, for taps that clock no column
 .subckt dl_ckload ck vdd vss
-Xinv ck nc vdd vss rs_inv
-XMN vss ck vss vss sg13_lv_nmos w=1u l=0.13u
-XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xlat nq nqn vss ck vss vdd vss sg13g2_dllr_1
 .ends dl_ckload
 
-* One column of the line: arm latch, window latch with its interlock,
-* write-gate driver and parity toggle.
-*   ck    tap two stages before the window opens (arm tap)
-*   set   active-high pulse from the opening tap
-*   rstn  active-low pulse from the closing tap, four stages later
-*   qbx   window of the cell four places back (high when closed)
-*   darmb previous cell's latch node, inverted (amb), or rst for cell 0
-.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb amb vdd vss
+* load of a column's chain gate, for pulses that time no arm latch
+.subckt dl_pnload pn vdd vss
+Xcb ncb pn vss vss vdd vss sg13g2_o21ai_1
+.ends dl_pnload
 
-* arm latch: transparent while ck is low, so stop has two stages to settle.
-* A cell arms only behind an armed neighbour, so writing starts at cell 0.
-* The chain to the next cell leaves from the latch node itself, three gates a
-* cell, because arming must ripple through open latches faster than the edge.
-Xd darmb stop d vdd vss rs_nor2 wn=1u wp=2.8u
-Xckb ck ckb vdd vss rs_inv
-Xtgi d m ckb ck vdd vss rs_tg
-Xam m amb vdd vss rs_inv wn=1u wp=2u
-Xarm amb rst arm vdd vss rs_nor2
-Xab arm armb vdd vss rs_inv
-Xtgf arm m ck ckb vdd vss rs_tg
+* One column.
+*   ck    its tap, which clocks the arm latch
+*   ckp   pulse of its tap, low for two stages after ck rises
+*   ens   pulse of tap i+1, high while the window may open
+*   cls   pulse of tap i+6, low to close the window
+*   xin   slot i-3 open; the write gate waits for its close
+*   xout  this slot open (the cell or its dummy), to the cell three on
+*   xdout the same, to the dummy driver of that cell's class
+*   cbin  chain from the cell before (low when it is armed), rst for cell 0
+*   cbout chain to the next cell
+*   h     window of the cell, high while open
+*   dqb   dummy window of this slot, low while open
+.subckt dl_cell ck ckp ens cls xin xout xdout cbin cbout stop rstn wr dqb par h vdd vss
 
-* window: set by the opening tap only once the cell four back has closed
-Xs set arm qbx sb vdd vss rs_nand3
-Xsd set armb setdb vdd vss rs_nand2
-Xq sb qb q vdd vss rs_nand2 wn=1u wp=1u
-Xqb rstn q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
+* arm latch, transparent while ck is low. The chain to the next cell bypasses
+* the latch while it is transparent and takes its output once it holds, since
+* the kit latch is slower from D to Q at slow than a stage. The chain needs the
+* latch's output only while the next cell decides, a stage after ck rises,
+* so the tap's own pulse selects it and the tap carries no inverter.
+Xd d stop cbin vdd vss sg13g2_nor2_1
+Xlat arm armb d ck rstn vdd vss sg13g2_dllr_1
+Xcb cbout ckp arm d vdd vss sg13g2_o21ai_1
 
-* write-gate driver: its fall is the sampling instant
-Xwr qb wr vdd vss rs_inv wn=2u wp=4u
+* window of an armed cell, set a stage after the arm decision; the close pulse wins
+Xs setb ens arm vdd vss sg13g2_nand2_1
+Xh h setb qb vdd vss sg13g2_nand2_1
+* nand2_2: its rise through the write-gate driver is the sampling instant
+Xqb qb cls h vdd vss sg13g2_nand2_2
 
-* parity toggle, flipped as the window opens, cleared by rst
-Xtma parb ma qb q vdd vss rs_tg
-Xmb ma mb vdd vss rs_inv
-Xmf mb mf vdd vss rs_inv
-Xtmf mf ma q qb vdd vss rs_tg
-Xtsa mf sa q qb vdd vss rs_tg
-Xsab sa sab vdd vss rs_inv
-Xpar sab rst par vdd vss rs_nor2
-Xparb par parb vdd vss rs_inv
-Xtsf par sa qb q vdd vss rs_tg
+* window of an unarmed cell, which opens the dummy of its class
+Xds dsetb ens armb vdd vss sg13g2_nand2_1
+Xdh dh dsetb dqb vdd vss sg13g2_nand2_1
+Xdqb dqb cls dh vdd vss sg13g2_nand2_2
+
+* The window opens two stages before slot i-3 closes, and the write gate
+* follows that close through xin. The close leaves the column through gates
+* of its own, xout to the cell three on and xdout to the dummy driver of that
+* cell's class. A dummy's close reaches them two inverters late, as long as
+* the dummy driver's four-high stack takes to turn its switch off.
+Xdd1 dqbn dqb vdd vss sg13g2_inv_1
+Xdd2 dqbd dqbn vdd vss sg13g2_inv_1
+Xx xout qb dqbd vdd vss sg13g2_nand2_1
+Xxd xdout qb dqbd vdd vss sg13g2_nand2_2
+Xwr qb xin wr vdd vss dl_wrdrv
+
+* parity, toggled as the window opens and cleared by rst
+Xpar par parb h parb rstn vdd vss sg13g2_dfrbp_1
 .ends dl_cell
-
-* dummy window of one class (i mod 4): opened by any blocked cell of the
-* class, closed by the class's closing taps. Set wins, so a dummy standing in
-* for two blocked cells in a row stays on instead of closing and reopening.
-.subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 dmy vdd vss
-Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
-Xra r0 r1 r2 r3 rany vdd vss rs_nand4
-Xrb rany rb vdd vss rs_inv
-Xre rb sany reff vdd vss rs_nor2
-Xq reff qb q vdd vss rs_nor2
-Xqb sany q qb vdd vss rs_nor2
-Xdmy qb dmy vdd vss rs_inv wn=2u wp=4u
-.ends dl_dummy
 
 .subckt delayline vdd vss clk stop vctrl rst
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
@@ -85,15 +85,18 @@ XMM pbias vctrl vss vss sg13_lv_nmos w=2u l=0.2u
 XMD pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.2u
 
 * clock, stop and reset buffers
-Xck1 clk ckn vdd vss rs_inv wn=1u wp=2u
-Xck2 ckn t_in vdd vss rs_inv wn=1u wp=2u
-Xst1 stop stop_n vdd vss rs_inv wn=0.5u wp=1u
-Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
-Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
-Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
+Xck1 ckn clk vdd vss sg13g2_inv_2
+Xck2 t_in ckn vdd vss sg13g2_inv_2
+Xst1 stop_n stop vdd vss sg13g2_inv_1
+* inv_4: stop reaches sixteen chain gates
+Xst2 stop_i stop_n vdd vss sg13g2_inv_4
+Xrs1 rst_n rst vdd vss sg13g2_inv_1
+Xrs2 rst_i rst_n vdd vss sg13g2_inv_2
+* inv_8: the reset of sixteen latches and flip-flops
+Xrs3 rstn_i rst_i vdd vss sg13g2_inv_8
 
-* stages: tap k opens cell k-2 and closes cell k-6; stages 22 to 24 only end the
-* pulses of taps 19 to 21
+* stages: tap i clocks cell i, tap i+1 sets its window, tap i+6 closes it; stages 22 to 24
+* only end the pulses of taps 19 to 21
 Xs0 t_in t0 x0 vctrl pbias vdd vss dl_stage
 Xs1 t0 t1 x1 vctrl pbias vdd vss dl_stage
 Xs2 t1 t2 x2 vctrl pbias vdd vss dl_stage
@@ -120,58 +123,68 @@ Xs22 t21 t22 x22 vctrl pbias vdd vss dl_stage
 Xs23 t22 t23 x23 vctrl pbias vdd vss dl_stage
 Xs24 t23 t24 x24 vctrl pbias vdd vss dl_stage
 
-* rising-edge pulses: low from tap k rising until tap k+2 has risen. The width
-* lets the interlock hold a cell's opening back by up to two stages.
-Xp0 t0 x3 pn0 vdd vss rs_nand2
-Xp1 t1 x4 pn1 vdd vss rs_nand2
-Xp2 t2 x5 pn2 vdd vss rs_nand2
-Xp3 t3 x6 pn3 vdd vss rs_nand2
-Xp4 t4 x7 pn4 vdd vss rs_nand2
-Xp5 t5 x8 pn5 vdd vss rs_nand2
-Xp6 t6 x9 pn6 vdd vss rs_nand2
-Xp7 t7 x10 pn7 vdd vss rs_nand2
-Xp8 t8 x11 pn8 vdd vss rs_nand2
-Xp9 t9 x12 pn9 vdd vss rs_nand2
-Xp10 t10 x13 pn10 vdd vss rs_nand2
-Xp11 t11 x14 pn11 vdd vss rs_nand2
-Xp12 t12 x15 pn12 vdd vss rs_nand2
-Xp13 t13 x16 pn13 vdd vss rs_nand2
-Xp14 t14 x17 pn14 vdd vss rs_nand2
-Xp15 t15 x18 pn15 vdd vss rs_nand2
-Xp16 t16 x19 pn16 vdd vss rs_nand2
-Xp17 t17 x20 pn17 vdd vss rs_nand2
-Xp18 t18 x21 pn18 vdd vss rs_nand2
-Xp19 t19 x22 pn19 vdd vss rs_nand2
-Xp20 t20 x23 pn20 vdd vss rs_nand2
-Xp21 t21 x24 pn21 vdd vss rs_nand2
+* rising-edge pulses: low from tap k rising until tap k+2 has risen. The late input
+* is the tap, on A next to the output.
+Xp0 pn0 t0 x3 vdd vss sg13g2_nand2_1
+Xp1 pn1 t1 x4 vdd vss sg13g2_nand2_1
+Xp2 pn2 t2 x5 vdd vss sg13g2_nand2_1
+Xp3 pn3 t3 x6 vdd vss sg13g2_nand2_1
+Xp4 pn4 t4 x7 vdd vss sg13g2_nand2_1
+Xp5 pn5 t5 x8 vdd vss sg13g2_nand2_1
+Xp6 pn6 t6 x9 vdd vss sg13g2_nand2_1
+Xp7 pn7 t7 x10 vdd vss sg13g2_nand2_1
+Xp8 pn8 t8 x11 vdd vss sg13g2_nand2_1
+Xp9 pn9 t9 x12 vdd vss sg13g2_nand2_1
+Xp10 pn10 t10 x13 vdd vss sg13g2_nand2_1
+Xp11 pn11 t11 x14 vdd vss sg13g2_nand2_1
+Xp12 pn12 t12 x15 vdd vss sg13g2_nand2_1
+Xp13 pn13 t13 x16 vdd vss sg13g2_nand2_1
+Xp14 pn14 t14 x17 vdd vss sg13g2_nand2_1
+Xp15 pn15 t15 x18 vdd vss sg13g2_nand2_1
+Xp16 pn16 t16 x19 vdd vss sg13g2_nand2_1
+Xp17 pn17 t17 x20 vdd vss sg13g2_nand2_1
+Xp18 pn18 t18 x21 vdd vss sg13g2_nand2_1
+Xp19 pn19 t19 x22 vdd vss sg13g2_nand2_1
+Xp20 pn20 t20 x23 vdd vss sg13g2_nand2_1
+Xp21 pn21 t21 x24 vdd vss sg13g2_nand2_1
 * x0 to x2 have no pulse gate behind them; match their load
-Xpx0 vss x0 pnx0 vdd vss rs_nand2
-Xpx1 vss x1 pnx1 vdd vss rs_nand2
-Xpx2 vss x2 pnx2 vdd vss rs_nand2
+Xpx0 pnx0 vss x0 vdd vss sg13g2_nand2_1
+Xpx1 pnx1 vss x1 vdd vss sg13g2_nand2_1
+Xpx2 pnx2 vss x2 vdd vss sg13g2_nand2_1
 
-* set pulses, active high; taps 18 to 21 only close cells, so they get a dummy inverter
-Xi2 pn2 p2 vdd vss rs_inv
-Xi3 pn3 p3 vdd vss rs_inv
-Xi4 pn4 p4 vdd vss rs_inv
-Xi5 pn5 p5 vdd vss rs_inv
-Xi6 pn6 p6 vdd vss rs_inv
-Xi7 pn7 p7 vdd vss rs_inv
-Xi8 pn8 p8 vdd vss rs_inv
-Xi9 pn9 p9 vdd vss rs_inv
-Xi10 pn10 p10 vdd vss rs_inv
-Xi11 pn11 p11 vdd vss rs_inv
-Xi12 pn12 p12 vdd vss rs_inv
-Xi13 pn13 p13 vdd vss rs_inv
-Xi14 pn14 p14 vdd vss rs_inv
-Xi15 pn15 p15 vdd vss rs_inv
-Xi16 pn16 p16 vdd vss rs_inv
-Xi17 pn17 p17 vdd vss rs_inv
-Xi18 pn18 p18 vdd vss rs_inv
-Xi19 pn19 p19 vdd vss rs_inv
-Xi20 pn20 p20 vdd vss rs_inv
-Xi21 pn21 p21 vdd vss rs_inv
+* active-high pulses enable the windows; 17 to 21 only close cells, so their
+* inverters are loads
+Xi1 p1 pn1 vdd vss sg13g2_inv_1
+Xi2 p2 pn2 vdd vss sg13g2_inv_1
+Xi3 p3 pn3 vdd vss sg13g2_inv_1
+Xi4 p4 pn4 vdd vss sg13g2_inv_1
+Xi5 p5 pn5 vdd vss sg13g2_inv_1
+Xi6 p6 pn6 vdd vss sg13g2_inv_1
+Xi7 p7 pn7 vdd vss sg13g2_inv_1
+Xi8 p8 pn8 vdd vss sg13g2_inv_1
+Xi9 p9 pn9 vdd vss sg13g2_inv_1
+Xi10 p10 pn10 vdd vss sg13g2_inv_1
+Xi11 p11 pn11 vdd vss sg13g2_inv_1
+Xi12 p12 pn12 vdd vss sg13g2_inv_1
+Xi13 p13 pn13 vdd vss sg13g2_inv_1
+Xi14 p14 pn14 vdd vss sg13g2_inv_1
+Xi15 p15 pn15 vdd vss sg13g2_inv_1
+Xi16 p16 pn16 vdd vss sg13g2_inv_1
+Xi17 p17 pn17 vdd vss sg13g2_inv_1
+Xi18 p18 pn18 vdd vss sg13g2_inv_1
+Xi19 p19 pn19 vdd vss sg13g2_inv_1
+Xi20 p20 pn20 vdd vss sg13g2_inv_1
+Xi21 p21 pn21 vdd vss sg13g2_inv_1
 
-* taps 16 to 22 clock no arm latch
+* pulses 16 to 21 select no chain
+Xpl16 pn16 vdd vss dl_pnload
+Xpl17 pn17 vdd vss dl_pnload
+Xpl18 pn18 vdd vss dl_pnload
+Xpl19 pn19 vdd vss dl_pnload
+Xpl20 pn20 vdd vss dl_pnload
+Xpl21 pn21 vdd vss dl_pnload
+
+* taps 16 to 24 clock no column
 Xcl16 t16 vdd vss dl_ckload
 Xcl17 t17 vdd vss dl_ckload
 Xcl18 t18 vdd vss dl_ckload
@@ -182,31 +195,32 @@ Xcl22 t22 vdd vss dl_ckload
 Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
-* columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
-Xc0 t0 p2 pn6 qb12 rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 vdd vss dl_cell
-Xc1 t1 p3 pn7 qb13 ab0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 vdd vss dl_cell
-Xc2 t2 p4 pn8 qb14 ab1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 vdd vss dl_cell
-Xc3 t3 p5 pn9 qb15 ab2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 vdd vss dl_cell
-Xc4 t4 p6 pn10 qb0 ab3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 vdd vss dl_cell
-Xc5 t5 p7 pn11 qb1 ab4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 vdd vss dl_cell
-Xc6 t6 p8 pn12 qb2 ab5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 vdd vss dl_cell
-Xc7 t7 p9 pn13 qb3 ab6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 vdd vss dl_cell
-Xc8 t8 p10 pn14 qb4 ab7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 vdd vss dl_cell
-Xc9 t9 p11 pn15 qb5 ab8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 vdd vss dl_cell
-Xc10 t10 p12 pn16 qb6 ab9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 vdd vss dl_cell
-Xc11 t11 p13 pn17 qb7 ab10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 vdd vss dl_cell
-Xc12 t12 p14 pn18 qb8 ab11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 vdd vss dl_cell
-Xc13 t13 p15 pn19 qb9 ab12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 vdd vss dl_cell
-Xc14 t14 p16 pn20 qb10 ab13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 vdd vss dl_cell
-Xc15 t15 p17 pn21 qb11 ab14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 vdd vss dl_cell
+* columns: the write gate of cell i follows the close of slot i-3, so cells 0 to 2
+* follow slots 13 to 15 of the edge before
+Xc0 t0 pn0 p1 pn6 x13o x0o xd0o rst_i cb0 stop_i rstn_i wr0 dqb0 par0 h0 vdd vss dl_cell
+Xc1 t1 pn1 p2 pn7 x14o x1o xd1o cb0 cb1 stop_i rstn_i wr1 dqb1 par1 h1 vdd vss dl_cell
+Xc2 t2 pn2 p3 pn8 x15o x2o xd2o cb1 cb2 stop_i rstn_i wr2 dqb2 par2 h2 vdd vss dl_cell
+Xc3 t3 pn3 p4 pn9 x0o x3o xd3o cb2 cb3 stop_i rstn_i wr3 dqb3 par3 h3 vdd vss dl_cell
+Xc4 t4 pn4 p5 pn10 x1o x4o xd4o cb3 cb4 stop_i rstn_i wr4 dqb4 par4 h4 vdd vss dl_cell
+Xc5 t5 pn5 p6 pn11 x2o x5o xd5o cb4 cb5 stop_i rstn_i wr5 dqb5 par5 h5 vdd vss dl_cell
+Xc6 t6 pn6 p7 pn12 x3o x6o xd6o cb5 cb6 stop_i rstn_i wr6 dqb6 par6 h6 vdd vss dl_cell
+Xc7 t7 pn7 p8 pn13 x4o x7o xd7o cb6 cb7 stop_i rstn_i wr7 dqb7 par7 h7 vdd vss dl_cell
+Xc8 t8 pn8 p9 pn14 x5o x8o xd8o cb7 cb8 stop_i rstn_i wr8 dqb8 par8 h8 vdd vss dl_cell
+Xc9 t9 pn9 p10 pn15 x6o x9o xd9o cb8 cb9 stop_i rstn_i wr9 dqb9 par9 h9 vdd vss dl_cell
+Xc10 t10 pn10 p11 pn16 x7o x10o xd10o cb9 cb10 stop_i rstn_i wr10 dqb10 par10 h10 vdd vss dl_cell
+Xc11 t11 pn11 p12 pn17 x8o x11o xd11o cb10 cb11 stop_i rstn_i wr11 dqb11 par11 h11 vdd vss dl_cell
+Xc12 t12 pn12 p13 pn18 x9o x12o xd12o cb11 cb12 stop_i rstn_i wr12 dqb12 par12 h12 vdd vss dl_cell
+Xc13 t13 pn13 p14 pn19 x10o x13o xd13o cb12 cb13 stop_i rstn_i wr13 dqb13 par13 h13 vdd vss dl_cell
+Xc14 t14 pn14 p15 pn20 x11o x14o xd14o cb13 cb14 stop_i rstn_i wr14 dqb14 par14 h14 vdd vss dl_cell
+Xc15 t15 pn15 p16 pn21 x12o x15o xd15o cb14 cb15 stop_i rstn_i wr15 dqb15 par15 h15 vdd vss dl_cell
 
-* dummy windows, one for each class i mod 4
-Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy
-Xd1 sd1 sd5 sd9 sd13 pn7 pn11 pn15 pn19 dmy1 vdd vss dl_dummy
-Xd2 sd2 sd6 sd10 sd14 pn8 pn12 pn16 pn20 dmy2 vdd vss dl_dummy
-Xd3 sd3 sd7 sd11 sd15 pn9 pn13 pn17 pn21 dmy3 vdd vss dl_dummy
+* dummy windows, one for each class i mod 4, each slot behind the close of slot i-3
+Xd0 dqb0 xd13o dqb4 xd1o dqb8 xd5o dqb12 xd9o dmy0 vdd vss dl_dmydrv
+Xd1 dqb1 xd14o dqb5 xd2o dqb9 xd6o dqb13 xd10o dmy1 vdd vss dl_dmydrv
+Xd2 dqb2 xd15o dqb6 xd3o dqb10 xd7o dqb14 xd11o dmy2 vdd vss dl_dmydrv
+Xd3 dqb3 xd0o dqb7 xd4o dqb11 xd8o dqb15 xd12o dmy3 vdd vss dl_dmydrv
 
 * wrap flag: set while cell 15's window is open, cleared by rst
-Xw1 rst_i wrapb wrap vdd vss rs_nor2
-Xw2 q15 wrap wrapb vdd vss rs_nor2
+Xw1 wrap rst_i wrapb vdd vss sg13g2_nor2_1
+Xw2 wrapb h15 wrap vdd vss sg13g2_nor2_1
 .ends delayline
