@@ -31,9 +31,11 @@ signoff-run: build/readout.vvp
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-# stop swept across one stage delay in the channel: every record must be whole
+# stop swept across one stage delay in the channel, with the clock running:
+# every record must be whole (make stop-sweep CORNER=slow_cold)
+CORNER ?= tt
 stop-sweep: build/readout.vvp
-	$(PYTHON) benches/stopsweep.py
+	$(PYTHON) benches/stopsweep.py $(CORNER)
 
 clean:
 	rm -rf build

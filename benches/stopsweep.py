@@ -5,7 +5,8 @@ stops at a point that moves by a fifth of a stage from record to record. A
 record is whole when its parity word decodes with wrap set, and every cell
 holds the level of its own record: a runt window would keep most of the other
 level. The clock never stops, so every record also starts from a reset with
-the line running. Run through `make stop-sweep`; it prints one line a record.
+the line running. Run through `make stop-sweep CORNER=slow_cold` (tt by
+default); it prints one line a record.
 """
 
 import sys
@@ -21,8 +22,8 @@ AIM = 9
 STEPS = 5
 
 
-def main():
-    env = session.standalone("stopsweep")
+def main(corner):
+    env = session.standalone(f"stopsweep_{corner}", corner)
     timeline = session.Timeline(env.vdd)
     timeline.reset()
     records = []
@@ -53,7 +54,7 @@ def main():
     t = wave["time"]
 
     whole = 0
-    print(f"trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
+    print(f"{corner}: trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
     for number, record in enumerate(records):
         when = record["end"] - 0.1e-9
         par = [int(np.interp(when, t, wave[f"par{k}"]) > env.vdd / 2) for k in range(16)]
@@ -76,4 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "tt"))
