@@ -8,21 +8,26 @@ Vclk clks 0 pwl(0 0 100n 0 100.04n {vdd})
 Rclk clks clk 50
 Vstop stop 0 0
 Vrst rst 0 0
-* the buffer's output impedance and level on vtrk, the bus held at vref
+* the buffer's output impedance and level on vtrk
 Vtrk trks 0 0.25
 Rtrk trks vtrk 25
+* The bus is held at vref through its reset switch. Left floating on the off
+* read switches, it stopped the 0.3 V transient at fast with "timestep too small".
 Vref vref 0 0.26
+Vbrst brst 0 {vdd}
 Vrd rd 0 0
-Xcore vdd 0 clk stop vctrl rst vtrk bus vref rd
+Xcore vdd 0 clk stop vctrl rst vtrk bus vref brst
 + rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd
 + par0 par1 par2 par3 par4 par5 par6 par7 par8 par9 par10 par11 par12 par13 par14 par15
 + wrap core
 Cw_vtrk vtrk 0 40f
 Cw_bus bus 0 40f
 Cw_clk clk 0 10f
+* integration method and tolerance of the figure, printed with it
 .option method=gear reltol=1e-3
 .csparam half={vdd/2}
 .control
+echo "integration gear, reltol 1e-3"
 save v(xcore.xdl.t6) v(xcore.xdl.t21)
 
 tran 100p 5.1u 0 2n uic
