@@ -27,7 +27,7 @@ Xcb ncb pn vss vss vdd vss sg13g2_o21ai_1
 
 * One column.
 *   ck    its tap, which clocks the arm latch
-*   ckp   pulse of the next tap, low for two stages after the next cell decides
+*   ckp   pulse of its tap, low for two stages after ck rises
 *   ens   pulse of tap i+1, high while the window may open
 *   cls   pulse of tap i+6, low to close the window
 *   xin   slot i-3 open; the write gate waits for its close
@@ -39,12 +39,11 @@ Xcb ncb pn vss vss vdd vss sg13g2_o21ai_1
 *   dqb   dummy window of this slot, low while open
 .subckt dl_cell ck ckp ens cls xin xout xdout cbin cbout stop rstn wr dqb par h vdd vss
 
-* arm latch, transparent while ck is low. The kit latch is slower from D to Q
-* at slow than a stage, so the chain to the next cell bypasses it until the
-* next cell has decided, and only then takes the latch's output, which by then
-* has settled. While a tap's pulse lasts, the cell before it passes the chain
-* only if it holds armed, so a release of stop that comes after a cell's
-* decision cannot arm the cells after it.
+* arm latch, transparent while ck is low. The chain to the next cell bypasses
+* the latch while it is transparent and takes its output once it holds, since
+* the kit latch is slower from D to Q at slow than a stage. The chain needs the
+* latch's output only while the next cell decides, a stage after ck rises,
+* so the tap's own pulse selects it and the tap carries no inverter.
 Xd d stop cbin vdd vss sg13g2_nor2_1
 Xlat arm armb d ck rstn vdd vss sg13g2_dllr_1
 Xcb cbout ckp arm d vdd vss sg13g2_o21ai_1
@@ -177,7 +176,8 @@ Xi19 p19 pn19 vdd vss sg13g2_inv_1
 Xi20 p20 pn20 vdd vss sg13g2_inv_1
 Xi21 p21 pn21 vdd vss sg13g2_inv_1
 
-* pulses 17 to 21 select no chain
+* pulses 16 to 21 select no chain
+Xpl16 pn16 vdd vss dl_pnload
 Xpl17 pn17 vdd vss dl_pnload
 Xpl18 pn18 vdd vss dl_pnload
 Xpl19 pn19 vdd vss dl_pnload
@@ -195,30 +195,24 @@ Xcl22 t22 vdd vss dl_ckload
 Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
-* head of the chain: an arm latch on the clock buffer's output, a stage ahead of
-* cell 0, stops the chain once cell 0 has decided unarmed
-Xvd dv stop_i rst_i vdd vss sg13g2_nor2_1
-Xvlat av avb dv t_in rstn_i vdd vss sg13g2_dllr_1
-Xvcb cbv pn0 av dv vdd vss sg13g2_o21ai_1
-
 * columns: the write gate of cell i follows the close of slot i-3, so cells 0 to 2
 * follow slots 13 to 15 of the edge before
-Xc0 t0 pn1 p1 pn6 x13o x0o xd0o cbv cb0 stop_i rstn_i wr0 dqb0 par0 h0 vdd vss dl_cell
-Xc1 t1 pn2 p2 pn7 x14o x1o xd1o cb0 cb1 stop_i rstn_i wr1 dqb1 par1 h1 vdd vss dl_cell
-Xc2 t2 pn3 p3 pn8 x15o x2o xd2o cb1 cb2 stop_i rstn_i wr2 dqb2 par2 h2 vdd vss dl_cell
-Xc3 t3 pn4 p4 pn9 x0o x3o xd3o cb2 cb3 stop_i rstn_i wr3 dqb3 par3 h3 vdd vss dl_cell
-Xc4 t4 pn5 p5 pn10 x1o x4o xd4o cb3 cb4 stop_i rstn_i wr4 dqb4 par4 h4 vdd vss dl_cell
-Xc5 t5 pn6 p6 pn11 x2o x5o xd5o cb4 cb5 stop_i rstn_i wr5 dqb5 par5 h5 vdd vss dl_cell
-Xc6 t6 pn7 p7 pn12 x3o x6o xd6o cb5 cb6 stop_i rstn_i wr6 dqb6 par6 h6 vdd vss dl_cell
-Xc7 t7 pn8 p8 pn13 x4o x7o xd7o cb6 cb7 stop_i rstn_i wr7 dqb7 par7 h7 vdd vss dl_cell
-Xc8 t8 pn9 p9 pn14 x5o x8o xd8o cb7 cb8 stop_i rstn_i wr8 dqb8 par8 h8 vdd vss dl_cell
-Xc9 t9 pn10 p10 pn15 x6o x9o xd9o cb8 cb9 stop_i rstn_i wr9 dqb9 par9 h9 vdd vss dl_cell
-Xc10 t10 pn11 p11 pn16 x7o x10o xd10o cb9 cb10 stop_i rstn_i wr10 dqb10 par10 h10 vdd vss dl_cell
-Xc11 t11 pn12 p12 pn17 x8o x11o xd11o cb10 cb11 stop_i rstn_i wr11 dqb11 par11 h11 vdd vss dl_cell
-Xc12 t12 pn13 p13 pn18 x9o x12o xd12o cb11 cb12 stop_i rstn_i wr12 dqb12 par12 h12 vdd vss dl_cell
-Xc13 t13 pn14 p14 pn19 x10o x13o xd13o cb12 cb13 stop_i rstn_i wr13 dqb13 par13 h13 vdd vss dl_cell
-Xc14 t14 pn15 p15 pn20 x11o x14o xd14o cb13 cb14 stop_i rstn_i wr14 dqb14 par14 h14 vdd vss dl_cell
-Xc15 t15 pn16 p16 pn21 x12o x15o xd15o cb14 cb15 stop_i rstn_i wr15 dqb15 par15 h15 vdd vss dl_cell
+Xc0 t0 pn0 p1 pn6 x13o x0o xd0o rst_i cb0 stop_i rstn_i wr0 dqb0 par0 h0 vdd vss dl_cell
+Xc1 t1 pn1 p2 pn7 x14o x1o xd1o cb0 cb1 stop_i rstn_i wr1 dqb1 par1 h1 vdd vss dl_cell
+Xc2 t2 pn2 p3 pn8 x15o x2o xd2o cb1 cb2 stop_i rstn_i wr2 dqb2 par2 h2 vdd vss dl_cell
+Xc3 t3 pn3 p4 pn9 x0o x3o xd3o cb2 cb3 stop_i rstn_i wr3 dqb3 par3 h3 vdd vss dl_cell
+Xc4 t4 pn4 p5 pn10 x1o x4o xd4o cb3 cb4 stop_i rstn_i wr4 dqb4 par4 h4 vdd vss dl_cell
+Xc5 t5 pn5 p6 pn11 x2o x5o xd5o cb4 cb5 stop_i rstn_i wr5 dqb5 par5 h5 vdd vss dl_cell
+Xc6 t6 pn6 p7 pn12 x3o x6o xd6o cb5 cb6 stop_i rstn_i wr6 dqb6 par6 h6 vdd vss dl_cell
+Xc7 t7 pn7 p8 pn13 x4o x7o xd7o cb6 cb7 stop_i rstn_i wr7 dqb7 par7 h7 vdd vss dl_cell
+Xc8 t8 pn8 p9 pn14 x5o x8o xd8o cb7 cb8 stop_i rstn_i wr8 dqb8 par8 h8 vdd vss dl_cell
+Xc9 t9 pn9 p10 pn15 x6o x9o xd9o cb8 cb9 stop_i rstn_i wr9 dqb9 par9 h9 vdd vss dl_cell
+Xc10 t10 pn10 p11 pn16 x7o x10o xd10o cb9 cb10 stop_i rstn_i wr10 dqb10 par10 h10 vdd vss dl_cell
+Xc11 t11 pn11 p12 pn17 x8o x11o xd11o cb10 cb11 stop_i rstn_i wr11 dqb11 par11 h11 vdd vss dl_cell
+Xc12 t12 pn12 p13 pn18 x9o x12o xd12o cb11 cb12 stop_i rstn_i wr12 dqb12 par12 h12 vdd vss dl_cell
+Xc13 t13 pn13 p14 pn19 x10o x13o xd13o cb12 cb13 stop_i rstn_i wr13 dqb13 par13 h13 vdd vss dl_cell
+Xc14 t14 pn14 p15 pn20 x11o x14o xd14o cb13 cb14 stop_i rstn_i wr14 dqb14 par14 h14 vdd vss dl_cell
+Xc15 t15 pn15 p16 pn21 x12o x15o xd15o cb14 cb15 stop_i rstn_i wr15 dqb15 par15 h15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4, each slot behind the close of slot i-3
 Xd0 dqb0 xd13o dqb4 xd1o dqb8 xd5o dqb12 xd9o dmy0 vdd vss dl_dmydrv
