@@ -4,7 +4,8 @@
 // idle captures the stop cell decoded from the parity word and its valid flag,
 // then reads cells 0 to 15 in index order, four clk cycles a cell: bus reset,
 // idle, and two cycles with the cell's read switch closed, sample marking the second.
-// rd changes on rising edges and bus_rst on falling edges, so the two never overlap.
+// rd changes on rising edges and bus_rst on falling edges, so the two never overlap,
+// and bus_rst stays asserted while the sequencer is idle.
 module readout (
     input  logic        clk,
     input  logic        rst_n,
@@ -71,12 +72,14 @@ module readout (
         end
     end
 
-    // bus reset, launched on falling edges
+    // Bus reset, launched on falling edges. It is held while idle, so the bus
+    // and the read amplifier wait at vref through a hold instead of drifting
+    // towards a rail, from where the first cell of a read would settle late.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             bus_rst <= 1'b0;
         else
-            bus_rst <= busy && phase == 2'd0;
+            bus_rst <= !busy || phase == 2'd0;
     end
 
 endmodule

@@ -125,7 +125,8 @@ module readout_tb;
         index = k / 4;
         step = k % 4;
         rd_expected = (step >= 2) ? (16'd1 << index) : 16'd0;
-        bus_expected = after_fall ? (step == 0) : (k > 0 && step == 1);
+        // before the first fall, bus_rst still holds its idle level
+        bus_expected = after_fall ? (step == 0) : (k == 0 || step == 1);
         check(busy === 1'b1, $sformatf("busy low in cycle %0d", k));
         check(addr === 4'(index), $sformatf("addr %0d in cycle %0d", addr, k));
         check(rd === rd_expected, $sformatf("rd %h in cycle %0d", rd, k));
@@ -140,6 +141,8 @@ module readout_tb;
         check(rd === 16'd0 && bus_rst === 1'b0 && sample === 1'b0 && addr === 4'd0,
               "controls not idle after the pass");
         check(stop_cell === 4'(stop) && valid === ok, "decoded word lost after the pass");
+        @(negedge clk);
+        #(QUARTER) check(bus_rst === 1'b1 && rd === 16'd0, "bus not held in reset while idle");
     endtask
 
     // One full pass of word with wrap flag full. With garble set, par changes and
@@ -172,10 +175,11 @@ module readout_tb;
         expect_idle(stop, ok);
     endtask
 
-    task automatic expect_reset(input string when);
+    // every output low in reset; once released, bus_rst high from the first fall
+    task automatic expect_reset(input string when, input logic idle_bus);
         check(^outputs !== 1'bx, $sformatf("unknown output %s", when));
-        check(outputs === 28'd0,
-              $sformatf("output not 0 %s", when));
+        check(outputs === {16'd0, idle_bus, 11'd0},
+              $sformatf("output not idle %s", when));
     endtask
 
     logic [15:0] word;
@@ -184,7 +188,7 @@ module readout_tb;
         // reset with the clock still
         #1000 rst_n = 1'b0;
         #1 watching = 1'b1;
-        #1000 expect_reset("after reset with the clock still");
+        #1000 expect_reset("after reset with the clock still", 1'b0);
 
         // start while held in reset is ignored
         start = 1'b1;
@@ -192,12 +196,12 @@ module readout_tb;
         wrap = 1'b1;
         running = 1'b1;
         repeat (3) @(posedge clk);
-        #(QUARTER) expect_reset("while held in reset");
+        #(QUARTER) expect_reset("while held in reset", 1'b0);
         start = 1'b0;
         @(negedge clk);
         #(QUARTER) rst_n = 1'b1;
         repeat (4) @(posedge clk);
-        #(QUARTER) expect_reset("after release without start");
+        #(QUARTER) expect_reset("after release without start", 1'b1);
 
         // every stop cell after a full pass, both parity polarities
         for (int j = 0; j < 16; j++) begin
@@ -233,13 +237,13 @@ module readout_tb;
         repeat (30) @(posedge clk);
         #2000 check(rd != 16'd0, "no read switch closed before the reset");
         rst_n = 1'b0;
-        #1 expect_reset("right after a reset during a read");
+        #1 expect_reset("right after a reset during a read", 1'b0);
         repeat (2) @(posedge clk);
-        #(QUARTER) expect_reset("while held in reset during a pass");
+        #(QUARTER) expect_reset("while held in reset during a pass", 1'b0);
         @(negedge clk);
         #(QUARTER) rst_n = 1'b1;
         repeat (2) @(posedge clk);
-        #(QUARTER) expect_reset("after release during a pass");
+        #(QUARTER) expect_reset("after release during a pass", 1'b1);
         read_pass(16'h001f, 1'b1, 1'b0);
 
         repeat (4) @(posedge clk);

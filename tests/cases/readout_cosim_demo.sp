@@ -30,7 +30,8 @@ xlogic vdd 0 rclk rst_n start
 .option method=gear reltol=1e-4
 .tran 10p 150n 0 10p
 
-* Expected near 75, 125 and 56.25 ns, plus the bridge delays.
+* Expected near 75 and 125 ns, and bus_rst near 31.25 ns (the first falling
+* edge after the reset, from which it is held while idle), plus the bridge delays.
 .meas tran rd0_rise when v(rd0)={vdd/2} rise=1
 .meas tran rd1_rise when v(rd1)={vdd/2} rise=1
 .meas tran bus_rst_rise when v(bus_rst)={vdd/2} rise=1
