@@ -1,13 +1,20 @@
 * ringsampler input buffer: NMOS source follower onto the tracking line
 
 .subckt buffer vdd vss in vtrk vbn
-* wide follower: low Vgs keeps the input under 1.05 V, 1/gm near 25 ohm
-XMF vdd in vtrk vss sg13_lv_nmos w=80u l=0.13u ng=8
-* sink: 100 times the bias diode (2.5 mA); weak inversion keeps Vdsat under 0.1 V
-XMS vtrk vbnf vss vss sg13_lv_nmos w=200u l=0.13u ng=20
-* vbn filter, about 1.2 ns with the sink's gate. The sink's Cgd kicks vbnf
-* whenever vtrk moves, and a slow filter leaves that kick in the next record
-* (11 mV at the input with a 3 us filter), so it stays fast.
-XRF vbn vbnf vss rppd w=0.5u l=4u
-XCF vbnf vss cap_cmim w=7u l=7u
+* The follower carries a fixed current from XMP, and the shunt sink XMS, driven
+* from the follower's drain, takes whatever vtrk needs. A plain current sink
+* changed its current by a quarter across the range at fast_hot (its output
+* resistance is only 300 ohm at any length in this kit) and bent vtrk by 4 mV.
+
+* follower: near weak inversion, 1/gm about 20 ohm
+XMF x in vtrk vss sg13_lv_nmos w=160u l=0.13u ng=16
+* shunt sink: holds x near 0.65 V, so XMF keeps 0.3 V of Vds at the top of the range
+XMS vtrk x vss vss sg13_lv_nmos w=80u l=0.13u ng=20
+* follower current: 25 times XMD, 2.5 mA at tt
+XMP x pg vdd vdd sg13_lv_pmos w=400u l=0.5u ng=100
+
+* XMP's Cgd kicks pg whenever x moves, so pg runs at 100 uA and has no filter
+* (about 1.5 ns with XMP's gate). A slower pg left 0.6 mV at vtrk 10 ns after a step.
+XMN pg vbn vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMD pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 .ends buffer
