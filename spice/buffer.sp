@@ -3,8 +3,9 @@
 .subckt buffer vdd vss in vtrk vbn
 * The follower carries a fixed current from XMP, and the shunt sink XMS, driven
 * from the follower's drain, takes whatever vtrk needs. A plain current sink
-* changed its current by a quarter across the range at fast_hot (its output
-* resistance is only 300 ohm at any length in this kit) and bent vtrk by 4 mV.
+* changed its current by a quarter across the range at fast_hot and bent vtrk
+* by 4 mV. Its output resistance stayed at 250 to 420 ohm at 2.5 mA for every
+* length and width tried.
 
 * follower: near weak inversion, 1/gm about 20 ohm
 XMF x in vtrk vss sg13_lv_nmos w=160u l=0.13u ng=16
