@@ -10,7 +10,8 @@ Vsrc src 0 dc 0.85 ac 1
 Rsrc src in 50
 Xbias1 vdd 0 vbn1 vbp1 vref1 bias
 Xbuf vdd 0 in vtrk vbn1 buffer
-Ccells vtrk 0 336f
+* four open cells of 108 fF (sampcell's 8.5u x 8.5u) and 40 fF of wire
+Ccells vtrk 0 472f
 
 * read path: the OTA follower with the bus at its input and the ADC load
 Xbias2 vdd 0 vbn2 vbp2 vref2 bias
@@ -25,7 +26,7 @@ Rkelvin kelvin 0 1meg
 
 * the hold capacitor, to take its value from the kit at this corner
 Vcap cap 0 dc 0 ac 1
-Xch cap 0 cap_cmim w=7u l=7u
+Xch cap 0 cap_cmim w=8.5u l=8.5u
 
 .control
 * every result is kept in the const plot, since each analysis opens its own

@@ -8,8 +8,9 @@ xota supply 0 bus inn out vbp ota
 * one cell on the bus: hold capacitor, read switch, bus wiring
 vlevel level 0 {vin}
 rlevel level hold 10meg
-XHOLD hold 0 cap_cmim w=7u l=7u
-XREAD hold supply bus 0 sg13_lv_nmos w=1u l=0.13u  $ 1.2 to 1.5 kOhm at tt
+* the same sizes as sampcell
+XHOLD hold 0 cap_cmim w=8.5u l=8.5u
+XREAD hold supply bus 0 sg13_lv_nmos w=0.3u l=0.13u
 cbus bus 0 50f
 
 * ADC load

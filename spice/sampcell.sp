@@ -7,6 +7,6 @@ XMW vtrk wr hold vss sg13_lv_nmos w=4u l=0.13u
 * 8.5u x 8.5u is 108 fF: 1 us of leakage at fast_hot stays under 2 mV, kT/C is 0.2 mV,
 * and a = 0.69 against the bus
 XCH hold vss cap_cmim w=8.5u l=8.5u
-* the read has 25 ns to settle, so a narrow switch, which leaks and injects less
+* the read has 18.75 ns to settle, so a narrow switch, which leaks and injects less
 XMR bus rd hold vss sg13_lv_nmos w=0.3u l=0.13u
 .ends sampcell
