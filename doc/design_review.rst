@@ -205,9 +205,10 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - Hold leakage at fast_hot was judged far under 1 mV, but the
        transistors showed up to 3.4 mV and ``write_read`` read 9.6 mV.
      - serious
-     - A circuit fix of the write switch, the hold capacitor or the buffer;
-       the row's definition unchanged.
-     - ``writeread`` at fast_hot.
+     - The buffer became a flipped follower (its current no longer moves
+       with vtrk) and the hold capacitor grew to 108 fF; the row's
+       definition is unchanged.
+     - ``writeread`` at every corner.
    * - R21
      - On a fresh machine ``make test`` stopped with "No module named
        pytest", because only ``.ci/run`` made the venv.
@@ -220,7 +221,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - serious
      - Stop sweep with the clock running at slow_cold and fast_hot; benches
        release stop with the clock running once that passes.
-     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``.
+     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``. Not
+       passed yet (pending: arm_chain_running_clock).
    * - R23
      - About 1,500 transistors drawn one by one by script is not a short
        script, and LVS of hand-wired gates would take the rest of the
@@ -228,8 +230,9 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - serious
      - Column logic from the kit's standard cells, switches, capacitors and
        starved stages from PCells.
-     - Comes with the drawn core (pending: core_layout); the column logic's
-       netlist moves to standard cells first.
+     - Comes with the drawn core (pending: core_layout). A standard-cell
+       column netlist exists in the history but grows the core from 1,513 to
+       2,497 devices, so it waits for the run time.
    * - R24
      - After a triangle's turning point the held value is off the settled lag
        by 2 tau exp(-dt / tau) on both slopes, and a truth taken from the same
@@ -281,7 +284,10 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        landed 58 ps before the close of cell i at fast and 36 ps before that
        of cell i+1 at slow.
      - serious
-     - Each opening is triggered by the close of the cell three places back
-       through a short fixed path.
+     - Each opening waits for the close of the cell three places back through
+       a short fixed path. A standard-cell version does so (80 to 140 ps after
+       the close at tt, slow and fast in a core-only trial) but is not in the
+       netlist yet for its run time (``doc/failures.md``; pending:
+       open_after_close).
      - ``bandwidth`` prints every cell's open-after-close at every corner;
        sine600 (pending).

@@ -44,10 +44,10 @@ Two commands do all the set-up and work on a fresh machine that has the tools be
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic's co-simulation image and runs the main job: the channel at typical writes rising and falling ramps, reads them back through the logic and prints the 16 intervals recovered by the local step, beside the effective intervals of the same run. |
-| `make test` | What CI runs: pytest, the logic's testbench, `signoff run` on every configuration in `signoff/`, then the pending list. |
+| `make` | Sets up `build/venv` with numpy, scipy and pytest, builds the logic's co-simulation image and runs the main job: the channel at typical writes DC, quadrature-sine and triangle records, reads them back through the logic, and prints the 16 intervals recovered by the local step beside the effective intervals of the same run. It takes about an hour on one core and prints a line as the trim ends and as each record is written and read. `make CORNER=slow` runs it at another corner. |
+| `make test` | What CI runs, with the same venv: pytest, the logic's testbench, `signoff run` on every configuration in `signoff/`, then the pending list. |
 
-`.ci/run` installs the Python packages into a venv of its own and calls `make test`.
+`.ci/run` installs make and python3-venv, calls `make test`, and prints its wall time and the CPU time of everything it ran in core-minutes. Longer runs are make targets whose results are kept in `doc/results.md`: `make stop-sweep CORNER=C`, `make crossed` (each block's shortest bench at the crossed corners) and `make mismatch` (five fixed-seed samples of the delay, bandwidth and write-read benches at tt).
 
 The project needs these tools on the machine:
 
@@ -58,11 +58,11 @@ The project needs these tools on the machine:
 
 ## How the channel works
 
-A source follower drives the input onto the tracking line `vtrk`. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Cell i tracks from the rising edge of tap i to that of tap i + 4 and samples as its window closes. The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. The close path from a pulse is two gates and the open path five, and a cell only opens once the cell four places back has closed, so the charge of a newly opened cell never reaches one that is still sampling.
+An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Cell i tracks from the rising edge of tap i to that of tap i + 4 and samples as its window closes. The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. The close path from a pulse is two gates and the open path five, and a cell only opens once the cell four places back has closed, so the charge of a newly opened cell never reaches one that is still sampling.
 
 Each cell has an arm latch that is transparent while the tap two stages before its opening tap is low, so `stop` has two stage delays to settle. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, so four capacitors are on `vtrk` at every close. Each cell's parity toggles when its window opens, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
 
-The read is a charge share onto the bus, which a unity-gain OTA drives into the ADC. The logic reads cells 0 to 15 in index order, four `rclk` cycles a cell: bus reset to `vref`, idle, and two cycles with the read switch closed. `bus_rst` and `rd` change on opposite `rclk` edges, and the ADC samples `out` on the falling edge of the second read cycle.
+The read is a charge share onto the bus, which a unity-gain OTA drives into the ADC. The logic reads cells 0 to 15 in index order, four `rclk` cycles a cell: bus reset to `vref`, idle, and two cycles with the read switch closed. `bus_rst` and `rd` change on opposite `rclk` edges, and the ADC samples `out` on the falling edge of the second read cycle, 18.75 ns after the read switch closed. While idle the logic holds `bus_rst`, so the bus and the OTA wait at `vref` through a hold.
 
 ### Use
 
@@ -78,7 +78,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 | Port | Direction | Meaning |
 |---|---|---|
-| `in` | in | Detector signal, driven through 50 ohm. The levels that give 0.15 V and 0.35 V at `vtrk` are found per run (about 0.77 V and 1.03 V at typical). |
+| `in` | in | Detector signal, driven through 50 ohm. The levels that give 0.15 V and 0.35 V at `vtrk` are found per run (about 0.71 V and 0.94 V at typical). |
 | `clk` | in | 312.5 MHz sampling clock, through 50 ohm. |
 | `vctrl` | in | Delay-line control, 0.3 to 1.0 V; about 0.6 V gives 200 ps at typical. |
 | `stop`, `rst` | in | Trigger and reset of the parities, `wrap` and the arm latches. |
@@ -92,8 +92,8 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 |---|---|
 | `spice/` | One block a file: `bias.sp`, `buffer.sp`, `delayline.sp` (with its gates in `gates.sp`), `sampcell.sp`, `core.sp`, `ota.sp`, `channel.sp`, and `readout.sp`, the logic's co-simulation wrapper. |
 | `rtl/` | `readout.sv`, its co-simulation wrapper and its testbench. |
-| `benches/` | ngspice decks (`delay.sp`, `noise.sp`, `ota.sp`, `startup.sp`) and command benches in Python that build one ngspice session each (`writeread.py`, `ramp.py`, `bandwidth.py`, `power.py`). |
-| `ringsampler/` | Sample files, per-cell voltage calibration, the two-step time calibration, the stop-cell decoder, bench post-processing and the channel session driver. |
+| `benches/` | ngspice decks (`delay.sp`, `noise.sp`, `ota.sp`, `startup.sp`), command benches in Python that build one ngspice session each (`writeread.py`, `ramp.py`, `bandwidth.py`, `power.py`), and the make targets' scripts (`stopsweep.py`, `crossed.py`). |
+| `ringsampler/` | Sample files, per-cell voltage calibration (lines and three-level curves), the two-step time calibration with the local step on triangle records and the truth from quadrature sines, the triangle record table, the stop-cell decoder, bench post-processing and the channel session driver. |
 | `signoff/` | The locked limits, the project's configuration and the pending list. |
 | `tests/` | pytest, the planted fault, inputs written by the project (`cases/`) and the few figures taken from papers (`fixtures/`). |
 | `doc/` | `design_review.rst` (findings and what covers them), `failures.md` (design failures with cause and fix), `results.md` (runs made outside CI). |

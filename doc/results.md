@@ -1,6 +1,6 @@
 # Runs made outside CI
 
-Longer runs that CI does not repeat are make targets. Their results are kept here with the run that made them. Every figure is from the schematic netlists (no block is drawn yet).
+Longer runs that CI does not repeat are make targets or trials, kept here with the run that made them. Every figure is from the schematic netlists (no block is drawn yet).
 
 ## Stop swept across one stage delay
 
@@ -17,3 +17,27 @@ Run of 2026-12-19, trim at vctrl 0.566 V for 201.5 ps:
 | 4 | 2310 ps | 11 | 1 | 1.4 mV |
 
 All five records are whole. The first run of the target judged the cells against vtrk itself and so reported every record as not whole, because every cell holds about 40 mV below vtrk (its pedestal); the figures above were read again from that same run with the pedestal taken out, which is how the script now judges them. The sweep was run at tt only.
+
+The stop sweep with the clock running was also run at fast_hot and slow_cold on a standard-cell version of the column logic that is not in the netlist (`make stop-sweep CORNER=C`, on the netlist of commit 46bae8d). At fast_hot (vctrl 0.470 V, 199.3 ps) all five records were whole (stop cells 9, 9, 9, 10, 10, worst cell 1.0 to 4.0 mV off the median pedestal). At slow_cold (vctrl 0.760 V, 197.5 ps) none was: every pass after a release stopped at cell 9, so the words decoded to stop cells 14, 13, 13, 13, 13 without `wrap`, and cells 10 to 15 held the other record's level (124 to 322 mV off). The present netlist has not been swept at those corners.
+
+## Run time of the channel benches
+
+Trials at tt on one core each, on the channel before the flipped-follower buffer, read from ngspice's `rusage` and from the time points that each phase spent. The machine carried five to eight other runs at the same time, so the seconds are high by up to half; iterations and time points are not.
+
+| Phase | Before | Now | What changed |
+|---|---|---|---|
+| Start of a session | 300 ns supply-ramp settle, about 150 s | operating point, 500 to 700 iterations (about 15 s) | `rst` and `stop` high, `clk` low; dynamic gmin stepping converges at every corner |
+| Level search | in the first probe, after the settle | 40 ns transient sweep from the operating point | a dc sweep cost 2,700 iterations |
+| Trim (level search and three probes) | about 4 minutes | 4,884 iterations, 626 time points | probes run 8 ns from the operating point; the record timeline starts at 45 ns, clear of them |
+| Write of a DC record with the logic (trtol 1) | about 1,000 points | about 630 points | fewer waits between records |
+| Read of 16 cells with the logic (trtol 1) | 3,420 points (piecewise-linear `rclk`) | 2,260 points (sine `rclk`) | a sine has no corners, so no breakpoints |
+| Hold of 1 us | about 200 points | about 300 points | the step is held under 5 ns so that no `rclk` half cycle is skipped |
+| Bandwidth record | 3 to 7 line periods a frequency, PWL sines | 1 or 2 periods, behavioural sines | no breakpoint every 8 ps at 3 GHz |
+
+A record written and read through the logic thus costs about 3,500 time points, or about 5 minutes at tt on one core, against the 3 minutes aimed at. The decks with the logic run with `trtol` at 1, which ngspice sets for any deck with XSPICE devices. At 7 the same records took 40 % fewer time points, but the held values of one DC record moved by up to 1 mV from cell to cell (`xtrtol=3` gave 27 % fewer iterations and moved them by up to 0.3 mV), so the figures keep 1 (see `doc/failures.md`).
+
+The read was checked against the piecewise-linear `rclk` on the same trim and records at tt: the sine clock sampled in the second read cycle read within 0.16 mV of the earlier clock, except cells 0 and 1 of the DC record, which the bus held at `vref` while idle now addresses.
+
+## Delay figure against the time step
+
+Not run yet at reltol 1e-4. The notes on the first channel give one stage at vctrl 0.6 V as 172.3 ps (gear) and 186.0 ps (trapezoidal) at 1e-3, and 169.0 ps with both at 1e-4.
