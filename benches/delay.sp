@@ -11,12 +11,13 @@ Vrst rst 0 0
 * the buffer's output impedance and level on vtrk
 Vtrk trks 0 0.25
 Rtrk trks vtrk 25
-* The bus is held at vref through its reset switch. Left floating on the off
-* read switches, it stopped the 0.3 V transient at fast with "timestep too small".
+* The bus is held at vref through its reset switch, whose control follows the
+* supply ramp. Left floating on the off read switches, the bus stopped the 0.3 V
+* transient at fast with "timestep too small", and a control at vdd from t = 0
+* did the same at every corner during the ramp.
 Vref vref 0 0.26
-Vbrst brst 0 {vdd}
 Vrd rd 0 0
-Xcore vdd 0 clk stop vctrl rst vtrk bus vref brst
+Xcore vdd 0 clk stop vctrl rst vtrk bus vref vdd
 + rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd
 + par0 par1 par2 par3 par4 par5 par6 par7 par8 par9 par10 par11 par12 par13 par14 par15
 + wrap core
