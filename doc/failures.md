@@ -26,7 +26,7 @@ At fast_hot the worst cell reads 9.6 mV from its input after the end-level line,
 Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell at tt (five gates a cell), slower than the edge's 0.2 ns. Released just before the first edge, the first pass wrote only cells 0 to 5; released with the clock running at slow, the passes grew from 0 to 5, then 0 to 11, then all cells. Cut passes break the parity count. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped. The chain now leaves from the latch node (three gates a cell, upsized), and the benches release stop with the clock idle, 10 ns before the first edge, so the ripple finishes first. With the clock running the present chain is shown at tt only (`make stop-sweep`).
 
 ### Delay bench stopped at fast
-The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns after the edge. The deck tied `bus_rst` to the grounded read controls, so the bus floated on the off read switches although its comment said it was held at vref. With the bus held at vref through its reset switch the same transient ran past that point (to 175 ns in a trial on the present netlist).
+The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns after the edge. The deck tied `bus_rst` to the grounded read controls, so the bus floated on the off read switches although its comment said it was held at vref. With the bus held at vref through its reset switch the same transient ran past that point. Its control was first a source at vdd from t = 0, which stopped the 0.3 V transient with "timestep too small" during the supply ramp at tt, slow and fast in the next CI run; tied to the ramped supply it runs to the end at every corner.
 
 ### Column logic on the kit's standard cells, not taken yet
 A first standard-cell version of the column logic (every gate, latch and toggle from `sg13g2_stdcell`, the write-gate driver waiting for the open flag of slot i-3) made every opening follow a close by about two gates: 80 to 87 ps at tt, 131 to 140 ps at slow and 56 to 58 ps at fast, from a core-only trial with the clock running. Three things keep it out of the netlist for now. The core grows from 1,513 to 2,497 MOS devices, about 65 % more cost an iteration, which the run-time budget cannot carry. At slow two kit gates take 135 ps, so a kick has only 65 ps to decay before the next close, and a dummy opens about a stage after its close. With the clock running at slow_cold its arm chain cut every first pass short at cell 9 (0 of 5 records whole in the stop sweep), because the chain took the kit latch's slow output (about 290 ps from D to Q) within a stage of each tap; handing off to the latch only after the next cell had decided was worse (first pass cut at cell 3) and was backed out. The version is kept in the history (`git show 46bae8d:spice/delayline.sp`). Its first try, which opened from the close pulse through a flag and a latch (five gates against two), opened 243 to 245 ps after the close, and the kit cells' heavier tap load (6.8 um of gate against 5.4 um) left slow unable to reach 200 ps until the chain inverter on each tap was replaced by the tap's own pulse.
