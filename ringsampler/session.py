@@ -312,7 +312,7 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0, unit=None):
 
 
 # first guesses of vctrl for 200 ps, from earlier trims at each corner
-TRIM_START = {"tt": 0.57, "slow": 0.78, "slow_cold": 0.72, "fast": 0.50, "fast_hot": 0.47}
+TRIM_START = {"tt": 0.55, "slow": 0.71, "slow_cold": 0.68, "fast": 0.48, "fast_hot": 0.45}
 
 
 TAP_FIRST = "xch.xcore.xdl.t6"
@@ -512,7 +512,10 @@ def trimmed(env, timeline, title):
     probes. The channel's devices stand in the same order in both decks, so a
     seed draws the same mismatch in both. Returns (vctrl, low, high, interval).
     """
-    body = sources(timeline) + channel_instance(with_logic=False)
+    # The record run carries the logic, where ngspice keeps trtol at 1, and the
+    # time step moves the stage delay (188.8 ps against 198.0 ps at slow for one
+    # vctrl), so the trim runs at the same trtol.
+    body = sources(timeline) + channel_instance(with_logic=False) + [".option trtol=1"]
     path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner),
                 with_logic=False)
     log = run(env, path)
