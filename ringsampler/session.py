@@ -311,7 +311,8 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0, unit=None):
     return lines
 
 
-# first guesses of vctrl for 200 ps, from earlier trims at each corner
+# first guesses of vctrl for 200 ps: slow from a trim at trtol 1, the others
+# moved from earlier trims at trtol 7 by about the same amount
 TRIM_START = {"tt": 0.55, "slow": 0.71, "slow_cold": 0.68, "fast": 0.48, "fast_hot": 0.45}
 
 
