@@ -40,4 +40,19 @@ The read was checked against the piecewise-linear `rclk` on the same trim and re
 
 ## Delay figure against the time step
 
-Not run yet at reltol 1e-4. The notes on the first channel give one stage at vctrl 0.6 V as 172.3 ps (gear) and 186.0 ps (trapezoidal) at 1e-3, and 169.0 ps with both at 1e-4.
+The delay bench's 1.0 V transient at tt, run once at each tolerance (gear, schematic, 2026-12-20, before the bus reset's control moved to the ramped supply, which the 1.0 V transient does not need): 114.6 ps at reltol 1e-3 and 111.9 ps at 1e-4, 2.4 % apart. At the trim point (vctrl 0.5658 V) the same transient gave 198.7 ps and 198.5 ps. The rows' margins are 10 % or more at every corner (worst 180.0 ps at slow against 200), so they stay at 1e-3.
+
+`trtol` matters more than `reltol` here. The decks with the logic run at trtol 1 (ngspice's setting for XSPICE devices) and the others at 7, and at slow one vctrl gave 188.8 ps a stage at 1 and 198.0 ps at 7. The trims of the record benches therefore run at 1, as their record runs do.
+
+## Crossed corners
+
+`make crossed` (`benches/crossed.py`) runs each block's shortest bench at the crossings that the specification's ranges allow, with the kit's corner libraries and the netlist of 2026-12-20 (flipped-follower buffer, 108 fF cells; the delay deck still had the bus reset's control at vdd from t = 0). Nothing failed, and every figure is inside the limits that the locked corners hold it to.
+
+| Crossing | MOS | res, cap | vdd | temp | startup (ns) | OTA phase margin (deg) | GBW (MHz) | interval at 0.3 V (ps) | at 1.0 V (ps) | noise (mV, estimate) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss | wcs | 1.08 V | 0 C | 78.9 | 75.2 | 62.5 | 40390 | 180.6 | 0.489 |
+| ff_hot_low_supply | ff | bcs | 1.08 V | 85 C | 4.5 | 75.4 | 91.4 | 893 | 115.0 | 0.630 |
+| ss_passives_best | ss | bcs | 1.08 V | 85 C | 63.3 | 73.7 | 81.5 | 7730 | 180.3 | 0.619 |
+| ff_passives_worst | ff | wcs | 1.32 V | 0 C | 26.8 | 80.1 | 82.0 | 3152 | 79.2 | 0.500 |
+
+ss_cold is the locked slow_cold corner again. The least margin is the interval at 1.0 V with slow transistors (180.3 to 180.6 ps against at most 200), which the locked slow corners already hold.
