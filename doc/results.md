@@ -56,3 +56,20 @@ The delay bench's 1.0 V transient at tt, run once at each tolerance (gear, schem
 | ff_passives_worst | ff | wcs | 1.32 V | 0 C | 26.8 | 80.1 | 82.0 | 3152 | 79.2 | 0.500 |
 
 ss_cold is the locked slow_cold corner again. The least margin is the interval at 1.0 V with slow transistors (180.3 to 180.6 ps against at most 200), which the locked slow corners already hold.
+
+## Mismatch samples
+
+`signoff sim signoff/ringsampler.toml delay --corner tt --samples 5` and the same for bandwidth (part of `make mismatch`), schematic, 2026-12-20, with the kit's fixed seeds. The write-read part of the target has not been run.
+
+| Sample | interval at 0.3 V (ps) | at 1.0 V (ps) | bandwidth (MHz) | open after close, worst cell (ps) |
+|---|---|---|---|---|
+| nominal | 6789 | 114.6 | at least 3000 | -31.5 |
+| 1 | 6661 | 114.7 | at least 3000 | -20.3 |
+| 2 | 6905 | 115.7 | at least 3000 | -55.0 |
+| 3 | 6979 | 115.6 | failed | failed |
+| 4 | failed at 0.3 V | 114.7 | at least 3000 | -42.2 |
+| 5 | 7275 | 115.7 | at least 3000 | -20.7 |
+
+Two samples failed, and the run counts as failed. In bandwidth sample 3 the operating point before the first trim probe did not converge (dynamic and true gmin stepping and source stepping all failed), so every probe after the level search gave no interval. In delay sample 4 the 0.3 V transient, which still starts from a supply ramp with `uic`, stopped with "timestep too small" at `clk` 191 ns in, and the figure printed is the run's end (a lower bound). Both stay open (pending: mismatch_samples).
+
+The record benches print the first clock edge of their record run beside the trim's last probe at the same vctrl, which must agree when the two sessions draw the same mismatch. In the CI run of 2026-12-20 they did not: 198.5 ps against 200.7 ps at tt and 188.8 ps against 198.0 ps at slow, because the trim ran at trtol 7 and the record run, with the logic, at 1. The trims now run at 1 too.
