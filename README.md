@@ -16,25 +16,25 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of 2026-12-20, which ran `signoff run signoff/ringsampler.toml` at the five corners. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 922.6 ps at fast_hot (the worst); 6778 tt, 7730 slow, 40388 slow_cold. Not met at fast: that transient stops with "timestep too small" 50 ns after the edge, so the run gives no value (an earlier run the same day, before the arm chain was upsized, measured 3148 ps) | all five | schematic (the row asks for the extracted core) | CI |
-| interval_at_1v0 | at most 200 ps | 180.3 ps at slow (the worst); 180.1 slow_cold, 114.7 tt, 84.1 fast_hot, and 79.3 fast, whose run is void through its 0.3 V transient | all five | schematic | CI |
-| interval_100ps (stretch) | at most 100 ps at tt | 114.7 ps | tt | schematic | CI |
-| bandwidth | at least 700 MHz | 2192 MHz at slow (the worst), 2315 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 4.42 mV tt, 4.31 slow, 4.37 fast, 3.29 slow_cold; not met at fast_hot (9.58 mV) | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | not met: 7.17 ps rms (recovered intervals 191 to 216 ps) | tt | schematic, with the logic | CI |
-| noise | at most 0.8 mV | 0.725 mV (estimate: buffer 0.28, hold 0.30, bus reset 0.24, reading 0.38, OTA 0.35) | tt | schematic, .noise and kT/C | CI |
-| power | at most 7 mW | 5.35 mW | tt | schematic | CI |
-| ota_phase_margin | at least 60 deg | 79.07 deg at slow_cold (the worst); 79.75 tt; GBW 61 to 102 MHz | all five | schematic | CI |
+| interval_at_0v3 | at least 200 ps | 923.5 ps at fast_hot (the worst); 6789 tt, 7729 slow, 3153 fast, 40392 slow_cold | all five | schematic (the row asks for the extracted core) | `signoff sim ... delay --corner C` at each corner, 2026-12-20, on the bench's final deck |
+| interval_at_1v0 | at most 200 ps | 180.0 ps at slow (the worst); 179.9 slow_cold, 114.6 tt, 84.0 fast_hot, 79.2 fast | all five | schematic | the same runs |
+| interval_100ps (stretch) | at most 100 ps at tt | 114.6 ps | tt | schematic | the same runs |
+| bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst); tt, slow, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 3.27 mV at fast_hot (the worst); 1.36 fast, 1.27 slow_cold, 1.17 slow, 0.52 tt | all five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | RAMP_FIGURE | tt | schematic, with the logic | RAMP_RUN |
+| noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
+| power | at most 7 mW | 4.75 mW | tt | schematic | CI |
+| ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
 | bias_startup | at most 1000 ns | 78.9 ns at slow_cold (the worst); 49.7 tt | all five | schematic | CI |
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
-| logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,911 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
+| logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-CI is `.ci/run` in a fresh clone (runs of 2026-12-19 and 2026-12-20, with the same netlists and benches), which runs `signoff run signoff/ringsampler.toml` at the five corners. The planted fault (the OTA's Miller capacitor at a tenth) is caught: its phase margin falls to 34 to 37 deg.
+The bandwidth bench also prints each cell's opening after the close of the cell three places back, which no row holds yet. With the present delay line it is negative at every corner: -3.4 ps at tt, -32 ps at slow and slow_cold, -58 ps at fast_hot and -68 ps at fast (pending: open_after_close). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -100,4 +100,15 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 ## Run time
 
-A channel bench costs 40 to 60 ms a time point, since every PSP instance is evaluated at every iteration, so a channel run takes far longer than the 5 minutes planned for one corner on one core. Benches that need the logic run about 30 minutes (writeread) and 40 minutes (ramp) on one core, and bandwidth about 15. The last CI run (`.ci/run` in a fresh clone, 2026-12-20) took 49 minutes of wall time on 8 cores and 238 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 120 core-minutes; this is on the pending list as `run_time`. It ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel.
+A channel bench costs 40 to 60 ms a time point at tt on one core, since every PSP instance is evaluated at every iteration. Every session now starts from the channel's operating point, only `writeread` and `ramp` read cells back through the logic, the read takes a sine `rclk`, and bandwidth writes behavioural sines of one or two line periods a frequency (`doc/results.md` has the cost of each phase). The decks with the logic run at trtol 1, which ngspice sets for any deck with XSPICE devices and which the write-read row needs, so a record written and read costs about 3,500 time points, or about 5 minutes at tt, against the 3 minutes aimed at.
+
+| Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores) | Core-minutes in CI |
+|---|---|---|---|
+| writeread | 5 corners | 28 to 38 minutes (trim, 3 DC records and a ramp, each written and read) | about 165 |
+| ramp | tt | 89 minutes (trim, quadrature sines written, 3 DC and 8 triangle records written and read) | about 90 |
+| bandwidth | 5 corners | 4 to 7 minutes | about 31 |
+| delay | 5 corners | 1 to 5 minutes | about 16 |
+| power | tt | 6 minutes | 6 |
+| noise, ota, startup, the OTA fault | | under a minute each | about 2 |
+
+The CI run (`.ci/run` in a fresh clone, 2026-12-20) took 89 minutes of wall time on 8 cores and 253.9 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first. The ramp bench alone is over the 25 minutes allowed a bench at one corner (pending: run_time).
