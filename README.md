@@ -25,7 +25,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | interval_100ps (stretch) | at most 100 ps at tt | 114.6 ps | tt | schematic | the same runs |
 | bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst); tt, slow, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
 | write_read | at most 5 mV | 3.27 mV at fast_hot (the worst); 1.36 fast, 1.27 slow_cold, 1.17 slow, 0.52 tt | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | RAMP_FIGURE | tt | schematic, with the logic | RAMP_RUN |
+| ramp_recovery | at most 2 ps rms | not met: 2.33 ps rms (raw error 8.1 ps); the CI run, whose trim still ran at trtol 7, gave 2.24 ps | tt | schematic, with the logic | `signoff sim ... ramp --corner tt`, 2026-12-20, on the final benches |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
 | power | at most 7 mW | 4.75 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
