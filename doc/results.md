@@ -72,4 +72,4 @@ ss_cold is the locked slow_cold corner again. The least margin is the interval a
 
 Two samples failed, and the run counts as failed. In bandwidth sample 3 the operating point before the first trim probe did not converge (dynamic and true gmin stepping and source stepping all failed), so every probe after the level search gave no interval. In delay sample 4 the 0.3 V transient, which still starts from a supply ramp with `uic`, stopped with "timestep too small" at `clk` 191 ns in, and the figure printed is the run's end (a lower bound). Both stay open (pending: mismatch_samples).
 
-The record benches print the first clock edge of their record run beside the trim's last probe at the same vctrl, which must agree when the two sessions draw the same mismatch. In the CI run of 2026-12-20 they did not: 198.5 ps against 200.7 ps at tt and 188.8 ps against 198.0 ps at slow, because the trim ran at trtol 7 and the record run, with the logic, at 1. The trims now run at 1 too.
+The record benches print the first clock edge of their record run beside the trim's last probe at the same vctrl, which must agree when the two sessions draw the same mismatch. In the CI run of 2026-12-20 they did not: 198.5 ps against 200.7 ps at tt and 188.8 ps against 198.0 ps at slow, because the trim ran at trtol 7 and the record run, with the logic, at 1. The trims now run at 1 too, and the ramp bench at tt then gave 198.52 ps against 198.65 ps (nominal devices; not yet run with samples).
