@@ -102,7 +102,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 A channel bench costs 40 to 60 ms a time point at tt on one core, since every PSP instance is evaluated at every iteration. Every session now starts from the channel's operating point, only `writeread` and `ramp` read cells back through the logic, the read takes a sine `rclk`, and bandwidth writes behavioural sines of one or two line periods a frequency (`doc/results.md` has the cost of each phase). The decks with the logic run at trtol 1, which ngspice sets for any deck with XSPICE devices and which the write-read row needs, so a record written and read costs about 3,500 time points, or about 5 minutes at tt, against the 3 minutes aimed at.
 
-| Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores) | Core-minutes in CI |
+| Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores) | Wall minutes summed over sessions |
 |---|---|---|---|
 | writeread | 5 corners | 28 to 38 minutes (trim, 3 DC records and a ramp, each written and read) | about 165 |
 | ramp | tt | 89 minutes (trim, quadrature sines written, 3 DC and 8 triangle records written and read) | about 90 |
@@ -110,5 +110,7 @@ A channel bench costs 40 to 60 ms a time point at tt on one core, since every PS
 | delay | 5 corners | 1 to 5 minutes | about 16 |
 | power | tt | 6 minutes | 6 |
 | noise, ota, startup, the OTA fault | | under a minute each | about 2 |
+
+The last column adds up wall minutes of runs that shared the cores with each other and with trial runs outside CI, so its sum (about 310) is higher than the CPU time that `.ci/run` printed for the same run (253.9 core-minutes); neither is within the budget of 200.
 
 The CI run (`.ci/run` in a fresh clone, 2026-12-20) took 89 minutes of wall time on 8 cores and 253.9 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first. The ramp bench alone is over the 25 minutes allowed a bench at one corner (pending: run_time).
