@@ -4,7 +4,7 @@ of the same session.
 
 Three DC records give each cell's read curve, and eight triangle records from
 the table in ringsampler.triangle put every interval on two rising and two
-falling slopes. The truth does not come from the triangles: two settled 600 MHz
+falling slopes. The truth does not come from the triangles: two settled 586 MHz
 sines in quadrature are written in the same run but not read, and each cell's
 hold capacitor gives its phase, and so its effective instant.
 """
@@ -25,10 +25,16 @@ TAU_PS = 55.0
 DC_LEVELS = [0.0, 0.5, 1.0]
 HOLD_LEVEL = 0.5
 
-# quadrature sines: frequency, half amplitude of the normalised input, passes
-SINE_HZ = 600e6
+# quadrature sines: half amplitude of the normalised input, passes and frequency.
+# The last pass of each sine is cut by the sine's end, which leaves SETTLED
+# passes. The sine runs 2 - 1/SETTLED periods a clock period, so the settled
+# passes meet it at phases an eighth of a period apart; their mean then cancels
+# any change of a cell's instant with the input's level or slope that repeats
+# with the phase, up to the seventh harmonic.
 SINE_AMPLITUDE = 0.45
-SINE_PASSES = 4
+SINE_PASSES = 9
+SETTLED = SINE_PASSES - 1
+SINE_HZ = (2 - 1 / SETTLED) / session.PERIOD
 # each sine starts this long before its first pass's edge, so cell 0 has settled
 SINE_LEAD = 0.8e-9
 
@@ -114,12 +120,15 @@ def main():
                        for k in range(session.CELLS)] for record in timeline.records[dc]])
     hold_curve = voltage.fit_curve(DC_LEVELS, holds)
     sampled = {}
-    for name, edges in (("sine", sine_edges), ("cosine", cosine_edges)):
+    settled = {"sine": settled_passes(sine_edges), "cosine": settled_passes(cosine_edges)}
+    if [len(edges) for edges in settled.values()] != [SETTLED, SETTLED]:
+        raise SystemExit(f"settled passes {settled}, expected {SETTLED} of each sine")
+    for name, edges in settled.items():
         raw = [[held_after(wave, closes, edge + DELAYS_PS[k] * 1e-12, k)
-                for k in range(session.CELLS)] for edge in settled_passes(edges)]
+                for k in range(session.CELLS)] for edge in edges]
         sampled[name] = voltage.correct(np.array(raw), hold_curve)
     # both sines are referred to their first edge, so pass n of either lies n periods on
-    references = [(sine_edges[0] - edge) * 1e12 for edge in settled_passes(sine_edges)]
+    references = [(sine_edges[0] - edge) * 1e12 for edge in settled["sine"]]
     quadrature = timing.quadrature_instants(sampled["sine"], sampled["cosine"], 0.5, SINE_HZ,
                                             references, DELAYS_PS, amplitude=SINE_AMPLITUDE)
     true = timing.intervals_from_instants(quadrature.instants_ps, session.PERIOD * 1e12)

@@ -311,16 +311,23 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0, unit=None):
     return lines
 
 
-# first guesses of vctrl for 200 ps: slow from a trim at trtol 1, the others
-# moved from earlier trims at trtol 7 by about the same amount
-TRIM_START = {"tt": 0.55, "slow": 0.71, "slow_cold": 0.68, "fast": 0.48, "fast_hot": 0.45}
+# First guesses of vctrl for 200 ps, by the trtol that the trim runs at. The
+# record benches trim at 1, as their runs with the logic go: slow from such a
+# trim, the others moved from the trims at 7 by about the same amount. The
+# bandwidth and power benches trim in their own deck at 7, from earlier trims
+# at 7. At slow_cold the guesses of trtol 1 led the bandwidth trim to a probe
+# at 0.746 V whose operating point did not converge (doc/failures.md).
+TRIM_START = {
+    1: {"tt": 0.55, "slow": 0.71, "slow_cold": 0.68, "fast": 0.48, "fast_hot": 0.45},
+    7: {"tt": 0.57, "slow": 0.78, "slow_cold": 0.72, "fast": 0.50, "fast_hot": 0.47},
+}
 
 
 TAP_FIRST = "xch.xcore.xdl.t6"
 TAP_LAST = "xch.xcore.xdl.t21"
 
 
-def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6):
+def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6, trtol=7):
     """Level search, then a secant on log(interval) over single clock edges.
 
     The level search sweeps the input slowly with the clock idle, to find
@@ -328,9 +335,10 @@ def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probe
     between the closing taps of cells 0 and 15; at most `probes` runs. Results
     are left in vctrl, Vlo and Vhi and printed as levels and trim lines.
     Every variable lives in the const plot, since each analysis opens a plot
-    of its own.
+    of its own. `trtol` is the one the trim runs at, which picks the first
+    guess of vctrl.
     """
-    start = TRIM_START.get(corner, 0.6)
+    start = TRIM_START[trtol].get(corner, 0.6)
     return f"""
 setplot const
 let target = {TARGET_PS}
@@ -517,7 +525,7 @@ def trimmed(env, timeline, title):
     # time step moves the stage delay (188.8 ps against 198.0 ps at slow for one
     # vctrl), so the trim runs at the same trtol.
     body = sources(timeline) + channel_instance(with_logic=False) + [".option trtol=1"]
-    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner),
+    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner, trtol=1),
                 with_logic=False)
     log = run(env, path)
     levels = find(log, "levels")

@@ -38,6 +38,27 @@ A record written and read through the logic thus costs about 3,500 time points, 
 
 The read was checked against the piecewise-linear `rclk` on the same trim and records at tt: the sine clock sampled in the second read cycle read within 0.16 mV of the earlier clock, except cells 0 and 1 of the DC record, which the bus held at `vref` while idle now addresses.
 
+Two more trials on the present channel (flipped-follower buffer, 108 fF cells), tt, one trim (vctrl 0.5663 V) and two DC records written, held 1 us and read through the logic, 2026-12-20, each on one core beside seven other runs:
+
+| Trial | Hold points | Read points | Whole run | Reads against the run at trtol 1 |
+|---|---|---|---|---|
+| trtol 1 throughout (as the benches run) | 716 | 4,433 | 10,872 points, 657 s | |
+| trtol 7 from 2 periods after each record's stop to the end of its read (`set xtrtol` between `stop` and `resume`) | 538 | 2,814 | 8,289 points, 504 s | every cell 0.43 to 0.49 mV higher |
+| the logic's output bridge with 500 ps edges instead of 100 ps | 715 | 4,707 | 11,235 points, 829 s | every cell 0.24 to 0.29 mV higher |
+
+At trtol 7 the hold capacitors themselves stepped by about 0.1 mV at the `rclk` edge inside the read cycle, where the step had grown to 3.8 ns, and the held values after the read moved by 0.45 mV; the hold alone (before the read) moved by under 1 uV. Neither change is taken. The read's time points cluster at its four switch transitions a cell (about 25 points each, at 10 to 20 ps steps over 0.4 ns) and restart at each `rclk` edge.
+
+## Truth of the ramp bench, pass by pass
+
+The ramp bench takes each cell's effective instant from two quadrature sines written through the real sampling. A trial wrote eight passes of each 600 MHz sine (the bench then wrote four) and three DC levels, without the logic and without reads, at tt with the trim of 2026-12-20 (vctrl 0.5663 V), once at reltol 1e-3 and once at 1e-4, both at trtol 1, and took the instants pass by pass:
+
+| | reltol 1e-3 | reltol 1e-4 |
+|---|---|---|
+| spread of one pass's intervals about the mean of seven passes, rms over cells | 5.15 ps | 5.09 ps |
+| spread of one pass's instants, per cell | 2.9 to 4.6 ps | 2.7 to 4.4 ps |
+
+The two tolerances give the same instants pass by pass within 0.78 ps rms, and their seven-pass mean intervals within 0.47 ps rms, so the spread is the circuit, not the time step: a cell's effective instant moves with the level and slope of the input it samples, and each pass meets the sine at another phase. At 600 MHz a pass advances the phase by 0.92 of a sine period, so the three settled passes that the bench used met it at phases only 0.08 period apart, and their mean carried that bias. The bench now writes nine passes of each sine at 586 MHz (1.875 periods a clock period), whose eight settled passes meet it at eight phases an eighth of a period apart, so their mean cancels whatever repeats with the phase up to the seventh harmonic.
+
 ## Delay figure against the time step
 
 The delay bench's 1.0 V transient at tt, run once at each tolerance (gear, schematic, 2026-12-20, before the bus reset's control moved to the ramped supply, which the 1.0 V transient does not need): 114.6 ps at reltol 1e-3 and 111.9 ps at 1e-4, 2.4 % apart. At the trim point (vctrl 0.5658 V) the same transient gave 198.7 ps and 198.5 ps. The rows' margins are 10 % or more at every corner (worst 180.0 ps at slow against 200), so they stay at 1e-3.
