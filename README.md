@@ -58,7 +58,7 @@ The project needs these tools on the machine:
 
 ## How the channel works
 
-An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Cell i tracks from the rising edge of tap i to that of tap i + 4 and samples as its window closes. The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. The close path from a pulse is two gates and the open path five, and a cell only opens once the cell four places back has closed, so the charge of a newly opened cell never reaches one that is still sampling.
+An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Cell i tracks from the rising edge of tap i to that of tap i + 4 and samples as its window closes. The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. The close path from a pulse is two gates and the open path five, and a cell only opens once the cell four places back has closed. That interlock does not cover the cell three places back: at every corner the window of some cell i + 3 opens before cell i closes, by up to 3.4 ps at tt, 32 ps at slow and slow_cold, 58 ps at fast_hot and 68 ps at fast (the bandwidth bench prints each cell's margin), so the kick of the opening cell can reach one that is still sampling (pending: open_after_close).
 
 Each cell has an arm latch that is transparent while the tap two stages before its opening tap is low, so `stop` has two stage delays to settle. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, so four capacitors are on `vtrk` at every close. Each cell's parity toggles when its window opens, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
 

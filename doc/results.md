@@ -18,7 +18,7 @@ Run of 2026-12-19, trim at vctrl 0.566 V for 201.5 ps:
 
 All five records are whole. The first run of the target judged the cells against vtrk itself and so reported every record as not whole, because every cell holds about 40 mV below vtrk (its pedestal); the figures above were read again from that same run with the pedestal taken out, which is how the script now judges them. The sweep was run at tt only.
 
-The stop sweep with the clock running was also run at fast_hot and slow_cold on a standard-cell version of the column logic that is not in the netlist (`make stop-sweep CORNER=C`, on the netlist of commit 46bae8d). At fast_hot (vctrl 0.470 V, 199.3 ps) all five records were whole (stop cells 9, 9, 9, 10, 10, worst cell 1.0 to 4.0 mV off the median pedestal). At slow_cold (vctrl 0.760 V, 197.5 ps) none was: every pass after a release stopped at cell 9, so the words decoded to stop cells 14, 13, 13, 13, 13 without `wrap`, and cells 10 to 15 held the other record's level (124 to 322 mV off). The present netlist has not been swept at those corners.
+The stop sweep with the clock running was also run at fast_hot and slow_cold on a standard-cell version of the column logic that is not in the netlist (`make stop-sweep CORNER=C`, on the netlist of commit 46bae8d). At fast_hot (vctrl 0.470 V, 199.3 ps) all five records were whole (stop cells 9, 9, 9, 10, 10, worst cell 1.0 to 4.0 mV off the median pedestal). At slow_cold (vctrl 0.760 V, 197.5 ps) none was: every pass after a release stopped at cell 9, so the words decoded to stop cells 14, 13, 13, 13, 13 without `wrap`, and cells 10 to 15 held the other record's level (124 to 322 mV off). The present netlist (hand-drawn gates) was swept at both corners on 2026-12-20 (`python benches/stopsweep.py C`, the same script as `make stop-sweep CORNER=C`). At fast_hot (vctrl 0.463 V, 198.9 ps) all five records were whole (stop cells 9, 9, 10, 10, 10, worst cell 2.6 to 2.9 mV off the median pedestal). At slow_cold (vctrl 0.720 V, 199.3 ps) none was: every word decoded without `wrap` (stop cells 10, 10, 9, 9, 9), and the records that followed one of the other level held cells about 197 mV off the median pedestal, which is the other record's level. So with the clock running, arming does not get through the chain in time at slow_cold, and the benches release `stop` with the clock idle (pending: arm_chain_running_clock).
 
 ## Run time of the channel benches
 
