@@ -80,17 +80,17 @@ ss_cold is the locked slow_cold corner again. The least margin is the interval a
 
 ## Mismatch samples
 
-`signoff sim signoff/ringsampler.toml delay --corner tt --samples 5` and the same for bandwidth (part of `make mismatch`), schematic, 2026-12-20, with the kit's fixed seeds. The write-read part of the target has not been run.
+Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread). The bandwidth samples ran on the netlist and benches of commit 3b00a69 (operating points started from vtrk at 0.25 V), the write-read samples on those of commit 5c63b58, which differ from it only in that nodeset. The delay samples are the run before both, with the same deck.
 
-| Sample | interval at 0.3 V (ps) | at 1.0 V (ps) | bandwidth (MHz) | open after close, worst cell (ps) |
-|---|---|---|---|---|
-| nominal | 6789 | 114.6 | at least 3000 | -31.5 |
-| 1 | 6661 | 114.7 | at least 3000 | -20.3 |
-| 2 | 6905 | 115.7 | at least 3000 | -55.0 |
-| 3 | 6979 | 115.6 | failed | failed |
-| 4 | failed at 0.3 V | 114.7 | at least 3000 | -42.2 |
-| 5 | 7275 | 115.7 | at least 3000 | -20.7 |
+| Sample | interval at 0.3 V (ps) | at 1.0 V (ps) | bandwidth (MHz) | open after close, worst cell (ps) | write_read (mV) | write-read trim: first edge of the record run against the trim's last probe (ps) |
+|---|---|---|---|---|---|---|
+| nominal | 6789 | 114.6 | at least 3000 | -3.8 | 0.543 | 198.52 against 198.65 |
+| 1 | 6661 | 114.7 | at least 3000 | -21.9 | 0.534 | 198.65 against 198.66 |
+| 2 | 6905 | 115.7 | at least 3000 | -50.5 | 0.567 | 198.56 against 198.62 |
+| 3 | 6979 | 115.6 | at least 3000 | -7.9 | 0.624 | 198.66 against 198.60 |
+| 4 | failed at 0.3 V | 114.7 | at least 3000 | -8.9 | 0.747 | 198.53 against 198.60 |
+| 5 | 7275 | 115.7 | at least 3000 | -15.6 | 0.598 | 198.78 against 198.73 |
 
-Two samples failed, and the run counts as failed. In bandwidth sample 3 the operating point before the first trim probe did not converge (dynamic and true gmin stepping and source stepping all failed), so every probe after the level search gave no interval. In delay sample 4 the 0.3 V transient, which still starts from a supply ramp with `uic`, stopped with "timestep too small" at `clk` 191 ns in, and the figure printed is the run's end (a lower bound). Both stay open (pending: mismatch_samples).
+Every write-read sample meets its row (at most 5 mV), and every bandwidth sample stays above -3 dB up to 3000 MHz, the highest frequency run. Bandwidth sample 3 failed in an earlier run, before the nodeset on vtrk, when its first probe's operating point did not converge. The write-read trims of the samples ended between 0.5629 V and 0.5680 V for the same 198.6 ps, so a sample moves the stage delay at one vctrl by about 1 ps. The record run's first edge and the trim's last probe agree within 0.07 ps in every sample, so both sessions draw the same mismatch. The nominal run differs by 0.13 ps, which is the time step, since it has no mismatch to draw.
 
-The record benches print the first clock edge of their record run beside the trim's last probe at the same vctrl, which must agree when the two sessions draw the same mismatch. In the CI run of 2026-12-20 they did not: 198.5 ps against 200.7 ps at tt and 188.8 ps against 198.0 ps at slow, because the trim ran at trtol 7 and the record run, with the logic, at 1. The trims now run at 1 too, and the ramp bench at tt then gave 198.52 ps against 198.65 ps (nominal devices; not yet run with samples).
+Delay sample 4 still fails. Its 0.3 V transient stops with "timestep too small" at 190.8 ns, 91 ns after the clock edge, where the whole solution turns to NaN after one step from a point that looks normal (tap 13 rising through 0.63 V). `.option itl4=50` failed at the same instant, `.option klu` moved the failure to the nominal run at 215 ns, and a 1 ns step limit let sample 4 through but failed sample 1 at 173 ns and moved the fast figure by 0.11 %. The figure printed for sample 4 is the run's end, a lower bound far above 200 ps (pending: mismatch_samples).
