@@ -263,10 +263,7 @@ def channel_instance(with_logic=True):
     par = " ".join(f"par{k}" for k in range(CELLS))
     lines = [f"Xch vdd 0 in vctrl clk stop rst {rd} bus_rst {par} wrap out channel",
              "* ADC load",
-             "Cadc out 0 1p",
-             "* Newton starts vtrk inside its held range. From 0 V the source stepping of",
-             "* a probe's operating point failed at vctrl 0.746 V at slow_cold.",
-             f".nodeset v(xch.vtrk)={(VTRK_LOW + VTRK_HIGH) / 2:g}"]
+             "Cadc out 0 1p"]
     if with_logic:
         lines += [f"Xlogic vdd 0 rclk rst_n start {par} wrap {rd} bus_rst "
                   "stop0 stop1 stop2 stop3 valid busy readout"]

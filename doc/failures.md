@@ -78,7 +78,8 @@ The benches took `out` at the falling `rclk` edge 4.5 cycles into each cell's re
 With the logic in the deck a write period takes about 2.6 times the time points of the channel alone (2,009 against 764 points for the same two periods at tt), and the median step falls from 30 ps to 13 ps. It stays so with every input of the logic's bridge tied low, and with the bridge alone, without the logic. The cause is in ngspice: a deck with any XSPICE device has its `trtol` cut from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the log) unless the control variable `xtrtol` says otherwise, so an option line cannot undo it and the `trtol` trial of the first read changed nothing. With `xtrtol=7` the same two periods took 764 points with the logic too, but the held values of one DC record then moved by up to 1 mV from cell to cell against the run at 1 (the same pattern with a sine `rclk`, a piecewise-linear one and a 1 ns step limit, so it is the write and hold, not the read's edges), which the write-read row cannot afford. The decks with the logic therefore set `xtrtol=1` in so many words, and their benches are budgeted at that cost.
 
 ### Trim probe at slow_cold lost its operating point
-The bandwidth bench failed at slow_cold in CI. The first guesses of vctrl had been moved to suit the record benches' trims, which now run at trtol 1, and the bandwidth bench, which trims in its own deck at trtol 7, took the same guesses. Its third probe then landed at vctrl 0.746 V and found no operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed, with singular-matrix warnings on the PSP instances' internal noise nodes and every node at NaN at the end), and every probe after it gave no interval. The same transient failed as the first analysis of a fresh session too, so it is the vctrl, not the state left by the probe before; an `op` at that vctrl converged through source stepping, but the transient's own operating point does not start from it, and a probe 2 mV higher converged. Three fixes were tried and dropped: `reset` before each probe (the same failure); `.option rshunt=1e12` (the operating point converged, but the probes then gave 218 ps at 0.72 V against 207 ps, and the delay bench stopped with "timestep too small" at tt); and running a failed probe again 2 mV higher (the trim then ended, but ngspice exits with 1 after any failed analysis, so the bench still failed). The first guesses are now kept by trtol: the record benches' trims start from the guesses at trtol 1, and bandwidth and power from the earlier guesses at trtol 7, under which every corner of both converged in CI. Mismatch sample 3 of the bandwidth bench failed the same way. The cause in the operating point itself is the next note.
+The bandwidth bench failed at slow_cold in CI. The first guesses of vctrl had been moved to suit the record benches' trims, which now run at trtol 1, and the bandwidth bench, which trims in its own deck at trtol 7, took the same guesses. Its third probe then landed at vctrl 0.746 V and found no operating point, and every probe after it gave no interval. At slow_cold dynamic and true gmin stepping fail for every probe, with singular-matrix warnings in the delay line (stage 22's inner node `p1` and the PSP noise nodes of stages 16 to 24), so each operating point comes from source stepping, and at 0.746 V that failed too and left every node at NaN. It failed the same way as the first analysis of a fresh session, so it is the vctrl, not the state left by the probe before. An `op` at that vctrl converged, but the transient's own operating point does not start from it, and a probe 2 mV higher converged.
 
-### Probe operating points started from vtrk at 0 V
-At slow_cold dynamic and true gmin stepping fail for every trim probe, with singular-matrix warnings in the delay line (stage 22's inner node `p1` and the PSP noise nodes of stages 16 to 24), so each probe's operating point comes from source stepping. From the default start, with every node at 0 V, that source stepping failed at vctrl 0.74584 V. An `op` at the same vctrl passed. The difference is not the piecewise-linear sources, which `op` does not step, because an `op` with `stop` and `rst` as DC sources passed too. With `.nodeset v(xch.vtrk)=0.25`, inside the held range, the same source stepping converges, while a nodeset on the bias block's nodes alone does not help. Every channel session now carries that nodeset. The probes give 207.29 ps at 0.72 V and 201.2 ps at 0.74784 V at slow_cold as before, and 201.48 ps at 0.74584 V, so the bandwidth bench at slow_cold started from 0.68 V finishes. The nodeset moves Newton's start only, but the operating point it reaches can differ within the solver's tolerance: one probe of the writeread trim at tt moved from 198.647 ps to 198.592 ps, and in the bandwidth run at tt the held amplitudes moved by up to 0.3 mV and one cell's opening margin by 4 ps.
+Four fixes were tried and dropped. `reset` before each probe gave the same failure. `.option rshunt=1e12` converged, but the probes then gave 218 ps at 0.72 V against 207 ps, and the delay bench stopped with "timestep too small" at tt. Running a failed probe again 2 mV higher ended the trim, but ngspice exits with 1 after any failed analysis, so the bench still failed. `.nodeset v(xch.vtrk)=0.25` let that probe converge and gave the same probes at tt, but at slow_cold it moved the probe at 0.72 V from 207.29 ps to 207.81 ps and left vtrk above 0.15 V at the start of the level search, so the search found no level; the nodeset led Newton to another solution there.
+
+The first guesses are now kept by trtol: the record benches' trims start from the guesses at trtol 1, and bandwidth and power from the earlier guesses at trtol 7, under which every corner of both converged in CI and again in a run of each corner. The operating point of the channel at slow_cold thus still fails at some values of vctrl, and mismatch sample 3 of the bandwidth bench failed the same way once (pending: mismatch_samples).
