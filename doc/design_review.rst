@@ -238,9 +238,11 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        by 2 tau exp(-dt / tau) on both slopes, and a truth taken from the same
        held values carries the same bias.
      - serious
-     - Pairs at least 6 tau after a turning point; the truth from two settled
-       600 MHz sines in quadrature on the hold capacitors, written but not
-       read.
+     - Pairs at least 6 tau after a turning point; the truth from two
+       sines in quadrature on the hold capacitors, written but not read, at
+       586 MHz so that their eight settled passes meet the sine at phases an
+       eighth of a period apart (a cell's instant moves with the level and
+       slope it samples, by 3 to 4 ps rms from pass to pass).
      - ``ramp`` bench; ``tests/test_timing.py`` (a pair within 6 tau left
        out, and the bias it would bring).
    * - R25

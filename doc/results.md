@@ -59,6 +59,8 @@ The ramp bench takes each cell's effective instant from two quadrature sines wri
 
 The two tolerances give the same instants pass by pass within 0.78 ps rms, and their seven-pass mean intervals within 0.47 ps rms, so the spread is the circuit, not the time step: a cell's effective instant moves with the level and slope of the input it samples, and each pass meets the sine at another phase. At 600 MHz a pass advances the phase by 0.92 of a sine period, so the three settled passes that the bench used met it at phases only 0.08 period apart, and their mean carried that bias. The bench now writes nine passes of each sine at 586 MHz (1.875 periods a clock period), whose eight settled passes meet it at eight phases an eighth of a period apart, so their mean cancels whatever repeats with the phase up to the seventh harmonic.
 
+The ramp bench with these sines ran at tt on 2026-12-20 (`signoff sim signoff/ringsampler.toml ramp --corner tt`, schematic, trim 0.5663 V for 198.6 ps, every stop cell decoded as aimed): the recovered intervals met the effective ones within 1.018 ps rms (raw error of the nominal 200 ps, 7.568 ps). The largest difference is the wrap interval (227.55 ps recovered against 224.38 ps); every other cell is within 1.2 ps. The spread of the instants over the eight passes was 3.2 to 4.7 ps per cell, as in the trial. The run took 50,346 time points (write 22,594, hold 3,658, read 24,094) and 91 minutes of wall time beside seven to nine other runs.
+
 ## Delay figure against the time step
 
 The delay bench's 1.0 V transient at tt, run once at each tolerance (gear, schematic, 2026-12-20, before the bus reset's control moved to the ramped supply, which the 1.0 V transient does not need): 114.6 ps at reltol 1e-3 and 111.9 ps at 1e-4, 2.4 % apart. At the trim point (vctrl 0.5658 V) the same transient gave 198.7 ps and 198.5 ps. The rows' margins are 10 % or more at every corner (worst 180.0 ps at slow against 200), so they stay at 1e-3.
