@@ -82,17 +82,17 @@ ss_cold is the locked slow_cold corner again. The least margin is the interval a
 
 ## Mismatch samples
 
-Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread). The bandwidth samples ran on the netlist and benches of commit 3b00a69 (operating points started from vtrk at 0.25 V), the write-read samples on those of commit 5c63b58, which differ from it only in that nodeset. The delay samples are the run before both, with the same deck.
+Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread). The bandwidth and write-read samples ran on the netlist and benches of commit 5c63b58 (the bandwidth trim starting from its first guess at trtol 7). The delay samples are an earlier run of the same deck.
 
 | Sample | interval at 0.3 V (ps) | at 1.0 V (ps) | bandwidth (MHz) | open after close, worst cell (ps) | write_read (mV) | write-read trim: first edge of the record run against the trim's last probe (ps) |
 |---|---|---|---|---|---|---|
-| nominal | 6789 | 114.6 | at least 3000 | -3.8 | 0.543 | 198.52 against 198.65 |
-| 1 | 6661 | 114.7 | at least 3000 | -21.9 | 0.534 | 198.65 against 198.66 |
-| 2 | 6905 | 115.7 | at least 3000 | -50.5 | 0.567 | 198.56 against 198.62 |
-| 3 | 6979 | 115.6 | at least 3000 | -7.9 | 0.624 | 198.66 against 198.60 |
-| 4 | failed at 0.3 V | 114.7 | at least 3000 | -8.9 | 0.747 | 198.53 against 198.60 |
-| 5 | 7275 | 115.7 | at least 3000 | -15.6 | 0.598 | 198.78 against 198.73 |
+| nominal | 6789 | 114.6 | at least 3000 | -3.4 | 0.543 | 198.52 against 198.65 |
+| 1 | 6661 | 114.7 | at least 3000 | -20.5 | 0.534 | 198.65 against 198.66 |
+| 2 | 6905 | 115.7 | at least 3000 | -51.0 | 0.567 | 198.56 against 198.62 |
+| 3 | 6979 | 115.6 | at least 3000 | -8.0 | 0.624 | 198.66 against 198.60 |
+| 4 | failed at 0.3 V | 114.7 | at least 3000 | -9.3 | 0.747 | 198.53 against 198.60 |
+| 5 | 7275 | 115.7 | at least 3000 | -13.9 | 0.598 | 198.78 against 198.73 |
 
-Every write-read sample meets its row (at most 5 mV), and every bandwidth sample stays above -3 dB up to 3000 MHz, the highest frequency run. Bandwidth sample 3 failed in an earlier run, before the nodeset on vtrk, when its first probe's operating point did not converge. The write-read trims of the samples ended between 0.5629 V and 0.5680 V for the same 198.6 ps, so a sample moves the stage delay at one vctrl by about 1 ps. The record run's first edge and the trim's last probe agree within 0.07 ps in every sample, so both sessions draw the same mismatch. The nominal run differs by 0.13 ps, which is the time step, since it has no mismatch to draw.
+Every write-read sample meets its row (at most 5 mV), and every bandwidth sample stays above -3 dB up to 3000 MHz, the highest frequency run. Bandwidth sample 3 failed in an earlier run, whose trim started from another first guess, when its first probe's operating point did not converge (doc/failures.md). The write-read trims of the samples ended between 0.5629 V and 0.5680 V for the same 198.6 ps, so a sample moves the stage delay at one vctrl by about 1 ps. The record run's first edge and the trim's last probe agree within 0.07 ps in every sample, so both sessions draw the same mismatch. The nominal run differs by 0.13 ps, which is the time step, since it has no mismatch to draw.
 
 Delay sample 4 still fails. Its 0.3 V transient stops with "timestep too small" at 190.8 ns, 91 ns after the clock edge, where the whole solution turns to NaN after one step from a point that looks normal (tap 13 rising through 0.63 V). `.option itl4=50` failed at the same instant, `.option klu` moved the failure to the nominal run at 215 ns, and a 1 ns step limit let sample 4 through but failed sample 1 at 173 ns and moved the fast figure by 0.11 %. The figure printed for sample 4 is the run's end, a lower bound far above 200 ps (pending: mismatch_samples).
