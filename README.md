@@ -16,16 +16,16 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of 2026-12-20, which ran `signoff run signoff/ringsampler.toml` at the five corners. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of commit 8a19221 on 2026-12-20, which ran `signoff run signoff/ringsampler.toml` at the five corners. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 923.5 ps at fast_hot (the worst); 6789 tt, 7729 slow, 3153 fast, 40392 slow_cold | all five | schematic (the row asks for the extracted core) | `signoff sim ... delay --corner C` at each corner, 2026-12-20, on the bench's final deck |
-| interval_at_1v0 | at most 200 ps | 180.0 ps at slow (the worst); 179.9 slow_cold, 114.6 tt, 84.0 fast_hot, 79.2 fast | all five | schematic | the same runs |
-| interval_100ps (stretch) | at most 100 ps at tt | 114.6 ps | tt | schematic | the same runs |
-| bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst); tt, slow, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 3.27 mV at fast_hot (the worst); 1.36 fast, 1.27 slow_cold, 1.17 slow, 0.52 tt | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | not met: 2.33 ps rms (raw error 8.1 ps); the CI run, whose trim still ran at trtol 7, gave 2.24 ps | tt | schematic, with the logic | `signoff sim ... ramp --corner tt`, 2026-12-20, on the final benches |
+| interval_at_0v3 | at least 200 ps | 923.5 ps at fast_hot (the worst); 6789 tt, 7729 slow, 3153 fast, 40392 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 180.0 ps at slow (the worst); 179.9 slow_cold, 114.6 tt, 84.0 fast_hot, 79.2 fast | all five | schematic | CI |
+| interval_100ps (stretch) | at most 100 ps at tt | not met: 114.6 ps | tt | schematic | CI |
+| bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst), 2995 MHz at slow; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 3.42 mV at fast_hot (the worst); 1.43 fast, 0.89 slow_cold, 0.59 slow, 0.54 tt | all five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | RAMP_CI ps rms (raw error RAW_CI ps) | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
 | power | at most 7 mW | 4.75 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
@@ -33,6 +33,8 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
+
+Five fixed-seed mismatch samples at tt (`make mismatch`) meet write_read (0.534 to 0.747 mV) and bandwidth (at least 3000 MHz) in every sample; delay sample 4 stops its 0.3 V transient early, so that figure is only a lower bound (`doc/results.md`).
 
 The bandwidth bench also prints each cell's opening after the close of the cell three places back, which no row holds yet. With the present delay line it is negative at every corner: -3.4 ps at tt, -32 ps at slow and slow_cold, -58 ps at fast_hot and -68 ps at fast (pending: open_after_close). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
 
@@ -69,7 +71,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | Step | Rule |
 |---|---|
 | Before an acquisition | Pulse `rst` while `stop` is high. |
-| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge; `make stop-sweep` shows that at tt only. An earlier, slower chain cut the first passes short at slow, and the present one has not been run with the clock running there. |
+| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge. `make stop-sweep` shows every record whole at tt and fast_hot, but none at slow_cold, where arming does not get through the chain in time. |
 | Trigger | Raise `stop` at any time. Windows already open complete. |
 | Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
 | Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |

@@ -80,6 +80,18 @@ The delay bench's 1.0 V transient at tt, run once at each tolerance (gear, schem
 
 ss_cold is the locked slow_cold corner again. The least margin is the interval at 1.0 V with slow transistors (180.3 to 180.6 ps against at most 200), which the locked slow corners already hold.
 
+## Opening after close: a trial of the interlock
+
+Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's NAND3, the window latch's two NANDs, the driver), and cell i - 3 closes from tap i + 3 through three. So cell i opens a stage less three gate delays after tap i + 2 relative to that close, before it at every corner (worst -3.4 ps at tt, -32 ps at slow, -68 ps at fast in CI), and the kick of the opening cell lands while cell i - 3 is sampling. A trial on a scratch copy of the delay line moved each cell's interlock from the close of cell i - 4 to that of cell i - 3, with no device added, and ran the bandwidth bench (2026-12-20, schematic):
+
+| Corner | Trim | Opening after the close of cell i - 3 | Bandwidth |
+|---|---|---|---|
+| tt | 0.565 V, 200.7 ps | +218 to +228 ps | at least 3000 MHz |
+| fast | 0.500 V, 202.2 ps | +147 to +157 ps | at least 3000 MHz |
+| slow | | the run failed: some windows never opened (9 samples a segment where the others had 16) | |
+
+The opening then follows the close through four gates, 150 to 220 ps, which is about a stage, so its kick lands near the close of cell i - 2 instead. At slow the set pulse, two stages wide, ended before the interlock let go, and those cells were skipped. The trial is not taken: an opening must follow a close through a gate or two, which needs its own path to the write-gate driver.
+
 ## Mismatch samples
 
 Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread). The bandwidth and write-read samples ran on the netlist and benches of commit 5c63b58 (the bandwidth trim starting from its first guess at trtol 7). The delay samples are an earlier run of the same deck.
