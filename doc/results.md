@@ -82,7 +82,7 @@ ss_cold is the locked slow_cold corner again. The least margin is the interval a
 
 ## Opening after close: a trial of the interlock
 
-Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's NAND3, the window latch's two NANDs, the driver), and cell i - 3 closes from tap i + 3 through three. So cell i opens a stage less three gate delays after tap i + 2 relative to that close, before it at every corner (worst -3.4 ps at tt, -32 ps at slow, -68 ps at fast in CI), and the kick of the opening cell lands while cell i - 3 is sampling. A trial on a scratch copy of the delay line moved each cell's interlock from the close of cell i - 4 to that of cell i - 3, with no device added, and ran the bandwidth bench (2026-12-20, schematic):
+Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's NAND3, the window latch's two NANDs, the driver), and cell i - 3 closes from tap i + 3 through three. Cell i therefore opens three gate delays less a stage after the close of cell i - 3, which is before that close wherever three gates are faster than a stage. In CI the worst cell opened 3.4 ps early at tt, 32 ps at slow and 68 ps at fast, so the kick of the opening cell lands while cell i - 3 is sampling. A trial on a scratch copy of the delay line moved each cell's interlock from the close of cell i - 4 to that of cell i - 3, with no device added, and ran the bandwidth bench (2026-12-20, schematic):
 
 | Corner | Trim | Opening after the close of cell i - 3 | Bandwidth |
 |---|---|---|---|
