@@ -25,7 +25,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | interval_100ps (stretch) | at most 100 ps at tt | not met: 114.6 ps | tt | schematic | CI |
 | bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst), 2995 MHz at slow; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
 | write_read | at most 5 mV | 3.42 mV at fast_hot (the worst); 1.43 fast, 0.89 slow_cold, 0.59 slow, 0.54 tt | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | RAMP_CI ps rms (raw error RAW_CI ps) | tt | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | 1.018 ps rms (raw error 7.568 ps); the largest difference is the wrap interval, 227.6 ps recovered against 224.4 ps | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
 | power | at most 7 mW | 4.75 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
@@ -46,7 +46,7 @@ Two commands do all the set-up and work on a fresh machine that has the tools be
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up `build/venv` with numpy, scipy and pytest, builds the logic's co-simulation image and runs the main job: the channel at typical writes DC, quadrature-sine and triangle records, reads them back through the logic, and prints the 16 intervals recovered by the local step beside the effective intervals of the same run. It takes about an hour on one core and prints a line as the trim ends and as each record is written and read. `make CORNER=slow` runs it at another corner. |
+| `make` | Sets up `build/venv` with numpy, scipy and pytest, builds the logic's co-simulation image and runs the main job: the channel at typical writes DC, quadrature-sine and triangle records, reads them back through the logic, and prints the 16 intervals recovered by the local step beside the effective intervals of the same run. It takes about 80 minutes on one core and prints a line as the trim ends and as each record is written and read. `make CORNER=slow` runs it at another corner. |
 | `make test` | What CI runs, with the same venv: pytest, the logic's testbench, `signoff run` on every configuration in `signoff/`, then the pending list. |
 
 `.ci/run` installs make and python3-venv, calls `make test`, and prints its wall time and the CPU time of everything it ran in core-minutes. Longer runs are make targets whose results are kept in `doc/results.md`: `make stop-sweep CORNER=C`, `make crossed` (each block's shortest bench at the crossed corners) and `make mismatch` (five fixed-seed samples of the delay, bandwidth and write-read benches at tt).
@@ -104,15 +104,15 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 A channel bench costs 40 to 60 ms a time point at tt on one core, since every PSP instance is evaluated at every iteration. Every session now starts from the channel's operating point, only `writeread` and `ramp` read cells back through the logic, the read takes a sine `rclk`, and bandwidth writes behavioural sines of one or two line periods a frequency (`doc/results.md` has the cost of each phase). The decks with the logic run at trtol 1, which ngspice sets for any deck with XSPICE devices and which the write-read row needs, so a record written and read costs about 3,500 time points, or about 5 minutes at tt, against the 3 minutes aimed at.
 
-| Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores) | Wall minutes summed over sessions |
+| Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores at first) | Wall minutes summed over sessions |
 |---|---|---|---|
-| writeread | 5 corners | 28 to 38 minutes (trim, 3 DC records and a ramp, each written and read) | about 165 |
-| ramp | tt | 89 minutes (trim, quadrature sines written, 3 DC and 8 triangle records written and read) | about 90 |
-| bandwidth | 5 corners | 4 to 7 minutes | about 31 |
-| delay | 5 corners | 1 to 5 minutes | about 16 |
+| ramp | tt | about 81 minutes (trim, two 586 MHz sines of nine passes written, 3 DC and 8 triangle records written and read; 50,346 time points) | about 81 |
+| writeread | 5 corners | 23 to 32 minutes (trim, 3 DC records and a ramp, each written and read) | about 139 |
+| bandwidth | 5 corners | 5 to 10 minutes | about 37 |
+| delay | 5 corners | 7 to 8 minutes | about 36 |
 | power | tt | 6 minutes | 6 |
 | noise, ota, startup, the OTA fault | | under a minute each | about 2 |
 
-The last column adds up wall minutes of runs that shared the cores with each other and with trial runs outside CI, so its sum (about 310) is higher than the CPU time that `.ci/run` printed for the same run (253.9 core-minutes); neither is within the budget of 200.
+The last column adds up wall minutes of runs that shared the cores, taken from the first and last files each run wrote, so it is higher than the CPU time they used.
 
-The CI run (`.ci/run` in a fresh clone, 2026-12-20) took 89 minutes of wall time on 8 cores and 253.9 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first. The ramp bench alone is over the 25 minutes allowed a bench at one corner (pending: run_time).
+The CI run (`.ci/run` in a fresh clone of commit 8a19221, 2026-12-20) took 93 minutes of wall time on 8 cores and 273.8 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first, so after the first 35 minutes the ramp bench ran alone. The ramp bench alone is over the 25 minutes allowed a bench at one corner, and the whole run is over the budget (pending: run_time). Two trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by 0.3 to 0.5 mV or saved nothing (`doc/results.md`).
