@@ -524,8 +524,9 @@ def trimmed(env, timeline, title):
     # The record run carries the logic, where ngspice keeps trtol at 1, and the
     # time step moves the stage delay (188.8 ps against 198.0 ps at slow for one
     # vctrl), so the trim runs at the same trtol.
-    body = sources(timeline) + channel_instance(with_logic=False) + [".option trtol=1"]
-    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner, trtol=1),
+    trtol = 1
+    body = sources(timeline) + channel_instance(with_logic=False) + [f".option trtol={trtol}"]
+    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner, trtol=trtol),
                 with_logic=False)
     log = run(env, path)
     levels = find(log, "levels")
