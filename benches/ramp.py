@@ -28,9 +28,9 @@ HOLD_LEVEL = 0.5
 # quadrature sines: half amplitude of the normalised input, passes and frequency.
 # The last pass of each sine is cut by the sine's end, which leaves SETTLED
 # passes. The sine runs 2 - 1/SETTLED periods a clock period, so the settled
-# passes meet it at phases an eighth of a period apart; their mean then cancels
+# passes meet it at phases 1/SETTLED of a period apart; their mean then cancels
 # any change of a cell's instant with the input's level or slope that repeats
-# with the phase, up to the seventh harmonic.
+# with the phase, up to harmonic SETTLED - 1.
 SINE_AMPLITUDE = 0.45
 SINE_PASSES = 9
 SETTLED = SINE_PASSES - 1
