@@ -28,6 +28,9 @@ Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell 
 ### Delay bench stopped at fast
 The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns after the edge. The deck tied `bus_rst` to the grounded read controls, so the bus floated on the off read switches although its comment said it was held at vref. With the bus held at vref through its reset switch the same transient ran past that point. Its control was first a source at vdd from t = 0, which stopped the 0.3 V transient with "timestep too small" during the supply ramp at tt, slow and fast in the next CI run; tied to the ramped supply it runs to the end at every corner.
 
+### Openings before the close three cells back
+Cell i opened from tap i + 2 through six gates and cell i - 3 closed from tap i + 3 through three, so the opening came before that close wherever three gates were faster than a stage: 3.4 ps early at tt and up to 68 ps at fast in the CI run of commit 8a19221. The write-gate driver now waits for an open flag of the cell three places back (a small inverter on that cell's driver input), through two series PMOS. With that alone, fast and fast_hot opened 21 to 25 ps after the close, but slow still opened 167 to 196 ps after it, about a stage, because there the set path itself arrived that late and the kick landed near the next close. The window latch is now set from tap i + 1, and the interlock on the cell four places back, which would have held that set back again, is gone. Every opening then follows the close by 21 to 66 ps at every corner (bandwidth bench, schematic, 2026-12-20).
+
 ### Column logic on the kit's standard cells, not taken yet
 A first standard-cell version of the column logic (every gate, latch and toggle from `sg13g2_stdcell`, the write-gate driver waiting for the open flag of slot i-3) made every opening follow a close by about two gates: 80 to 87 ps at tt, 131 to 140 ps at slow and 56 to 58 ps at fast, from a core-only trial with the clock running. Three things keep it out of the netlist for now. The core grows from 1,513 to 2,497 MOS devices, about 65 % more cost an iteration, which the run-time budget cannot carry. At slow two kit gates take 135 ps, so a kick has only 65 ps to decay before the next close, and a dummy opens about a stage after its close. With the clock running at slow_cold its arm chain cut every first pass short at cell 9 (0 of 5 records whole in the stop sweep), because the chain took the kit latch's slow output (about 290 ps from D to Q) within a stage of each tap; handing off to the latch only after the next cell had decided was worse (first pass cut at cell 3) and was backed out. The version is kept in the history (`git show 46bae8d:spice/delayline.sp`). Its first try, which opened from the close pulse through a flag and a latch (five gates against two), opened 243 to 245 ps after the close, and the kit cells' heavier tap load (6.8 um of gate against 5.4 um) left slow unable to reach 200 ps until the chain inverter on each tap was replaced by the tap's own pulse.
 
