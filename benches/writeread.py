@@ -21,6 +21,34 @@ from ringsampler import session, voltage  # noqa: E402
 
 LEVELS = [0.0, 0.5, 1.0]
 AIMS = [15, 9, 3]
+# held range at vtrk, V
+RANGE = session.VTRK_HIGH - session.VTRK_LOW
+# cell k closes about 1.6 ns plus k stages after its pass's edge
+CLOSE_DELAY = 1.6e-9
+
+
+def first_pass(wave, closes, before, record, after=150e-12):
+    """How much of the record before's level a record's first pass still
+    holds, as a fraction of the step between the two, cell by cell.
+
+    In the first pass every cell opens holding the level of the record before
+    and the buffer has only just moved between the two levels; in the second
+    both are the record's own. The difference takes in the kick of each
+    opening cell's stale charge and the buffer's own memory. Cells within
+    three of the stop cell are left out: the dummies that open beside them
+    hold levels of their own.
+    """
+    first, second = record["edges"][:2]
+    step = (record["level"] - before["level"]) * RANGE
+    fractions = []
+    for k in range(record["aim"] - 2):
+        held = []
+        for edge in (first, second):
+            nominal = edge + CLOSE_DELAY + k * session.TARGET_PS * 1e-12
+            close = closes[k][np.argmin(np.abs(closes[k] - nominal))]
+            held.append(np.interp(close + after, wave["time"], wave[f"hold{k}"]))
+        fractions.append((held[0] - held[1]) / step)
+    return np.array(fractions)
 
 
 def main():
@@ -59,6 +87,10 @@ def main():
     sampled = voltage.correct(holds[-1:], held)[0]
     ramp_error = np.max(np.abs(voltage.correct(reads[-1:], line)[0] - sampled)) * 1e3
 
+    # the second DC record follows the first at another level
+    fractions = first_pass(wave, closes, timeline.records[0], timeline.records[1])
+    worst_memory = fractions[np.argmax(np.abs(fractions))]
+
     for number, (stop, valid) in enumerate(words):
         record = timeline.records[number]
         print(f"record {number} {record['kind']} stop_cell {stop} valid {int(valid)}")
@@ -66,6 +98,9 @@ def main():
     print(f"input levels {low:.4f} V to {high:.4f} V for vtrk 0.15 V to 0.35 V")
     print("time points " + ", ".join(f"{phase} {count}" for phase, count
                                      in session.phase_points(wave, timeline).items()))
+    print("first pass against the second, % of the step between records, cells 0 to "
+          f"{len(fractions) - 1}: " + " ".join(f"{100 * f:.2f}" for f in fractions))
+    print(f"first_pass_full_range_mv = {abs(worst_memory) * RANGE * 1e3:.3f}")
     print(f"dc worst cell {worst.cell} at {worst.level:.4f} V")
     print(f"dc_error_mv = {dc_error:.3f}")
     print(f"ramp_error_mv = {ramp_error:.3f}")

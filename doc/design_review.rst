@@ -44,7 +44,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        three places back (see R30). The tracking path is sized for the kick's
        decay.
      - The bandwidth bench's held sines at every corner; ``writeread`` prints
-       the kick left in the next sample at every corner; sine600 (pending).
+       how much of the record before's level each first pass holds, kick and
+       buffer memory together, at every corner; sine600 (pending).
    * - R4
      - A model with tap-edge intervals, one pole and a constant pedestal
        misses the transistors by over 3 mV at 600 MHz.
@@ -296,6 +297,6 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        corner. The interlock on the cell four places back is gone.
      - ``bandwidth`` prints every cell's open-after-close at every corner and
        fails if one is not positive: 35 ps at tt, 61 ps at slow and slow_cold,
-       21 ps at fast and fast_hot (schematic, 2026-12-20). ``writeread``
-       prints the kick left in the next sample; at both ends of the trim
-       tolerance it is pending (kick_trim_ends). sine600 (pending).
+       21 ps at fast and fast_hot (schematic, 2026-12-20). The kick alone, at
+       both ends of the trim tolerance, is pending (kick_trim_ends). sine600
+       (pending).

@@ -21,6 +21,7 @@ PERIOD = 3.2e-9
 RCLK = 12.5e-9
 EDGE = 40e-12
 LOGIC_EDGE = 100e-12
+# hold before a record is read; the write-read row asks for 1 us
 HOLD = 1e-6
 TARGET_PS = 200.0
 # Transients start from the operating point with rst and stop high and clk low,
@@ -123,8 +124,9 @@ class Source:
 class Timeline:
     """Clock, controls and the normalised input (0 is vtrk 0.15 V, 1 is 0.35 V)."""
 
-    def __init__(self, vdd):
+    def __init__(self, vdd, hold=HOLD):
         self.vdd = vdd
+        self.hold = hold
         self.clk = Source(0.0)
         self.stop = Source(1.0)
         self.rst = Source(1.0)
@@ -227,7 +229,7 @@ class Timeline:
                   "record_edge": record_edge}
         if kind == "ramp":
             record["ramp"] = (ramp_start, ramp_end, start_level, 1.0 - start_level)
-        self.now = next_rclk_edge(stop_time + HOLD)
+        self.now = next_rclk_edge(stop_time + self.hold)
         record["read_start"] = self.now
         self.start.move(self.now - 3e-9, 1.0, LOGIC_EDGE)
         self.rclock(1)

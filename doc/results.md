@@ -48,6 +48,17 @@ Two more trials on the present channel (flipped-follower buffer, 108 fF cells), 
 
 At trtol 7 the hold capacitors themselves stepped by about 0.1 mV at the `rclk` edge inside the read cycle, where the step had grown to 3.8 ns, and the held values after the read moved by 0.45 mV; the hold alone (before the read) moved by under 1 uV. Neither change is taken. The read's time points cluster at its four switch transitions a cell (about 25 points each, at 10 to 20 ps steps over 0.4 ns) and restart at each `rclk` edge.
 
+The whole write-read bench was then run both ways at tt on the netlist of commit a4cd60d (`signoff sim signoff/ringsampler.toml writeread --corner tt`, schematic, trim 0.5663 V for 198.7 ps, 2026-12-20, beside five to eight other runs):
+
+| Hold and read at | Write, hold, read points | Whole run | dc_error_mv | ramp_error_mv |
+|---|---|---|---|---|
+| trtol 1 (as the bench runs) | 6,243, 1,240, 8,853 | 21,712 points, 79,050 iterations, 1,393 s | 0.620 | 0.399 |
+| trtol 7 | 6,253, 1,024, 5,611 | 16,805 points, 64,778 iterations, 1,155 s | 0.672 | 0.230 |
+
+The run at 7 was 17 % shorter, and the row's figure moved by 0.05 mV, but the ramp record's worst read moved by 0.17 mV. On the ramp bench's triangles, whose slopes are about 0.14 mV/ps, that is about 1 ps of interval error, half the row's limit, so the benches keep trtol 1.
+
+The delay bench's 0.3 V transient runs to 5.1 us although the edge reaches the last tap after 0.12 us at fast_hot. Ending it at the crossing with `stop when` and, separately, a first run to 1.2 us (with 5.1 us only where the edge had not arrived) both stopped the transient at fast_hot with "timestep too small": at 109 ns with the first, and at 10.6 ns, in the supply ramp, with the second. The unchanged deck ran to the end on the same netlist (923.3 ps at 0.3 V, 84.5 ps at 1.0 V), so its start from a supply ramp is fragile to any change of the step sequence, and the deck stays as it is (`signoff sim signoff/ringsampler.toml delay --corner fast_hot`, schematic, 2026-12-20).
+
 ## Truth of the ramp bench, pass by pass
 
 The ramp bench takes each cell's effective instant from two quadrature sines written through the real sampling. A trial wrote eight passes of each 600 MHz sine (the bench then wrote four) and three DC levels, without the logic and without reads, at tt with the trim of 2026-12-20 (vctrl 0.5663 V), once at reltol 1e-3 and once at 1e-4, both at trtol 1, and took the instants pass by pass:
@@ -91,6 +102,20 @@ Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's 
 | slow | | the run failed: some windows never opened (9 samples a segment where the others had 16) | |
 
 The opening then follows the close through four gates, 150 to 220 ps, which is about a stage, so its kick lands near the close of cell i - 2 instead. At slow the set pulse, two stages wide, ended before the interlock let go, and those cells were skipped. The trial is not taken: an opening must follow a close through a gate or two, which needs its own path to the write-gate driver.
+
+## Opening after close
+
+Each write-gate driver now waits for an open flag of the cell three places back (a small inverter on that cell's driver input), and the window latch is set from the tap after the arm tap. The bandwidth bench ran at every corner on 2026-12-20 (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, the netlist of commit a4cd60d):
+
+| Corner | Trim | Opening after the close of cell i - 3, every cell | Bandwidth |
+|---|---|---|---|
+| tt | 0.5661 V, 200.5 ps | 35 to 37 ps | at least 3000 MHz |
+| slow | 0.7800 V, 199.7 ps | 61 to 63 ps | 2737 MHz |
+| slow_cold | 0.7600 V, 198.2 ps | 60 to 66 ps | 2868 MHz |
+| fast | 0.5000 V, 202.0 ps | 21 to 24 ps | at least 3000 MHz |
+| fast_hot | 0.4639 V, 201.1 ps | 21 to 24 ps | at least 3000 MHz |
+
+Each opening thus lands a gate or two after a close and 137 to 180 ps before the next one. The windows are about a stage shorter than before, which took the bandwidth at slow from 2995 to 2737 MHz. With the driver's wait alone and the set still from tap i + 2, fast and fast_hot opened 21 to 25 ps after the close, but slow opened 167 to 196 ps after it (cell 0 alone at 78 ps), because there the set path arrived about a stage late.
 
 ## Mismatch samples
 
