@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-Five fixed-seed mismatch samples at tt (`make mismatch`) meet write_read (0.534 to 0.747 mV) and bandwidth (at least 3000 MHz) in every sample; delay sample 4 stops its 0.3 V transient early, so that figure is only a lower bound (`doc/results.md`).
+Five fixed-seed mismatch samples at tt (`make mismatch`, schematic, 2026-12-20) meet the delay rows, write_read (0.614 to 1.045 mV) and bandwidth (at least 3000 MHz) in every sample, and every opening follows its close by at least 27.9 ps (`doc/results.md`).
 
 The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it. Every opening follows that close by a short fixed path: 35 ps at tt, 61 ps at slow, 61 ps at slow_cold, 21 ps at fast and 21 ps at fast_hot, the worst cell of each (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, 2026-12-20). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
 
