@@ -25,20 +25,29 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 *   set   active-high pulse from the opening tap
 *   rstn  active-low pulse from the closing tap, four stages later
 *   qbx   window of the cell four places back (high when closed)
-*   darmb previous cell's latch node, inverted (amb), or rst for cell 0
-.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb amb vdd vss
+*   dchain, dchainb  previous cell's chain (rst_n and rst for cell 0)
+.subckt dl_cell ck set rstn qbx dchain dchainb stop rst wr setdb par q qb chain chainb vdd vss
 
 * arm latch: transparent while ck is low, so stop has two stages to settle.
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
-* The chain to the next cell leaves from the latch node itself, three gates a
-* cell, because arming must ripple through open latches faster than the edge.
-Xd darmb stop d vdd vss rs_nor2 wn=1u wp=2.8u
+Xd dchainb stop d vdd vss rs_nor2
 Xckb ck ckb vdd vss rs_inv
 Xtgi d m ckb ck vdd vss rs_tg
 Xam m amb vdd vss rs_inv wn=1u wp=2u
 Xarm amb rst arm vdd vss rs_nor2
 Xab arm armb vdd vss rs_inv
 Xtgf arm m ck ckb vdd vss rs_tg
+
+* arm chain: high when the cell is armed, or open behind a high chain. Arming
+* must ripple from cell 0 faster than the clock edge moves down the line, so
+* the chain bypasses the latch and takes one gate a cell, with both polarities
+* kept side by side. Stop is left out of the chain because every latch input
+* sees it directly, so releasing stop arms the open cells in parallel.
+Xckd ckb ckd vdd vss rs_inv
+* arming pulls chainb down through two NMOS in series, so the NMOS are wide
+Xcn dchain ckb arm chainb vdd vss rs_aoi21 wn=1.2u wp=1.2u
+* arming pulls chain up through two PMOS in series, so the PMOS are wider still
+Xcp dchainb ckd armb chain vdd vss rs_oai21 wn=0.6u wp=2.4u
 
 * window: set by the opening tap only once the cell four back has closed
 Xs set arm qbx sb vdd vss rs_nand3
@@ -183,22 +192,22 @@ Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
 * columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
-Xc0 t0 p2 pn6 qb12 rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 vdd vss dl_cell
-Xc1 t1 p3 pn7 qb13 ab0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 vdd vss dl_cell
-Xc2 t2 p4 pn8 qb14 ab1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 vdd vss dl_cell
-Xc3 t3 p5 pn9 qb15 ab2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 vdd vss dl_cell
-Xc4 t4 p6 pn10 qb0 ab3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 vdd vss dl_cell
-Xc5 t5 p7 pn11 qb1 ab4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 vdd vss dl_cell
-Xc6 t6 p8 pn12 qb2 ab5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 vdd vss dl_cell
-Xc7 t7 p9 pn13 qb3 ab6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 vdd vss dl_cell
-Xc8 t8 p10 pn14 qb4 ab7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 vdd vss dl_cell
-Xc9 t9 p11 pn15 qb5 ab8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 vdd vss dl_cell
-Xc10 t10 p12 pn16 qb6 ab9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 vdd vss dl_cell
-Xc11 t11 p13 pn17 qb7 ab10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 vdd vss dl_cell
-Xc12 t12 p14 pn18 qb8 ab11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 vdd vss dl_cell
-Xc13 t13 p15 pn19 qb9 ab12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 vdd vss dl_cell
-Xc14 t14 p16 pn20 qb10 ab13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 vdd vss dl_cell
-Xc15 t15 p17 pn21 qb11 ab14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 vdd vss dl_cell
+Xc0 t0 p2 pn6 qb12 rst_n rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 vdd vss dl_cell
+Xc1 t1 p3 pn7 qb13 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 vdd vss dl_cell
+Xc2 t2 p4 pn8 qb14 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 vdd vss dl_cell
+Xc3 t3 p5 pn9 qb15 ch2 chb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ch3 chb3 vdd vss dl_cell
+Xc4 t4 p6 pn10 qb0 ch3 chb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ch4 chb4 vdd vss dl_cell
+Xc5 t5 p7 pn11 qb1 ch4 chb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ch5 chb5 vdd vss dl_cell
+Xc6 t6 p8 pn12 qb2 ch5 chb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ch6 chb6 vdd vss dl_cell
+Xc7 t7 p9 pn13 qb3 ch6 chb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ch7 chb7 vdd vss dl_cell
+Xc8 t8 p10 pn14 qb4 ch7 chb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ch8 chb8 vdd vss dl_cell
+Xc9 t9 p11 pn15 qb5 ch8 chb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ch9 chb9 vdd vss dl_cell
+Xc10 t10 p12 pn16 qb6 ch9 chb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ch10 chb10 vdd vss dl_cell
+Xc11 t11 p13 pn17 qb7 ch10 chb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ch11 chb11 vdd vss dl_cell
+Xc12 t12 p14 pn18 qb8 ch11 chb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ch12 chb12 vdd vss dl_cell
+Xc13 t13 p15 pn19 qb9 ch12 chb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ch13 chb13 vdd vss dl_cell
+Xc14 t14 p16 pn20 qb10 ch13 chb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ch14 chb14 vdd vss dl_cell
+Xc15 t15 p17 pn21 qb11 ch14 chb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ch15 chb15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4
 Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy
