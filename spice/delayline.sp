@@ -25,7 +25,7 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 *   set   active-high pulse from the opening tap
 *   rstn  active-low pulse from the closing tap, four stages later
 *   qbx   window of the cell four places back (high when closed)
-*   dchain, dchainb  previous cell's chain (rst_n and rst for cell 0)
+*   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
 .subckt dl_cell ck set rstn qbx dchain dchainb stop rst wr setdb par q qb chain chainb vdd vss
 
 * arm latch: transparent while ck is low, so stop has two stages to settle.
@@ -41,13 +41,13 @@ Xtgf arm m ck ckb vdd vss rs_tg
 * arm chain: high when the cell is armed, or open behind a high chain. Arming
 * must ripple from cell 0 faster than the clock edge moves down the line, so
 * the chain bypasses the latch and takes one gate a cell, with both polarities
-* kept side by side. Stop is left out of the chain because every latch input
-* sees it directly, so releasing stop arms the open cells in parallel.
+* kept side by side. Stop enters the chain only at cell 0 (and every latch
+* input), so no chain runs ahead of a released stop from cell 0.
 Xckd ckb ckd vdd vss rs_inv
-* arming pulls chainb down through two NMOS in series, so the NMOS are wide
-Xcn dchain ckb arm chainb vdd vss rs_aoi21 wn=1.2u wp=1.2u
-* arming pulls chain up through two PMOS in series, so the PMOS are wider still
-Xcp dchainb ckd armb chain vdd vss rs_oai21 wn=0.6u wp=2.4u
+* chainb switches through two devices in series either way, so both kinds are wide
+Xcn dchain ckb arm chainb vdd vss rs_aoi21 wn=1.2u wp=2u
+* chain switches through two devices in series either way, so both kinds are wide
+Xcp dchainb ckd armb chain vdd vss rs_oai21 wn=1u wp=2.4u
 
 * window: set by the opening tap only once the cell four back has closed
 Xs set arm qbx sb vdd vss rs_nand3
@@ -100,6 +100,10 @@ Xst1 stop stop_n vdd vss rs_inv wn=0.5u wp=1u
 Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
 Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
 Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
+
+* chain into cell 0
+Xgo rst_i stop_i go vdd vss rs_nor2
+Xgob go gob vdd vss rs_inv
 
 * stages: tap k opens cell k-2 and closes cell k-6; stages 22 to 24 only end the
 * pulses of taps 19 to 21
@@ -192,7 +196,7 @@ Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
 * columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
-Xc0 t0 p2 pn6 qb12 rst_n rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 vdd vss dl_cell
+Xc0 t0 p2 pn6 qb12 go gob stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 vdd vss dl_cell
 Xc1 t1 p3 pn7 qb13 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 vdd vss dl_cell
 Xc2 t2 p4 pn8 qb14 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 vdd vss dl_cell
 Xc3 t3 p5 pn9 qb15 ch2 chb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ch3 chb3 vdd vss dl_cell
