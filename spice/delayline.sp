@@ -38,16 +38,16 @@ Xarm amb rst arm vdd vss rs_nor2
 Xab arm armb vdd vss rs_inv
 Xtgf arm m ck ckb vdd vss rs_tg
 
-* arm chain: high when the cell is armed, or open behind a high chain. Arming
-* must ripple from cell 0 faster than the clock edge moves down the line, so
-* the chain bypasses the latch and takes one gate a cell, with both polarities
-* kept side by side. Stop enters the chain only at cell 0 (and every latch
-* input), so no chain runs ahead of a released stop from cell 0.
-Xckd ckb ckd vdd vss rs_inv
-* chainb switches through two devices in series either way, so both kinds are wide
-Xcn dchain ckb arm chainb vdd vss rs_aoi21 wn=1.2u wp=2u
-* chain switches through two devices in series either way, so both kinds are wide
-Xcp dchainb ckd armb chain vdd vss rs_oai21 wn=1u wp=2.4u
+* arm chain: an open cell passes on the previous cell's chain, a closed cell
+* its own arm state. Arming must ripple from cell 0 faster than the clock edge
+* moves down the line, so the chain bypasses the latch and takes one gate a
+* cell, with both polarities side by side. An open cell's own latch never
+* holds its chain up: a chain that falls must fall as fast as it rose, or cells
+* ahead would keep an arm that the cell behind them never took.
+Xckd ckb ckd vdd vss rs_inv wn=1u wp=2u
+* a chain edge either way goes through two devices in series, so both are wide
+Xcn dchain ckb arm ckd chainb vdd vss rs_aoi22 wn=1u wp=2u
+Xcp dchainb ckd armb ckb chain vdd vss rs_oai22 wn=1u wp=2u
 
 * window: set by the opening tap only once the cell four back has closed
 Xs set arm qbx sb vdd vss rs_nand3
@@ -101,9 +101,12 @@ Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
 Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
 Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
 
-* chain into cell 0
-Xgo rst_i stop_i go vdd vss rs_nor2
-Xgob go gob vdd vss rs_inv
+* chain into cell 0. gob leaves the first buffer stage, so cell 0's latch
+* input follows stop as soon as the other cells' do.
+* go drives the widest chain input, hence the wide PMOS
+Xgo rst_i stop_i go vdd vss rs_nor2 wn=1u wp=2.8u
+* gob falls through two NMOS in series
+Xgob rst_n stop_n gob vdd vss rs_nand2 wn=1.4u wp=1u
 
 * stages: tap k opens cell k-2 and closes cell k-6; stages 22 to 24 only end the
 * pulses of taps 19 to 21
