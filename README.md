@@ -71,7 +71,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | Step | Rule |
 |---|---|
 | Before an acquisition | Pulse `rst` while `stop` is high. |
-| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge. `make stop-sweep` shows every record whole at tt and fast_hot, but none at slow_cold, where arming does not get through the chain in time. |
+| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming now ripples ahead of the edge and `make stop-sweep` shows every record whole at slow_cold, tt and fast_hot, but a release 150 to 250 ps before an edge can arm cells behind an unarmed one at slow_cold. |
 | Trigger | Raise `stop` at any time. Windows already open complete. |
 | Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
 | Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |

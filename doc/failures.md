@@ -25,6 +25,13 @@ At fast_hot the worst cell reads 9.6 mV from its input after the end-level line,
 ### First passes cut short
 Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell at tt (five gates a cell), slower than the edge's 0.2 ns. Released just before the first edge, the first pass wrote only cells 0 to 5; released with the clock running at slow, the passes grew from 0 to 5, then 0 to 11, then all cells. Cut passes break the parity count. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped. The chain now leaves from the latch node (three gates a cell, upsized), and the benches release stop with the clock idle, 10 ns before the first edge, so the ripple finishes first. With the clock running the present chain is shown at tt only (`make stop-sweep`).
 
+### First passes cut short at slow_cold
+With the clock running, the chain through the latches (NOR, transmission gate and inverter a cell) took about 245 ps a cell at slow_cold against a 199 ps stage, so every first pass after a release stopped at cell 9 or 10 and no record of the stop sweep was whole. The chain now bypasses the latches. An open cell passes the previous cell's chain through one AOI22 or OAI22, a closed cell passes its own arm state, and both polarities run side by side. At slow_cold it ripples at about 105 ps a cell rising and 100 ps falling, and the stop sweep has every record whole at slow_cold, tt and fast_hot.
+
+Two earlier versions of the bypass armed cells behind an unarmed one. We found them with the delay line alone and a running clock, releasing stop at several phases of the clock after a reset. The first left stop out of the chain, so a chain from an open cell 0 ran ahead through the open cells while stop was high. Released 400 ps after the edge, just after cell 0 had closed unarmed, stop armed cells 4 to 15 of that pass at slow_cold. The second took stop into the chain at cell 0, but an open cell's chain was also held up by its own arm. Released within 100 ps before the edge at fast_hot, a chain that cell 0 did not keep had already armed cells further on, and it fell back at latch speed, behind the edge, so cells 2 to 15 stayed armed behind cells 0 and 1. The chain into cell 0 is now `NOR(rst, stop)` with its inverse taken from the first buffer stage, and an open cell's chain follows the previous cell's chain alone.
+
+The present chain still arms cells behind an unarmed one when stop is released 150 to 250 ps before the edge at slow_cold. Cell 0 is caught half way at its arm edge, its arm passes on as a mid-level for about 100 ps before it resolves low, and the next cells are caught the same way, so the pass armed mostly every other cell from cell 2 on (releases 300 to 550 ps before the edge were whole). Stop is therefore still released with the clock idle.
+
 ### Delay bench stopped at fast
 The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns after the edge. The deck tied `bus_rst` to the grounded read controls, so the bus floated on the off read switches although its comment said it was held at vref. With the bus held at vref through its reset switch the same transient ran past that point. Its control was first a source at vdd from t = 0, which stopped the 0.3 V transient with "timestep too small" during the supply ramp at tt, slow and fast in the next CI run; tied to the ramped supply it runs to the end at every corner.
 

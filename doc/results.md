@@ -20,6 +20,16 @@ All five records are whole. The first run of the target judged the cells against
 
 The stop sweep with the clock running was also run at fast_hot and slow_cold on a standard-cell version of the column logic that is not in the netlist (`make stop-sweep CORNER=C`, on the netlist of commit 46bae8d). At fast_hot (vctrl 0.470 V, 199.3 ps) all five records were whole (stop cells 9, 9, 9, 10, 10, worst cell 1.0 to 4.0 mV off the median pedestal). At slow_cold (vctrl 0.760 V, 197.5 ps) none was: every pass after a release stopped at cell 9, so the words decoded to stop cells 14, 13, 13, 13, 13 without `wrap`, and cells 10 to 15 held the other record's level (124 to 322 mV off). The present netlist (hand-drawn gates) was swept at both corners on 2026-12-20 (`python benches/stopsweep.py C`, the same script as `make stop-sweep CORNER=C`). At fast_hot (vctrl 0.463 V, 198.9 ps) all five records were whole (stop cells 9, 9, 10, 10, 10, worst cell 2.6 to 2.9 mV off the median pedestal). At slow_cold (vctrl 0.720 V, 199.3 ps) none was: every word decoded without `wrap` (stop cells 10, 10, 9, 9, 9), and the records that followed one of the other level held cells about 197 mV off the median pedestal, which is the other record's level. So with the clock running, arming does not get through the chain in time at slow_cold, and the benches release `stop` with the clock idle (pending: arm_chain_running_clock).
 
+The arm chain now bypasses the latches (commit 0d6c9ee, `python benches/stopsweep.py C`). All five records were whole at every corner swept:
+
+| Corner | Trim | Stop cells | Worst cell off the median pedestal |
+|---|---|---|---|
+| slow_cold | 0.720 V, 197.7 ps | 10, 10, 11, 11, 11 | 1.2 to 1.8 mV |
+| tt | 0.5656 V, 198.7 ps | 10, 10, 10, 10, 10 | 0.9 to 2.0 mV |
+| fast_hot | 0.4625 V, 199.0 ps | 9, 9, 9, 10, 10 | 2.2 to 3.5 mV |
+
+The sweep releases `stop` 0.6 ns before an edge. With the delay line alone at slow_cold (vctrl 0.72 V, 198 ps a stage), a release 150 to 250 ps before the edge still armed cells behind an unarmed cell 0 (doc/failures.md), so the benches keep releasing `stop` with the clock idle.
+
 ## Run time of the channel benches
 
 Trials at tt on one core each, on the channel before the flipped-follower buffer, read from ngspice's `rusage` and from the time points that each phase spent. The machine carried five to eight other runs at the same time, so the seconds are high by up to half; iterations and time points are not.
