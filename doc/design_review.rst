@@ -226,8 +226,11 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - serious
      - Stop sweep with the clock running at slow_cold and fast_hot; benches
        release stop with the clock running once that passes.
-     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``. Not
-       passed yet (pending: arm_chain_running_clock).
+     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``. With
+       the chain that bypasses the latches every record is whole at
+       slow_cold, tt and fast_hot, but a release 150 to 250 ps before an edge
+       at slow_cold still arms cells behind an unarmed cell 0, so the benches
+       release stop with the clock idle (pending: arm_chain_running_clock).
    * - R23
      - About 1,500 transistors drawn one by one by script is not a short
        script, and LVS of hand-wired gates would take the rest of the
@@ -283,9 +286,10 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - The kit's low-transparent latch takes about 290 ps from D to Q at slow,
        so an arm chain through sixteen of them falls behind the clock.
      - minor
-     - The chain's fast path stays outside the latch.
-     - Comes with the standard-cell column logic; ``make stop-sweep`` at
-       slow_cold.
+     - The chain's fast path stays outside the latch: one AOI22 or OAI22 a
+       cell, about 105 ps at slow_cold against a 198 ps stage.
+     - ``make stop-sweep CORNER=slow_cold`` (every record whole); the
+       standard-cell column logic comes with the drawn core.
    * - R30
      - A window opened five gates after its tap, so the opening of cell i+3
        landed 58 ps before the close of cell i at fast and 36 ps before that
