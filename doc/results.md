@@ -28,7 +28,7 @@ The arm chain now bypasses the latches (commit 0d6c9ee, `python benches/stopswee
 | tt | 0.5656 V, 198.7 ps | 10, 10, 10, 10, 10 | 0.9 to 2.0 mV |
 | fast_hot | 0.4625 V, 199.0 ps | 9, 9, 9, 10, 10 | 2.2 to 3.5 mV |
 
-On the netlist that also opens each window from the close of the cell three places back (commit 8ca84c3), the sweep at slow_cold again had all five records whole (vctrl 0.720 V, 197.6 ps, stop cells 10, 10, 11, 11, 11, worst cell 1.8 to 2.5 mV off the median pedestal), and the bandwidth bench ran at every corner with every opening 21.2 to 60.5 ps after its close.
+On the netlist that also opens each window from the close of the cell three places back (commit 8ca84c3), the sweep at slow_cold again had all five records whole (vctrl 0.720 V, 197.6 ps, stop cells 10, 10, 11, 11, 11, worst cell 1.8 to 2.5 mV off the median pedestal) and so did the sweep at fast_hot (vctrl 0.4625 V, 198.9 ps, stop cells 9, 9, 10, 10, 10, worst cell 1.0 to 1.7 mV), and the bandwidth bench ran at every corner with every opening 21.2 to 60.5 ps after its close.
 
 The sweep releases `stop` 0.6 ns before an edge. With the delay line alone at slow_cold (vctrl 0.72 V, 198 ps a stage), a release 150 to 250 ps before the edge still armed cells behind an unarmed cell 0 (doc/failures.md), so the benches keep releasing `stop` with the clock idle.
 
