@@ -24,9 +24,6 @@ DELAYS_PS = 1600.0 + session.TARGET_PS * np.arange(session.CELLS)
 TAU_PS = 55.0
 DC_LEVELS = [0.0, 0.5, 1.0]
 HOLD_LEVEL = 0.5
-# Every record is held as long before its read, so the read curves of the DC
-# records hold for the triangles; the droop of 1 us is the write-read bench's.
-HOLD = 100e-9
 
 # quadrature sines: half amplitude of the normalised input, passes and frequency.
 # The last pass of each sine is cut by the sine's end, which leaves SETTLED
@@ -80,7 +77,7 @@ def held_after(wave, closes, when, cell, after=150e-12):
 
 def main():
     env = session.Environment.for_bench("ramp")
-    timeline = session.Timeline(env.vdd, hold=HOLD)
+    timeline = session.Timeline(env.vdd)
     expression, sine_edges, cosine_edges = quadrature_input(timeline)
     for level, aim in zip(DC_LEVELS, (9, 3, 12)):
         timeline.record("dc", level=level, hold_level=HOLD_LEVEL, stop_cell=aim)
