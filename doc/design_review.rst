@@ -290,6 +290,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        a short fixed path. A standard-cell version does so (80 to 140 ps after
        the close at tt, slow and fast in a core-only trial) but is not in the
        netlist yet for its run time (``doc/failures.md``; pending:
-       open_after_close).
+       open_after_close). A hand-gate version on branch ``column`` opens 21
+       to 61 ps after the close at every corner, and waits there until the
+       delay bench starts robustly on it.
      - ``bandwidth`` prints every cell's open-after-close at every corner;
        sine600 (pending).

@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 
 Five fixed-seed mismatch samples at tt (`make mismatch`) meet write_read (0.534 to 0.747 mV) and bandwidth (at least 3000 MHz) in every sample; delay sample 4 stops its 0.3 V transient early, so that figure is only a lower bound (`doc/results.md`).
 
-The bandwidth bench also prints each cell's opening after the close of the cell three places back, which no row holds yet. With the present delay line it is negative at every corner: -3.4 ps at tt, -32 ps at slow and slow_cold, -58 ps at fast_hot and -68 ps at fast (pending: open_after_close). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
+The bandwidth bench also prints each cell's opening after the close of the cell three places back, which no row holds yet. With the present delay line it is negative at every corner: -3.4 ps at tt, -32 ps at slow and slow_cold, -58 ps at fast_hot and -68 ps at fast (pending: open_after_close). A column logic on branch `column` makes every opening follow its close by 21 to 61 ps and lets arming outrun a running clock, but the delay bench's 0.3 V transient aborts on it at four corners, so it is not in the netlist yet (`doc/failures.md`). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 

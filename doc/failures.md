@@ -26,17 +26,20 @@ At fast_hot the worst cell reads 9.6 mV from its input after the end-level line,
 Arming rippled from cell 0 through the open arm latches at about 0.33 ns a cell at tt (five gates a cell), slower than the edge's 0.2 ns. Released just before the first edge, the first pass wrote only cells 0 to 5; released with the clock running at slow, the passes grew from 0 to 5, then 0 to 11, then all cells. Cut passes break the parity count. A version that gated each arm with the previous cell's tap failed its own latch setup time and was dropped. The chain now leaves from the latch node (three gates a cell, upsized), and the benches release stop with the clock idle, 10 ns before the first edge, so the ripple finishes first. With the clock running the present chain is shown at tt only (`make stop-sweep`).
 
 ### First passes cut short at slow_cold
-With the clock running, the chain through the latches (NOR, transmission gate and inverter a cell) took about 245 ps a cell at slow_cold against a 199 ps stage, so every first pass after a release stopped at cell 9 or 10 and no record of the stop sweep was whole. The chain now bypasses the latches. An open cell passes the previous cell's chain through one AOI22 or OAI22, a closed cell passes its own arm state, and both polarities run side by side. At slow_cold it ripples at about 105 ps a cell rising and 100 ps falling, and the stop sweep has every record whole at slow_cold, tt and fast_hot.
+With the clock running, the chain through the latches (NOR, transmission gate and inverter a cell) took about 245 ps a cell at slow_cold against a 199 ps stage, so every first pass after a release stopped at cell 9 or 10 and no record of the stop sweep was whole. On branch `column` the chain bypasses the latches. An open cell passes the previous cell's chain through one AOI22 or OAI22, a closed cell passes its own arm state, and both polarities run side by side. At slow_cold it ripples at about 105 ps a cell rising and 100 ps falling, and the stop sweep has every record whole at slow_cold, tt and fast_hot.
 
 Two earlier versions of the bypass armed cells behind an unarmed one. We found them with the delay line alone and a running clock, releasing stop at several phases of the clock after a reset. The first left stop out of the chain, so a chain from an open cell 0 ran ahead through the open cells while stop was high. Released 400 ps after the edge, just after cell 0 had closed unarmed, stop armed cells 4 to 15 of that pass at slow_cold. The second took stop into the chain at cell 0, but an open cell's chain was also held up by its own arm. Released within 100 ps before the edge at fast_hot, a chain that cell 0 did not keep had already armed cells further on, and it fell back at latch speed, behind the edge, so cells 2 to 15 stayed armed behind cells 0 and 1. The chain into cell 0 is now `NOR(rst, stop)` with its inverse taken from the first buffer stage, and an open cell's chain follows the previous cell's chain alone.
 
 The present chain still arms cells behind an unarmed one when stop is released 150 to 250 ps before the edge at slow_cold. Cell 0 is caught half way at its arm edge, its arm passes on as a mid-level for about 100 ps before it resolves low, and the next cells are caught the same way, so the pass armed mostly every other cell from cell 2 on (releases 300 to 550 ps before the edge were whole). Stop is therefore still released with the clock idle.
 
+### Column changes held back by the delay bench
+The opening fix passed the bandwidth bench at every corner and the write-read and ramp benches at tt. With the arm chain merged as well, the bandwidth and write-read benches passed at every corner and the stop sweep at slow_cold and fast_hot. But the delay bench's 0.3 V transient, which starts from a supply ramp with `uic`, aborted with "timestep too small" on them: at fast and fast_hot with the opening fix, and at tt, fast, slow and slow_cold with the arm chain as well. trtol at 1 or 3, ending the run early and starting from an operating point each failed at some corner (`doc/results.md`). The netlist in use keeps the earlier column logic, and both changes wait on branch `column` until the delay bench starts robustly.
+
 ### Delay bench stopped at fast
 The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns after the edge. The deck tied `bus_rst` to the grounded read controls, so the bus floated on the off read switches although its comment said it was held at vref. With the bus held at vref through its reset switch the same transient ran past that point. Its control was first a source at vdd from t = 0, which stopped the 0.3 V transient with "timestep too small" during the supply ramp at tt, slow and fast in the next CI run; tied to the ramped supply it runs to the end at every corner.
 
 ### Openings before the close three cells back
-Cell i opened from tap i + 2 through six gates and cell i - 3 closed from tap i + 3 through three, so the opening came before that close wherever three gates were faster than a stage: 3.4 ps early at tt and up to 68 ps at fast in the CI run of commit 8a19221. The write-gate driver now waits for an open flag of the cell three places back (a small inverter on that cell's driver input), through two series PMOS. With that alone, fast and fast_hot opened 21 to 25 ps after the close, but slow still opened 167 to 196 ps after it, about a stage, because there the set path itself arrived that late and the kick landed near the next close. The window latch is now set from tap i + 1, and the interlock on the cell four places back, which would have held that set back again, is gone. Every opening then follows the close by 21 to 66 ps at every corner (bandwidth bench, schematic, 2026-12-20).
+Cell i opened from tap i + 2 through six gates and cell i - 3 closed from tap i + 3 through three, so the opening came before that close wherever three gates were faster than a stage: 3.4 ps early at tt and up to 68 ps at fast in the CI run of commit 8a19221. On branch `column` the write-gate driver waits for an open flag of the cell three places back (a small inverter on that cell's driver input), through two series PMOS. With that alone, fast and fast_hot opened 21 to 25 ps after the close, but slow still opened 167 to 196 ps after it, about a stage, because there the set path itself arrived that late and the kick landed near the next close. The window latch is set from tap i + 1 there, and the interlock on the cell four places back, which would have held that set back again, is gone. Every opening then follows the close by 21 to 66 ps at every corner (bandwidth bench, schematic, 2026-12-20).
 
 ### Column logic on the kit's standard cells, not taken yet
 A first standard-cell version of the column logic (every gate, latch and toggle from `sg13g2_stdcell`, the write-gate driver waiting for the open flag of slot i-3) made every opening follow a close by about two gates: 80 to 87 ps at tt, 131 to 140 ps at slow and 56 to 58 ps at fast, from a core-only trial with the clock running. Three things keep it out of the netlist for now. The core grows from 1,513 to 2,497 MOS devices, about 65 % more cost an iteration, which the run-time budget cannot carry. At slow two kit gates take 135 ps, so a kick has only 65 ps to decay before the next close, and a dummy opens about a stage after its close. With the clock running at slow_cold its arm chain cut every first pass short at cell 9 (0 of 5 records whole in the stop sweep), because the chain took the kit latch's slow output (about 290 ps from D to Q) within a stage of each tap; handing off to the latch only after the next cell had decided was worse (first pass cut at cell 3) and was backed out. The version is kept in the history (`git show 46bae8d:spice/delayline.sp`). Its first try, which opened from the close pulse through a flag and a latch (five gates against two), opened 243 to 245 ps after the close, and the kit cells' heavier tap load (6.8 um of gate against 5.4 um) left slow unable to reach 200 ps until the chain inverter on each tap was replaced by the tap's own pulse.

@@ -20,7 +20,7 @@ All five records are whole. The first run of the target judged the cells against
 
 The stop sweep with the clock running was also run at fast_hot and slow_cold on a standard-cell version of the column logic that is not in the netlist (`make stop-sweep CORNER=C`, on the netlist of commit 46bae8d). At fast_hot (vctrl 0.470 V, 199.3 ps) all five records were whole (stop cells 9, 9, 9, 10, 10, worst cell 1.0 to 4.0 mV off the median pedestal). At slow_cold (vctrl 0.760 V, 197.5 ps) none was: every pass after a release stopped at cell 9, so the words decoded to stop cells 14, 13, 13, 13, 13 without `wrap`, and cells 10 to 15 held the other record's level (124 to 322 mV off). The present netlist (hand-drawn gates) was swept at both corners on 2026-12-20 (`python benches/stopsweep.py C`, the same script as `make stop-sweep CORNER=C`). At fast_hot (vctrl 0.463 V, 198.9 ps) all five records were whole (stop cells 9, 9, 10, 10, 10, worst cell 2.6 to 2.9 mV off the median pedestal). At slow_cold (vctrl 0.720 V, 199.3 ps) none was: every word decoded without `wrap` (stop cells 10, 10, 9, 9, 9), and the records that followed one of the other level held cells about 197 mV off the median pedestal, which is the other record's level. So with the clock running, arming does not get through the chain in time at slow_cold, and the benches release `stop` with the clock idle (pending: arm_chain_running_clock).
 
-The arm chain now bypasses the latches (commit 0d6c9ee, `python benches/stopsweep.py C`). All five records were whole at every corner swept:
+On branch `column` the arm chain bypasses the latches (commit 0d6c9ee, `python benches/stopsweep.py C`; not in the netlist, see `doc/failures.md`). All five records were whole at every corner swept:
 
 | Corner | Trim | Stop cells | Worst cell off the median pedestal |
 |---|---|---|---|
@@ -69,7 +69,7 @@ The whole write-read bench was then run both ways at tt on the netlist of commit
 
 The run at 7 was 17 % shorter, and the row's figure moved by 0.05 mV, but the ramp record's worst read moved by 0.17 mV. On the ramp bench's triangles, whose slopes are about 0.14 mV/ps, that is about 1 ps of interval error, half the row's limit, so the benches keep trtol 1.
 
-The delay bench's 0.3 V transient runs to 5.1 us although the edge reaches the last tap after 0.12 us at fast_hot. Ending it at the crossing with `stop when` and, separately, a first run to 1.2 us (with 5.1 us only where the edge had not arrived) both stopped the transient at fast_hot with "timestep too small": at 109 ns with the first, and at 10.6 ns, in the supply ramp, with the second. The unchanged deck ran to the end on the same netlist (923.3 ps at 0.3 V, 84.5 ps at 1.0 V), so its start from a supply ramp is fragile to any change of the step sequence, and the deck stays as it is (`signoff sim signoff/ringsampler.toml delay --corner fast_hot`, schematic, 2026-12-20).
+The delay bench's 0.3 V transient runs to 5.1 us although the edge reaches the last tap after 0.12 us at fast_hot. Ending it at the crossing with `stop when` and, separately, a first run to 1.2 us (with 5.1 us only where the edge had not arrived) both stopped the transient at fast_hot with "timestep too small": at 109 ns with the first, and at 10.6 ns, in the supply ramp, with the second. The unchanged deck ran to the end on a netlist with the new write-gate driver alone (923.3 ps at 0.3 V, 84.5 ps at 1.0 V), but aborted the same way on the full column change of branch `column`: at fast and fast_hot on commit a4cd60d, and at tt, fast, slow and slow_cold once the bypassing arm chain was merged (a fresh-clone CI run of commit 8ca84c3, stopped once the delay rows had failed). So the deck's start from a supply ramp is fragile to any change of the circuit or the step sequence (`signoff sim signoff/ringsampler.toml delay --corner C`, schematic, 2026-12-20). A start from the operating point at vctrl 1.0 V, with vctrl then lowered with the clock idle, found no operating point at tt, fast and slow_cold, and with `stop` and `rst` high at the operating point still none at tt and slow_cold.
 
 ## Truth of the ramp bench, pass by pass
 
@@ -115,63 +115,9 @@ Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's 
 
 The opening then follows the close through four gates, 150 to 220 ps, which is about a stage, so its kick lands near the close of cell i - 2 instead. At slow the set pulse, two stages wide, ended before the interlock let go, and those cells were skipped. The trial is not taken: an opening must follow a close through a gate or two, which needs its own path to the write-gate driver.
 
-## Opening after close
+## Opening after close, branch column
 
-Each write-gate driver now waits for an open flag of the cell three places back (a small inverter on that cell's driver input), and the window latch is set from the tap after the arm tap. The bandwidth bench ran at every corner on 2026-12-20 (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, the netlist of commit a4cd60d):
-
-| Corner | Trim | Opening after the close of cell i - 3, every cell | Bandwidth |
-|---|---|---|---|
-| tt | 0.5661 V, 200.5 ps | 35 to 37 ps | at least 3000 MHz |
-| slow | 0.7800 V, 199.7 ps | 61 to 63 ps | 2737 MHz |
-| slow_cold | 0.7600 V, 198.2 ps | 60 to 66 ps | 2868 MHz |
-| fast | 0.5000 V, 202.0 ps | 21 to 24 ps | at least 3000 MHz |
-| fast_hot | 0.4639 V, 201.1 ps | 21 to 24 ps | at least 3000 MHz |
-
-Each opening thus lands a gate or two after a close and 137 to 180 ps before the next one. The windows are about a stage shorter than before, which took the bandwidth at slow from 2995 to 2737 MHz. With the driver's wait alone and the set still from tap i + 2, fast and fast_hot opened 21 to 25 ps after the close, but slow opened 167 to 196 ps after it (cell 0 alone at 78 ps), because there the set path arrived about a stage late.
-
-## Mismatch samples
-
-Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread), on the netlist of commit a4cd60d (each window opened by the close of the cell three places back); the write-read samples ran the bench of commit 9542444, which also prints what a first pass keeps of the record before.
-
-| Sample | interval at 0.3 V (ps) | at 1.0 V (ps) | bandwidth (MHz) | open after close, worst cell (ps) | write_read (mV) | first pass, full-range step (mV) | write-read trim | first edge of the record run against the trim's last probe (ps) |
-|---|---|---|---|---|---|---|---|---|
-| nominal | 6783 | 114.6 | at least 3000 | 35.3 | 0.620 | 0.748 | 0.5663 V | 198.60 against 198.73 |
-| 1 | 6666 | 114.6 | at least 3000 | 27.9 | 0.718 | 0.652 | 0.5659 V | 198.61 against 198.65 |
-| 2 | 6909 | 115.6 | at least 3000 | 29.9 | 0.773 | 0.783 | 0.5680 V | 198.53 against 198.69 |
-| 3 | 6966 | 115.1 | at least 3000 | 31.6 | 0.614 | 0.525 | 0.5660 V | 198.65 against 198.68 |
-| 4 | 6539 | 114.3 | at least 3000 | 30.6 | 1.045 | 1.215 | 0.5668 V | 198.59 against 198.55 |
-| 5 | 7273 | 115.2 | at least 3000 | 27.9 | 0.750 | 0.971 | 0.5630 V | 198.72 against 198.78 |
-
-Every sample meets the delay, bandwidth and write-read rows, and every opening follows its close by at least 27.9 ps. Delay sample 4, whose 0.3 V transient had stopped with "timestep too small" on the earlier netlist, now runs to the end. The record run's first edge and the trim's last probe agree within 0.06 ps in samples 1, 3, 4 and 5, but differ by 0.16 ps in sample 2 and by 0.13 ps at nominal, where there is no mismatch to draw, so the time step alone moves that figure by more than the 0.1 ps asked. The trims of the samples spread over 5 mV of vctrl, about 1 ps of stage delay, so the two sessions do draw the same mismatch, but the 0.1 ps test is not met as asked (pending: mismatch_samples).
-
-## Crossed corners
-
-`make crossed` (`benches/crossed.py`) runs each block's shortest bench at the crossings that the specification's ranges allow, with the kit's corner libraries and the netlist of 2026-12-20 (flipped-follower buffer, 108 fF cells; the delay deck still had the bus reset's control at vdd from t = 0). Nothing failed, and every figure is inside the limits that the locked corners hold it to.
-
-| Crossing | MOS | res, cap | vdd | temp | startup (ns) | OTA phase margin (deg) | GBW (MHz) | interval at 0.3 V (ps) | at 1.0 V (ps) | noise (mV, estimate) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | wcs | 1.08 V | 0 C | 78.9 | 75.2 | 62.5 | 40390 | 180.6 | 0.489 |
-| ff_hot_low_supply | ff | bcs | 1.08 V | 85 C | 4.5 | 75.4 | 91.4 | 893 | 115.0 | 0.630 |
-| ss_passives_best | ss | bcs | 1.08 V | 85 C | 63.3 | 73.7 | 81.5 | 7730 | 180.3 | 0.619 |
-| ff_passives_worst | ff | wcs | 1.32 V | 0 C | 26.8 | 80.1 | 82.0 | 3152 | 79.2 | 0.500 |
-
-ss_cold is the locked slow_cold corner again. The least margin is the interval at 1.0 V with slow transistors (180.3 to 180.6 ps against at most 200), which the locked slow corners already hold.
-
-## Opening after close: a trial of the interlock
-
-Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's NAND3, the window latch's two NANDs, the driver), and cell i - 3 closes from tap i + 3 through three. Cell i therefore opens three gate delays less a stage after the close of cell i - 3, which is before that close wherever three gates are faster than a stage. In CI the worst cell opened 3.4 ps early at tt, 32 ps at slow and 68 ps at fast, so the kick of the opening cell lands while cell i - 3 is sampling. A trial on a scratch copy of the delay line moved each cell's interlock from the close of cell i - 4 to that of cell i - 3, with no device added, and ran the bandwidth bench (2026-12-20, schematic):
-
-| Corner | Trim | Opening after the close of cell i - 3 | Bandwidth |
-|---|---|---|---|
-| tt | 0.565 V, 200.7 ps | +218 to +228 ps | at least 3000 MHz |
-| fast | 0.500 V, 202.2 ps | +147 to +157 ps | at least 3000 MHz |
-| slow | | the run failed: some windows never opened (9 samples a segment where the others had 16) | |
-
-The opening then follows the close through four gates, 150 to 220 ps, which is about a stage, so its kick lands near the close of cell i - 2 instead. At slow the set pulse, two stages wide, ended before the interlock let go, and those cells were skipped. The trial is not taken: an opening must follow a close through a gate or two, which needs its own path to the write-gate driver.
-
-## Opening after close
-
-Each write-gate driver now waits for an open flag of the cell three places back (a small inverter on that cell's driver input), and the window latch is set from the tap after the arm tap. The bandwidth bench ran at every corner on 2026-12-20 (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, the netlist of commit a4cd60d):
+On branch `column` (not in the netlist, see `doc/failures.md`), each write-gate driver waits for an open flag of the cell three places back (a small inverter on that cell's driver input), and the window latch is set from the tap after the arm tap. The bandwidth bench ran at every corner on 2026-12-20 (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, the netlist of commit a4cd60d):
 
 | Corner | Trim | Opening after the close of cell i - 3, every cell | Bandwidth |
 |---|---|---|---|
@@ -199,3 +145,18 @@ Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff s
 Every write-read sample meets its row (at most 5 mV), and every bandwidth sample stays above -3 dB up to 3000 MHz, the highest frequency run. Bandwidth sample 3 failed in an earlier run, whose trim started from another first guess, when its first probe's operating point did not converge (doc/failures.md). The write-read trims of the samples ended between 0.5629 V and 0.5680 V for the same 198.6 ps, so a sample moves the stage delay at one vctrl by about 1 ps. The record run's first edge and the trim's last probe agree within 0.07 ps in every sample, so both sessions draw the same mismatch. The nominal run differs by 0.13 ps, which is the time step, since it has no mismatch to draw.
 
 Delay sample 4 still fails. Its 0.3 V transient stops with "timestep too small" at 190.8 ns, 91 ns after the clock edge, where the whole solution turns to NaN after one step from a point that looks normal (tap 13 rising through 0.63 V). `.option itl4=50` failed at the same instant, `.option klu` moved the failure to the nominal run at 215 ns, and a 1 ns step limit let sample 4 through but failed sample 1 at 173 ns and moved the fast figure by 0.11 %. The figure printed for sample 4 is the run's end, a lower bound far above 200 ps (pending: mismatch_samples).
+## Mismatch samples on the column logic of branch column
+
+Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread), on the netlist of commit a4cd60d (each window opened by the close of the cell three places back); the write-read samples ran the bench of commit 9542444, which also prints what a first pass keeps of the record before.
+
+| Sample | interval at 0.3 V (ps) | at 1.0 V (ps) | bandwidth (MHz) | open after close, worst cell (ps) | write_read (mV) | first pass, full-range step (mV) | write-read trim | first edge of the record run against the trim's last probe (ps) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 6783 | 114.6 | at least 3000 | 35.3 | 0.620 | 0.748 | 0.5663 V | 198.60 against 198.73 |
+| 1 | 6666 | 114.6 | at least 3000 | 27.9 | 0.718 | 0.652 | 0.5659 V | 198.61 against 198.65 |
+| 2 | 6909 | 115.6 | at least 3000 | 29.9 | 0.773 | 0.783 | 0.5680 V | 198.53 against 198.69 |
+| 3 | 6966 | 115.1 | at least 3000 | 31.6 | 0.614 | 0.525 | 0.5660 V | 198.65 against 198.68 |
+| 4 | 6539 | 114.3 | at least 3000 | 30.6 | 1.045 | 1.215 | 0.5668 V | 198.59 against 198.55 |
+| 5 | 7273 | 115.2 | at least 3000 | 27.9 | 0.750 | 0.971 | 0.5630 V | 198.72 against 198.78 |
+
+Every sample meets the delay, bandwidth and write-read rows, and every opening follows its close by at least 27.9 ps. Delay sample 4, whose 0.3 V transient had stopped with "timestep too small" on the earlier netlist, now runs to the end. The record run's first edge and the trim's last probe agree within 0.06 ps in samples 1, 3, 4 and 5, but differ by 0.16 ps in sample 2 and by 0.13 ps at nominal, where there is no mismatch to draw, so the time step alone moves that figure by more than the 0.1 ps asked. The trims of the samples spread over 5 mV of vctrl, about 1 ps of stage delay, so the two sessions do draw the same mismatch, but the 0.1 ps test is not met as asked.
+
