@@ -16,14 +16,14 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of commit 8a19221 on 2026-12-20, which ran `signoff run signoff/ringsampler.toml` at the five corners. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of commit e6fe1d2 on 2026-12-20, which ran `signoff run signoff/ringsampler.toml` at the five corners. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
 | interval_at_0v3 | at least 200 ps | 923.5 ps at fast_hot (the worst); 6789 tt, 7729 slow, 3153 fast, 40392 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
 | interval_at_1v0 | at most 200 ps | 180.0 ps at slow (the worst); 179.9 slow_cold, 114.6 tt, 84.0 fast_hot, 79.2 fast | all five | schematic | CI |
 | interval_100ps (stretch) | at most 100 ps at tt | not met: 114.6 ps | tt | schematic | CI |
-| bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst), 2995 MHz at slow; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst); tt, slow, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
 | write_read | at most 5 mV | 3.42 mV at fast_hot (the worst); 1.43 fast, 0.89 slow_cold, 0.59 slow, 0.54 tt | all five | schematic, with the logic | CI |
 | ramp_recovery | at most 2 ps rms | 1.018 ps rms (raw error 7.568 ps); the largest difference is the wrap interval, 227.6 ps recovered against 224.4 ps | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
@@ -106,13 +106,13 @@ A channel bench costs 40 to 60 ms a time point at tt on one core, since every PS
 
 | Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores at first) | Wall minutes summed over sessions |
 |---|---|---|---|
-| ramp | tt | about 81 minutes (trim, two 586 MHz sines of nine passes written, 3 DC and 8 triangle records written and read; 50,346 time points) | about 81 |
-| writeread | 5 corners | 23 to 32 minutes (trim, 3 DC records and a ramp, each written and read) | about 139 |
-| bandwidth | 5 corners | 5 to 10 minutes | about 37 |
-| delay | 5 corners | 7 to 8 minutes | about 36 |
-| power | tt | 6 minutes | 6 |
+| ramp | tt | about 77 minutes (trim, two 586 MHz sines of nine passes written, 3 DC and 8 triangle records written and read; 50,346 time points) | about 77 |
+| writeread | 5 corners | 21 to 30 minutes (trim, 3 DC records and a ramp, each written and read) | about 130 |
+| bandwidth | 5 corners | 3 to 5 minutes | about 21 |
+| delay | 5 corners | 3 to 4 minutes | about 19 |
+| power | tt | 4 minutes | 4 |
 | noise, ota, startup, the OTA fault | | under a minute each | about 2 |
 
 The last column adds up wall minutes of runs that shared the cores, taken from the first and last files each run wrote, so it is higher than the CPU time they used.
 
-The CI run (`.ci/run` in a fresh clone of commit 8a19221, 2026-12-20) took 93 minutes of wall time on 8 cores and 273.8 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first, so after the first 35 minutes the ramp bench ran alone. The ramp bench alone is over the 25 minutes allowed a bench at one corner, and the whole run is over the budget (pending: run_time). Two trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by 0.3 to 0.5 mV or saved nothing (`doc/results.md`).
+The CI run (`.ci/run` in a fresh clone of commit e6fe1d2, 2026-12-20) took 77 minutes of wall time on 8 cores and 225.2 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first, so after the first 35 minutes the ramp bench ran alone. The ramp bench alone is over the 25 minutes allowed a bench at one corner, and the whole run is over the budget (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) and to end the delay bench's 0.3 V run early moved the reads by up to 0.5 mV, saved nothing or aborted the run (`doc/results.md`).
