@@ -18,8 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ringsampler import session, timing, triangle, voltage  # noqa: E402
 
-# cell k closes about 1.6 ns plus k stages after the clock edge of its pass
-DELAYS_PS = 1600.0 + session.TARGET_PS * np.arange(session.CELLS)
+DELAYS_PS = session.CLOSE_DELAYS_PS
 # tracking time constant at tt, from the bandwidth bench's held sines
 TAU_PS = 55.0
 DC_LEVELS = [0.0, 0.5, 1.0]
@@ -68,13 +67,6 @@ def settled_passes(edges):
     return [edge for edge in edges if edge + (DELAYS_PS[-1] + 300) * 1e-12 < end]
 
 
-def held_after(wave, closes, when, cell, after=150e-12):
-    """Hold voltage of `cell` just after its close nearest to `when`."""
-    edges = closes[cell]
-    close = edges[np.argmin(np.abs(edges - when))]
-    return np.interp(close + after, wave["time"], wave[f"hold{cell}"])
-
-
 def main():
     env = session.Environment.for_bench("ramp")
     timeline = session.Timeline(env.vdd)
@@ -116,7 +108,7 @@ def main():
 
     # effective instants from the quadrature sines on the hold capacitors
     closes = session.closes(wave, env.vdd)
-    holds = np.array([[held_after(wave, closes, record["stop_time"] - session.PERIOD, k)
+    holds = np.array([[session.held_after(wave, closes, record["stop_time"] - session.PERIOD, k)
                        for k in range(session.CELLS)] for record in timeline.records[dc]])
     hold_curve = voltage.fit_curve(DC_LEVELS, holds)
     sampled = {}
@@ -124,7 +116,7 @@ def main():
     if [len(edges) for edges in settled.values()] != [SETTLED, SETTLED]:
         raise SystemExit(f"settled passes {settled}, expected {SETTLED} of each sine")
     for name, edges in settled.items():
-        raw = [[held_after(wave, closes, edge + DELAYS_PS[k] * 1e-12, k)
+        raw = [[session.held_after(wave, closes, edge + DELAYS_PS[k] * 1e-12, k)
                 for k in range(session.CELLS)] for edge in edges]
         sampled[name] = voltage.correct(np.array(raw), hold_curve)
     # both sines are referred to their first edge, so pass n of either lies n periods on

@@ -23,8 +23,6 @@ LEVELS = [0.0, 0.5, 1.0]
 AIMS = [15, 9, 3]
 # held range at vtrk, V
 RANGE = session.VTRK_HIGH - session.VTRK_LOW
-# cell k closes about 1.6 ns plus k stages after its pass's edge
-CLOSE_DELAY = 1.6e-9
 
 
 def first_pass(wave, closes, before, record, after=150e-12):
@@ -34,19 +32,17 @@ def first_pass(wave, closes, before, record, after=150e-12):
     In the first pass every cell opens holding the level of the record before
     and the buffer has only just moved between the two levels; in the second
     both are the record's own. The difference takes in the kick of each
-    opening cell's stale charge and the buffer's own memory. Cells within
-    three of the stop cell are left out: the dummies that open beside them
+    opening cell's stale charge and the buffer's own memory. Cells from two
+    before the stop cell on are left out: the dummies that open beside them
     hold levels of their own.
     """
     first, second = record["edges"][:2]
     step = (record["level"] - before["level"]) * RANGE
     fractions = []
     for k in range(record["aim"] - 2):
-        held = []
-        for edge in (first, second):
-            nominal = edge + CLOSE_DELAY + k * session.TARGET_PS * 1e-12
-            close = closes[k][np.argmin(np.abs(closes[k] - nominal))]
-            held.append(np.interp(close + after, wave["time"], wave[f"hold{k}"]))
+        held = [session.held_after(wave, closes, edge + session.CLOSE_DELAYS_PS[k] * 1e-12, k,
+                                   after)
+                for edge in (first, second)]
         fractions.append((held[0] - held[1]) / step)
     return np.array(fractions)
 

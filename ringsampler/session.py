@@ -21,9 +21,10 @@ PERIOD = 3.2e-9
 RCLK = 12.5e-9
 EDGE = 40e-12
 LOGIC_EDGE = 100e-12
-# hold before a record is read; the write-read row asks for 1 us
 HOLD = 1e-6
 TARGET_PS = 200.0
+# cell k closes about 1.6 ns plus k stages after its pass's edge
+CLOSE_DELAYS_PS = 1600.0 + TARGET_PS * np.arange(CELLS)
 # Transients start from the operating point with rst and stop high and clk low,
 # which dynamic gmin stepping finds in about 600 iterations at every corner.
 # The timeline starts after the level search and the trim probes, whose runs
@@ -124,9 +125,8 @@ class Source:
 class Timeline:
     """Clock, controls and the normalised input (0 is vtrk 0.15 V, 1 is 0.35 V)."""
 
-    def __init__(self, vdd, hold=HOLD):
+    def __init__(self, vdd):
         self.vdd = vdd
-        self.hold = hold
         self.clk = Source(0.0)
         self.stop = Source(1.0)
         self.rst = Source(1.0)
@@ -229,7 +229,7 @@ class Timeline:
                   "record_edge": record_edge}
         if kind == "ramp":
             record["ramp"] = (ramp_start, ramp_end, start_level, 1.0 - start_level)
-        self.now = next_rclk_edge(stop_time + self.hold)
+        self.now = next_rclk_edge(stop_time + HOLD)
         record["read_start"] = self.now
         self.start.move(self.now - 3e-9, 1.0, LOGIC_EDGE)
         self.rclock(1)
@@ -507,6 +507,13 @@ def closes(wave, vdd):
     """Falling edges of every write gate, a list of arrays of instants."""
     return [measure.edge_times(wave["time"], wave[f"wr{k}"], vdd / 2, rising=False)
             for k in range(CELLS)]
+
+
+def held_after(wave, closes, when, cell, after=150e-12):
+    """Hold voltage of `cell` just after its close nearest to `when`."""
+    edges = closes[cell]
+    close = edges[np.argmin(np.abs(edges - when))]
+    return np.interp(close + after, wave["time"], wave[f"hold{cell}"])
 
 
 def last_close(edges, before):
