@@ -102,6 +102,9 @@ def main():
         print(f"held amplitude stays above -3 dB up to {f3db / 1e6:.0f} MHz; "
               "the figure is that lower bound")
     print(f"f3db_mhz = {f3db / 1e6:.1f}")
+    if margins.min() <= 0:
+        print("a window opened before the close of the cell three places back", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -30,18 +30,22 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - An arm latch clocked by the tap that opens the window gives a runt
        window for a stop inside its aperture.
      - serious
-     - The arm latch of cell i is transparent while the tap two stages before
-       cell i's opening tap is low, so ``stop`` has 400 ps to settle.
+     - The arm latch of cell i is clocked by tap i. The window latch takes its
+       decision a stage later, and the window opens on the close of cell
+       i-3, about three stages after tap i, so a late decision inside the set
+       pulse still opens the window at its usual instant.
      - ``make stop-sweep``: a stop swept across one stage delay in the
        channel, every record whole at tt. Result in ``doc/results.md``.
    * - R3
      - The tap edge that closes cell i opens cell i+4, whose stale charge
        kicks cell i+1 200 ps later.
      - serious
-     - Break before make: the close path from a pulse is two gates (NAND,
-       driver) and the open path five. The tracking path is sized for the
-       kick's decay.
-     - The bandwidth bench's held sines at every corner; sine600 (pending).
+     - Break before make: each window opens a gate after the close of the cell
+       three places back (see R30). The tracking path is sized for the kick's
+       decay.
+     - The bandwidth bench's held sines at every corner; ``writeread`` prints
+       how much of the record before's level each first pass holds, kick and
+       buffer memory together, at every corner; sine600 (pending).
    * - R4
      - A model with tap-edge intervals, one pole and a constant pedestal
        misses the transistors by over 3 mV at 600 MHz.
@@ -162,9 +166,10 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - Cells 0 to 3 are opened by the next clock edge, so at a slow trim they
        open before cells 12 to 15 close.
      - serious
-     - Each cell's set is gated by the window of the cell four places back
-       (an interlock), and the set pulse lasts two stages, so an opening held
-       back by up to two stages is not lost.
+     - Each cell's window opens only after the close of the cell three places
+       back (R30), which at a slow trim means cells 0 to 2 wait for cells 13
+       to 15 of the previous edge. The set is latched, so an opening held
+       back is not lost.
      - ``ramp`` and ``writeread`` (every cell written in every record); the
        trim keeps the interval within 3 ps of 200 ps. The kick at both ends
        of the trim tolerance is not measured yet (pending: kick_trim_ends).
@@ -221,8 +226,11 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - serious
      - Stop sweep with the clock running at slow_cold and fast_hot; benches
        release stop with the clock running once that passes.
-     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``. Not
-       passed yet (pending: arm_chain_running_clock).
+     - ``make stop-sweep CORNER=...``; results in ``doc/results.md``. With
+       the chain that bypasses the latches every record is whole at
+       slow_cold, tt and fast_hot, but a release 150 to 250 ps before an edge
+       at slow_cold still arms cells behind an unarmed cell 0, so the benches
+       release stop with the clock idle (pending: arm_chain_running_clock).
    * - R23
      - About 1,500 transistors drawn one by one by script is not a short
        script, and LVS of hand-wired gates would take the rest of the
@@ -278,20 +286,21 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - The kit's low-transparent latch takes about 290 ps from D to Q at slow,
        so an arm chain through sixteen of them falls behind the clock.
      - minor
-     - The chain's fast path stays outside the latch.
-     - Comes with the standard-cell column logic; ``make stop-sweep`` at
-       slow_cold.
+     - The chain's fast path stays outside the latch: one AOI22 or OAI22 a
+       cell, about 105 ps at slow_cold against a 198 ps stage.
+     - ``make stop-sweep CORNER=slow_cold`` (every record whole); the
+       standard-cell column logic comes with the drawn core.
    * - R30
      - A window opened five gates after its tap, so the opening of cell i+3
        landed 58 ps before the close of cell i at fast and 36 ps before that
        of cell i+1 at slow.
      - serious
-     - Each opening waits for the close of the cell three places back through
-       a short fixed path. A standard-cell version does so (80 to 140 ps after
-       the close at tt, slow and fast in a core-only trial) but is not in the
-       netlist yet for its run time (``doc/failures.md``; pending:
-       open_after_close). A hand-gate version on branch ``column`` opens 21
-       to 61 ps after the close at every corner, and waits there until the
-       delay bench starts robustly on it.
-     - ``bandwidth`` prints every cell's open-after-close at every corner;
-       sine600 (pending).
+     - Each write-gate driver waits for the close of the cell three places back
+       and opens a gate after it. The window latch is set from the tap after
+       the arm tap, early enough that this close opens the window at every
+       corner. The interlock on the cell four places back is gone.
+     - ``bandwidth`` prints every cell's open-after-close at every corner and
+       fails if one is not positive: 35 ps at tt, 61 ps at slow and slow_cold,
+       21 ps at fast and fast_hot (schematic, 2026-12-20). The kick alone, at
+       both ends of the trim tolerance, is pending (kick_trim_ends). sine600
+       (pending).

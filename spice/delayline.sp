@@ -19,20 +19,33 @@ XMN vss ck vss vss sg13_lv_nmos w=1u l=0.13u
 XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends dl_ckload
 
-* One column of the line: arm latch, window latch with its interlock,
-* write-gate driver and parity toggle.
-*   ck    tap two stages before the window opens (arm tap)
-*   set   active-high pulse from the opening tap
-*   rstn  active-low pulse from the closing tap, four stages later
-*   qbx   window of the cell four places back (high when closed)
-*   darmb previous cell's latch node, inverted (amb), or rst for cell 0
-.subckt dl_cell ck set rstn qbx darmb stop rst wr setdb par q qb amb vdd vss
+* write-gate driver gated by the close of the cell three places back
+.subckt dl_wrdrv qb prev wr vdd vss
+* closing edge: the same pull-down as a plain 2u/4u driver
+XMN wr qb vss vss sg13_lv_nmos w=2u l=0.13u
+* keeps the gate low while the earlier cell is still open; never the fast edge
+XMNP wr prev vss vss sg13_lv_nmos w=0.3u l=0.13u
+* opening edge through two in series, prev next to the output as it switches last;
+* 4u each opens the switch within about a gate delay
+XMPQ p1 qb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
+.ends dl_wrdrv
 
-* arm latch: transparent while ck is low, so stop has two stages to settle.
+* One column of the line: arm latch, window latch, write-gate driver and
+* parity toggle.
+*   ck    arm tap
+*   set   active-high pulse from the tap after the arm tap, which sets the window
+*   rstn  active-low pulse from the closing tap, five stages after set
+*   dset  active-high pulse a stage after set, which opens the class's dummy
+*         window when the cell is not armed
+*   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
+*   prev  open flag of the cell three places back, whose close lets this one open
+*   open  this cell's own open flag
+.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par q qb chain chainb prev open vdd vss
+
+* arm latch: transparent while ck is low
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
-* The chain to the next cell leaves from the latch node itself, three gates a
-* cell, because arming must ripple through open latches faster than the edge.
-Xd darmb stop d vdd vss rs_nor2 wn=1u wp=2.8u
+Xd dchainb stop d vdd vss rs_nor2
 Xckb ck ckb vdd vss rs_inv
 Xtgi d m ckb ck vdd vss rs_tg
 Xam m amb vdd vss rs_inv wn=1u wp=2u
@@ -40,14 +53,31 @@ Xarm amb rst arm vdd vss rs_nor2
 Xab arm armb vdd vss rs_inv
 Xtgf arm m ck ckb vdd vss rs_tg
 
-* window: set by the opening tap only once the cell four back has closed
-Xs set arm qbx sb vdd vss rs_nand3
-Xsd set armb setdb vdd vss rs_nand2
+* arm chain: an open cell passes on the previous cell's chain, a closed cell
+* its own arm state. Arming must ripple from cell 0 faster than the clock edge
+* moves down the line, so the chain bypasses the latch and takes one gate a
+* cell, with both polarities side by side. An open cell's own latch never
+* holds its chain up: a chain that falls must fall as fast as it rose, or cells
+* ahead would keep an arm that the cell behind them never took.
+Xckd ckb ckd vdd vss rs_inv wn=1u wp=2u
+* a chain edge either way goes through two devices in series, so both are wide
+Xcn dchain ckb arm ckd chainb vdd vss rs_aoi22 wn=1u wp=2u
+Xcp dchainb ckd armb ckb chain vdd vss rs_oai22 wn=1u wp=2u
+
+* The window latch is set a stage after the arm tap, early enough at every
+* corner that the close of the cell three places back, not this path, opens it
+Xs set arm sb vdd vss rs_nand2
+Xsd dset armb setdb vdd vss rs_nand2
 Xq sb qb q vdd vss rs_nand2 wn=1u wp=1u
 Xqb rstn q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
 
-* write-gate driver: its fall is the sampling instant
-Xwr qb wr vdd vss rs_inv wn=2u wp=4u
+* write-gate driver: its fall is the sampling instant. The window opens only
+* once the cell three places back has closed, one gate after that close at
+* every corner, so the stale charge lands just after a sample and not before.
+Xwr qb prev wr vdd vss dl_wrdrv
+* open flag: a light copy of the driver's input, so the next cell's opening
+* puts no load on this cell's write gate
+Xopen qb open vdd vss rs_inv wn=1u wp=2u
 
 * parity toggle, flipped as the window opens, cleared by rst
 Xtma parb ma qb q vdd vss rs_tg
@@ -92,7 +122,14 @@ Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
 Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
 Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
 
-* stages: tap k opens cell k-2 and closes cell k-6; stages 22 to 24 only end the
+* chain into cell 0. gob leaves the first buffer stage, so cell 0's latch
+* input follows stop as soon as the other cells' do.
+* go drives the widest chain input, hence the wide PMOS
+Xgo rst_i stop_i go vdd vss rs_nor2 wn=1u wp=2.8u
+* gob falls through two NMOS in series
+Xgob rst_n stop_n gob vdd vss rs_nand2 wn=1.4u wp=1u
+
+* stages: tap k sets cell k-1 and closes cell k-6; stages 22 to 24 only end the
 * pulses of taps 19 to 21
 Xs0 t_in t0 x0 vctrl pbias vdd vss dl_stage
 Xs1 t0 t1 x1 vctrl pbias vdd vss dl_stage
@@ -120,8 +157,7 @@ Xs22 t21 t22 x22 vctrl pbias vdd vss dl_stage
 Xs23 t22 t23 x23 vctrl pbias vdd vss dl_stage
 Xs24 t23 t24 x24 vctrl pbias vdd vss dl_stage
 
-* rising-edge pulses: low from tap k rising until tap k+2 has risen. The width
-* lets the interlock hold a cell's opening back by up to two stages.
+* rising-edge pulses: low from tap k rising until tap k+2 has risen
 Xp0 t0 x3 pn0 vdd vss rs_nand2
 Xp1 t1 x4 pn1 vdd vss rs_nand2
 Xp2 t2 x5 pn2 vdd vss rs_nand2
@@ -150,6 +186,7 @@ Xpx1 vss x1 pnx1 vdd vss rs_nand2
 Xpx2 vss x2 pnx2 vdd vss rs_nand2
 
 * set pulses, active high; taps 18 to 21 only close cells, so they get a dummy inverter
+Xi1 pn1 p1 vdd vss rs_inv
 Xi2 pn2 p2 vdd vss rs_inv
 Xi3 pn3 p3 vdd vss rs_inv
 Xi4 pn4 p4 vdd vss rs_inv
@@ -182,23 +219,24 @@ Xcl22 t22 vdd vss dl_ckload
 Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
-* columns: cell i is armed by tap i, opened by tap i+2, closed by tap i+6
-Xc0 t0 p2 pn6 qb12 rst_i stop_i rst_i wr0 sd0 par0 q0 qb0 ab0 vdd vss dl_cell
-Xc1 t1 p3 pn7 qb13 ab0 stop_i rst_i wr1 sd1 par1 q1 qb1 ab1 vdd vss dl_cell
-Xc2 t2 p4 pn8 qb14 ab1 stop_i rst_i wr2 sd2 par2 q2 qb2 ab2 vdd vss dl_cell
-Xc3 t3 p5 pn9 qb15 ab2 stop_i rst_i wr3 sd3 par3 q3 qb3 ab3 vdd vss dl_cell
-Xc4 t4 p6 pn10 qb0 ab3 stop_i rst_i wr4 sd4 par4 q4 qb4 ab4 vdd vss dl_cell
-Xc5 t5 p7 pn11 qb1 ab4 stop_i rst_i wr5 sd5 par5 q5 qb5 ab5 vdd vss dl_cell
-Xc6 t6 p8 pn12 qb2 ab5 stop_i rst_i wr6 sd6 par6 q6 qb6 ab6 vdd vss dl_cell
-Xc7 t7 p9 pn13 qb3 ab6 stop_i rst_i wr7 sd7 par7 q7 qb7 ab7 vdd vss dl_cell
-Xc8 t8 p10 pn14 qb4 ab7 stop_i rst_i wr8 sd8 par8 q8 qb8 ab8 vdd vss dl_cell
-Xc9 t9 p11 pn15 qb5 ab8 stop_i rst_i wr9 sd9 par9 q9 qb9 ab9 vdd vss dl_cell
-Xc10 t10 p12 pn16 qb6 ab9 stop_i rst_i wr10 sd10 par10 q10 qb10 ab10 vdd vss dl_cell
-Xc11 t11 p13 pn17 qb7 ab10 stop_i rst_i wr11 sd11 par11 q11 qb11 ab11 vdd vss dl_cell
-Xc12 t12 p14 pn18 qb8 ab11 stop_i rst_i wr12 sd12 par12 q12 qb12 ab12 vdd vss dl_cell
-Xc13 t13 p15 pn19 qb9 ab12 stop_i rst_i wr13 sd13 par13 q13 qb13 ab13 vdd vss dl_cell
-Xc14 t14 p16 pn20 qb10 ab13 stop_i rst_i wr14 sd14 par14 q14 qb14 ab14 vdd vss dl_cell
-Xc15 t15 p17 pn21 qb11 ab14 stop_i rst_i wr15 sd15 par15 q15 qb15 ab15 vdd vss dl_cell
+* columns: cell i is armed by tap i, set by tap i+1, opened once cell i-3 has
+* closed, and closed by tap i+6; tap i+2 opens the dummy of a cell not armed
+Xc0 t0 p1 pn6 p2 go gob stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 open13 open0 vdd vss dl_cell
+Xc1 t1 p2 pn7 p3 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 open14 open1 vdd vss dl_cell
+Xc2 t2 p3 pn8 p4 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 open15 open2 vdd vss dl_cell
+Xc3 t3 p4 pn9 p5 ch2 chb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ch3 chb3 open0 open3 vdd vss dl_cell
+Xc4 t4 p5 pn10 p6 ch3 chb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ch4 chb4 open1 open4 vdd vss dl_cell
+Xc5 t5 p6 pn11 p7 ch4 chb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ch5 chb5 open2 open5 vdd vss dl_cell
+Xc6 t6 p7 pn12 p8 ch5 chb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ch6 chb6 open3 open6 vdd vss dl_cell
+Xc7 t7 p8 pn13 p9 ch6 chb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ch7 chb7 open4 open7 vdd vss dl_cell
+Xc8 t8 p9 pn14 p10 ch7 chb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ch8 chb8 open5 open8 vdd vss dl_cell
+Xc9 t9 p10 pn15 p11 ch8 chb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ch9 chb9 open6 open9 vdd vss dl_cell
+Xc10 t10 p11 pn16 p12 ch9 chb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ch10 chb10 open7 open10 vdd vss dl_cell
+Xc11 t11 p12 pn17 p13 ch10 chb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ch11 chb11 open8 open11 vdd vss dl_cell
+Xc12 t12 p13 pn18 p14 ch11 chb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ch12 chb12 open9 open12 vdd vss dl_cell
+Xc13 t13 p14 pn19 p15 ch12 chb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ch13 chb13 open10 open13 vdd vss dl_cell
+Xc14 t14 p15 pn20 p16 ch13 chb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ch14 chb14 open11 open14 vdd vss dl_cell
+Xc15 t15 p16 pn21 p17 ch14 chb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ch15 chb15 open12 open15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4
 Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy

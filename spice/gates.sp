@@ -41,6 +41,30 @@ XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
 XMPB p1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends rs_nor2
 
+* y = not(a and b or c and d); a is nearest the output in its NMOS stack
+.subckt rs_aoi22 a b c d y vdd vss wn=1u wp=2u
+XMNA y a n1 vss sg13_lv_nmos w={wn} l=0.13u
+XMNB n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
+XMNC y c n2 vss sg13_lv_nmos w={wn} l=0.13u
+XMND n2 d vss vss sg13_lv_nmos w={wn} l=0.13u
+XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
+XMPB y b p1 vdd sg13_lv_pmos w={wp} l=0.13u
+XMPC p1 c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMPD p1 d vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends rs_aoi22
+
+* y = not((a or b) and (c or d)); a is nearest the output in its PMOS stack
+.subckt rs_oai22 a b c d y vdd vss wn=1u wp=2u
+XMNA y a n1 vss sg13_lv_nmos w={wn} l=0.13u
+XMNB y b n1 vss sg13_lv_nmos w={wn} l=0.13u
+XMNC n1 c vss vss sg13_lv_nmos w={wn} l=0.13u
+XMND n1 d vss vss sg13_lv_nmos w={wn} l=0.13u
+XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
+XMPB p1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMPC y c p2 vdd sg13_lv_pmos w={wp} l=0.13u
+XMPD p2 d vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends rs_oai22
+
 * transmission gate, on while en is high and enb low
 .subckt rs_tg a b en enb vdd vss
 XMN a en b vss sg13_lv_nmos w=0.5u l=0.13u

@@ -34,9 +34,9 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-Five fixed-seed mismatch samples at tt (`make mismatch`) meet write_read (0.534 to 0.747 mV) and bandwidth (at least 3000 MHz) in every sample; delay sample 4 stops its 0.3 V transient early, so that figure is only a lower bound (`doc/results.md`).
+Five fixed-seed mismatch samples at tt (`make mismatch`, schematic, 2026-12-20) meet the delay rows, write_read (0.614 to 1.045 mV) and bandwidth (at least 3000 MHz) in every sample, and every opening follows its close by at least 27.9 ps (`doc/results.md`).
 
-The bandwidth bench also prints each cell's opening after the close of the cell three places back, which no row holds yet. With the present delay line it is negative at every corner: -3.4 ps at tt, -32 ps at slow and slow_cold, -58 ps at fast_hot and -68 ps at fast (pending: open_after_close). A column logic on branch `column` makes every opening follow its close by 21 to 61 ps and lets arming outrun a running clock, but the delay bench's 0.3 V transient aborts on it at four corners, so it is not in the netlist yet (`doc/failures.md`). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
+The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it. Every opening follows that close by a short fixed path: 35 ps at tt, 61 ps at slow, 61 ps at slow_cold, 21 ps at fast and 21 ps at fast_hot, the worst cell of each (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, 2026-12-20). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -60,9 +60,9 @@ The project needs these tools on the machine:
 
 ## How the channel works
 
-An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Cell i tracks from the rising edge of tap i to that of tap i + 4 and samples as its window closes. The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. The close path from a pulse is two gates and the open path five, and a cell only opens once the cell four places back has closed. That interlock does not cover the cell three places back: at every corner the window of some cell i + 3 opens before cell i closes, by up to 3.4 ps at tt, 32 ps at slow and slow_cold, 58 ps at fast_hot and 68 ps at fast (the bandwidth bench prints each cell's margin), so the kick of the opening cell can reach one that is still sampling (pending: open_after_close).
+An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. Cell i's window latch is set by the pulse of tap i + 1 and reset by that of tap i + 6, and its write-gate driver closes the window two gates after the reset pulse. The driver does not open the window as the latch is set. It waits for the cell three places back to close, and opens a gate after that close. The set comes early enough at every corner that this close, and not the set, opens the window, so each cell tracks from just after the close of cell i - 3 to its own close, about three stages. The stale charge that an opening cell brings to `vtrk` thus lands just after a sample and has most of a stage to decay before the next one.
 
-Each cell has an arm latch that is transparent while the tap two stages before its opening tap is low, so `stop` has two stage delays to settle. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, so four capacitors are on `vtrk` at every close. Each cell's parity toggles when its window opens, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
+Each cell has an arm latch, transparent while tap i is low. The window latch takes the arm decision a stage after that tap, and the window opens about three stages after it, so a late decision still opens the window at its usual instant. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. The chain that carries this bypasses the latches: an open cell passes on its neighbour's state and a closed one its own, through one gate a cell, so arming outruns the edge. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, so four capacitors are on `vtrk` at every close. Each cell's parity toggles when its window opens, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
 
 The read is a charge share onto the bus, which a unity-gain OTA drives into the ADC. The logic reads cells 0 to 15 in index order, four `rclk` cycles a cell: bus reset to `vref`, idle, and two cycles with the read switch closed. `bus_rst` and `rd` change on opposite `rclk` edges, and the ADC samples `out` on the falling edge of the second read cycle, 18.75 ns after the read switch closed. While idle the logic holds `bus_rst`, so the bus and the OTA wait at `vref` through a hold.
 
@@ -71,7 +71,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | Step | Rule |
 |---|---|
 | Before an acquisition | Pulse `rst` while `stop` is high. |
-| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming walks behind the edge. `make stop-sweep` shows every record whole at tt and fast_hot, but none at slow_cold, where arming does not get through the chain in time. |
+| Start | Release `stop` with `clk` idle and low, at least 10 ns before the first clock edge. Arming ripples from cell 0 through the open latches, so the first pass is whole. With `clk` running, arming now ripples ahead of the edge and `make stop-sweep` shows every record whole at slow_cold, tt and fast_hot, but a release 150 to 250 ps before an edge can arm cells behind an unarmed one at slow_cold. |
 | Trigger | Raise `stop` at any time. Windows already open complete. |
 | Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
 | Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |

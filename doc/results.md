@@ -20,7 +20,7 @@ All five records are whole. The first run of the target judged the cells against
 
 The stop sweep with the clock running was also run at fast_hot and slow_cold on a standard-cell version of the column logic that is not in the netlist (`make stop-sweep CORNER=C`, on the netlist of commit 46bae8d). At fast_hot (vctrl 0.470 V, 199.3 ps) all five records were whole (stop cells 9, 9, 9, 10, 10, worst cell 1.0 to 4.0 mV off the median pedestal). At slow_cold (vctrl 0.760 V, 197.5 ps) none was: every pass after a release stopped at cell 9, so the words decoded to stop cells 14, 13, 13, 13, 13 without `wrap`, and cells 10 to 15 held the other record's level (124 to 322 mV off). The present netlist (hand-drawn gates) was swept at both corners on 2026-12-20 (`python benches/stopsweep.py C`, the same script as `make stop-sweep CORNER=C`). At fast_hot (vctrl 0.463 V, 198.9 ps) all five records were whole (stop cells 9, 9, 10, 10, 10, worst cell 2.6 to 2.9 mV off the median pedestal). At slow_cold (vctrl 0.720 V, 199.3 ps) none was: every word decoded without `wrap` (stop cells 10, 10, 9, 9, 9), and the records that followed one of the other level held cells about 197 mV off the median pedestal, which is the other record's level. So with the clock running, arming does not get through the chain in time at slow_cold, and the benches release `stop` with the clock idle (pending: arm_chain_running_clock).
 
-On branch `column` the arm chain bypasses the latches (commit 0d6c9ee, `python benches/stopsweep.py C`; not in the netlist, see `doc/failures.md`). All five records were whole at every corner swept:
+The arm chain now bypasses the latches (`doc/failures.md`). On the first netlist with that chain (commit 0d6c9ee, branch `column`, `python benches/stopsweep.py C`) all five records were whole at every corner swept:
 
 | Corner | Trim | Stop cells | Worst cell off the median pedestal |
 |---|---|---|---|
@@ -115,9 +115,9 @@ Cell i opens from tap i + 2 through six gates (pulse, inverter, the interlock's 
 
 The opening then follows the close through four gates, 150 to 220 ps, which is about a stage, so its kick lands near the close of cell i - 2 instead. At slow the set pulse, two stages wide, ended before the interlock let go, and those cells were skipped. The trial is not taken: an opening must follow a close through a gate or two, which needs its own path to the write-gate driver.
 
-## Opening after close, branch column
+## Opening after close
 
-On branch `column` (not in the netlist, see `doc/failures.md`), each write-gate driver waits for an open flag of the cell three places back (a small inverter on that cell's driver input), and the window latch is set from the tap after the arm tap. The bandwidth bench ran at every corner on 2026-12-20 (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, the netlist of commit a4cd60d):
+In the netlist now (first on branch `column`, see `doc/failures.md`), each write-gate driver waits for an open flag of the cell three places back (a small inverter on that cell's driver input), and the window latch is set from the tap after the arm tap. The bandwidth bench ran at every corner on 2026-12-20 (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, the netlist of commit a4cd60d):
 
 | Corner | Trim | Opening after the close of cell i - 3, every cell | Bandwidth |
 |---|---|---|---|
@@ -145,7 +145,7 @@ Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff s
 Every write-read sample meets its row (at most 5 mV), and every bandwidth sample stays above -3 dB up to 3000 MHz, the highest frequency run. Bandwidth sample 3 failed in an earlier run, whose trim started from another first guess, when its first probe's operating point did not converge (doc/failures.md). The write-read trims of the samples ended between 0.5629 V and 0.5680 V for the same 198.6 ps, so a sample moves the stage delay at one vctrl by about 1 ps. The record run's first edge and the trim's last probe agree within 0.07 ps in every sample, so both sessions draw the same mismatch. The nominal run differs by 0.13 ps, which is the time step, since it has no mismatch to draw.
 
 Delay sample 4 still fails. Its 0.3 V transient stops with "timestep too small" at 190.8 ns, 91 ns after the clock edge, where the whole solution turns to NaN after one step from a point that looks normal (tap 13 rising through 0.63 V). `.option itl4=50` failed at the same instant, `.option klu` moved the failure to the nominal run at 215 ns, and a 1 ns step limit let sample 4 through but failed sample 1 at 173 ns and moved the fast figure by 0.11 %. The figure printed for sample 4 is the run's end, a lower bound far above 200 ps (pending: mismatch_samples).
-## Mismatch samples on the column logic of branch column
+## Mismatch samples on the present column logic
 
 Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread), on the netlist of commit a4cd60d (each window opened by the close of the cell three places back); the write-read samples ran the bench of commit 9542444, which also prints what a first pass keeps of the record before.
 
