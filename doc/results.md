@@ -30,7 +30,19 @@ The arm chain now bypasses the latches (`doc/failures.md`). On the first netlist
 
 On the netlist that also opens each window from the close of the cell three places back (commit 8ca84c3), the sweep at slow_cold again had all five records whole (vctrl 0.720 V, 197.6 ps, stop cells 10, 10, 11, 11, 11, worst cell 1.8 to 2.5 mV off the median pedestal) and so did the sweep at fast_hot (vctrl 0.4625 V, 198.9 ps, stop cells 9, 9, 10, 10, 10, worst cell 1.0 to 1.7 mV), and the bandwidth bench ran at every corner with every opening 21.2 to 60.5 ps after its close.
 
-The sweep releases `stop` 0.6 ns before an edge. With the delay line alone at slow_cold (vctrl 0.72 V, 198 ps a stage), a release 150 to 250 ps before the edge still armed cells behind an unarmed cell 0 (doc/failures.md), so the benches keep releasing `stop` with the clock idle.
+## Stop released at every phase of a running clock
+
+The delay line alone (20 fF on each write gate, no bias, buffer or logic) took a reset and then a release of `stop` at one phase of a running clock, and each following pass's arm decisions were read from every cell's arm latch just after its arm edge. A pass is right when the armed cells are a run from cell 0. The script is a scratch tool, not kept in the project; the runs are on the schematic, 2026-12-21, at the helper's trims (slow_cold vctrl 0.72 V, tt 0.5656 V, fast_hot 0.4625 V).
+
+| Netlist | Corner | Releases (before the clock edge of pass 1) | Passes not a run from cell 0 |
+|---|---|---|---|
+| commit cfe222f (chain into cell 0 follows stop at once) | slow_cold | 13, from 550 ps before to 50 ps after, 50 ps apart | 5: releases 250 to 50 ps before the edge armed `0011111010101010`, `0010101010101010` (three times) and `0010000000000000` |
+| chain into cell 0 through a latch open while clk is low (not taken) | slow_cold | the same 13 | 1: the release 550 ps before the edge armed `0111111111111111` |
+| chain into cell 0 through a latch held while tap 12 is high | slow_cold | 17, from 1100 ps before to 200 ps after | none; releases up to 950 ps before the edge arm pass 1, later ones pass 2 |
+| the same | tt | the same 17 | none; the change from pass 1 to pass 2 lies between 800 and 750 ps before the edge |
+| the same | fast_hot | the same 17 | none; between 750 and 700 ps before the edge |
+
+At fast_hot the script stopped with an index error on the last pass of the last release, after printing every other pass.
 
 ## Run time of the channel benches
 
