@@ -44,6 +44,14 @@ The delay line alone (20 fF on each write gate, no bias, buffer or logic) took a
 
 At fast_hot the script stopped with an index error on the last pass of the last release, after printing every other pass.
 
+With that latch in the netlist (commit af62c0d) the stop sweep ran again at three corners (`python benches/stopsweep.py C`, schematic, 2026-12-21). Its release, 0.6 ns before an edge, now falls while the chain into cell 0 is held, so arming starts an edge later and the sweep stops a pass later than before:
+
+| Corner | Trim | Stop cells | Worst cell off the median pedestal | Records whole |
+|---|---|---|---|---|
+| slow_cold | 0.7200 V, 197.6 ps | 10, 10, 10, 11, 11 | 1.7 to 2.3 mV | 5 of 5 |
+| tt | 0.5657 V, 198.6 ps | 9, 10, 10, 10, 10 | 0.4 to 1.8 mV | 5 of 5 |
+| fast_hot | 0.4625 V, 198.9 ps | 9, 9, 9, 10, 10 | 1.0 to 3.0 mV | 5 of 5 |
+
 ## Run time of the channel benches
 
 Trials at tt on one core each, on the channel before the flipped-follower buffer, read from ngspice's `rusage` and from the time points that each phase spent. The machine carried five to eight other runs at the same time, so the seconds are high by up to half; iterations and time points are not.
