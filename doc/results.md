@@ -91,6 +91,31 @@ The run at 7 was 17 % shorter, and the row's figure moved by 0.05 mV, but the ra
 
 The delay bench's 0.3 V transient runs to 5.1 us although the edge reaches the last tap after 0.12 us at fast_hot. Ending it at the crossing with `stop when` and, separately, a first run to 1.2 us (with 5.1 us only where the edge had not arrived) both stopped the transient at fast_hot with "timestep too small": at 109 ns with the first, and at 10.6 ns, in the supply ramp, with the second. The unchanged deck ran to the end on a netlist with the new write-gate driver alone (923.3 ps at 0.3 V, 84.5 ps at 1.0 V), but aborted the same way on the full column change of branch `column`: at fast and fast_hot on commit a4cd60d, and at tt, fast, slow and slow_cold once the bypassing arm chain was merged (a fresh-clone CI run of commit 8ca84c3, stopped once the delay rows had failed). So the deck's start from a supply ramp is fragile to any change of the circuit or the step sequence (`signoff sim signoff/ringsampler.toml delay --corner C`, schematic, 2026-12-20). A start from the operating point at vctrl 1.0 V, with vctrl then lowered with the clock idle, found no operating point at tt, fast and slow_cold, and with `stop` and `rst` high at the operating point still none at tt and slow_cold.
 
+The aborts were then taken apart at slow on the merged column logic (commit 42a6d22), running the bench's own deck in ngspice to 300 ns, one thread each, 2026-12-21. The deck of the time held vctrl at 0.3 V through the supply ramp and let the step grow to 2 ns:
+
+| Change to that deck | Run to 300 ns at slow |
+|---|---|
+| none | aborted at 114.8 ns; the last accepted step, 0.86 ns, took tap 1 from 0.27 to 0.54 V, and 1,414 iterations then failed to converge down to a 2.5e-21 s step |
+| `itl4` 4 or 100 | aborted at the same instant |
+| trapezoidal integration | aborted at 136.6 ns |
+| `rshunt=1e12` | aborted at 121.3 ns |
+| `cshunt` 1e-17, 1e-16, 1e-15 F | ran, aborted at 106.6 ns, ran |
+| `vntol=1e-7 abstol=1e-13` | ran (640 points) |
+| step limit 1 ns | ran (726 points) |
+| step limit 0.5 ns | ran (934 points) |
+
+So the aborts follow the step sequence, not one device. A 0.3 V run with `stop when` on tap 21 also showed that at slow tap 21 was already above 90 % of the supply when the clock edge came at 100 ns: at 0.3 V the line had not cleared what the supply ramp left in it. The deck now holds vctrl at 1.0 V until 60 ns and lowers it to 0.3 V by 70 ns, 30 ns before the edge, and ends each transient once tap 21 is at 90 % of the supply after the edge. With that start and the 2 ns limit the 0.3 V run still aborted at fast_hot (103.4 ns) and slow_cold (375.9 ns); with the 0.5 ns limit as well it ran at every corner (`signoff sim signoff/ringsampler.toml delay --corner C`, schematic, 2026-12-21, five runs sharing the cores with three others):
+
+| Corner | interval at 0.3 V | at 1.0 V | Wall time |
+|---|---|---|---|
+| tt | 6781 ps | 113.05 ps | 268 s |
+| slow | 7689 ps | 176.95 ps | 235 s |
+| slow_cold | 96384 ps | 175.23 ps | 594 s |
+| fast | 3153 ps | 78.41 ps | 255 s |
+| fast_hot | 921.0 ps | 83.50 ps | 260 s |
+
+The old deck gave 40392 ps at 0.3 V at slow_cold on the earlier column logic. At about 96 ns a stage the line there cannot clear in the 80 ns between the ramp and the edge, so the old figure may have timed crossings left from the ramp; that was not checked further. Both are far above the 200 ps asked.
+
 ## Truth of the ramp bench, pass by pass
 
 The ramp bench takes each cell's effective instant from two quadrature sines written through the real sampling. A trial wrote eight passes of each 600 MHz sine (the bench then wrote four) and three DC levels, without the logic and without reads, at tt with the trim of 2026-12-20 (vctrl 0.5663 V), once at reltol 1e-3 and once at 1e-4, both at trtol 1, and took the instants pass by pass:
@@ -180,3 +205,4 @@ Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff s
 
 Every sample meets the delay, bandwidth and write-read rows, and every opening follows its close by at least 27.9 ps. Delay sample 4, whose 0.3 V transient had stopped with "timestep too small" on the earlier netlist, now runs to the end. The record run's first edge and the trim's last probe agree within 0.06 ps in samples 1, 3, 4 and 5, but differ by 0.16 ps in sample 2 and by 0.13 ps at nominal, where there is no mismatch to draw, so the time step alone moves that figure by more than the 0.1 ps asked. The trims of the samples spread over 5 mV of vctrl, about 1 ps of stage delay, so the two sessions do draw the same mismatch, but the 0.1 ps test is not met as asked.
 
+The delay samples were run again on the netlist and deck of commit cfe222f, with the arm chain as well and the deck that starts with the line cleared (`signoff sim signoff/ringsampler.toml delay --corner tt --samples 5`, schematic, 2026-12-21). Every sample ran to the end and meets both rows: at 0.3 V 6781 ps nominal and 6345 to 7145 ps over the samples, at 1.0 V 113.05 ps nominal and 113.16 to 113.55 ps.
