@@ -151,9 +151,9 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        ``ramp``. Five records in a row with the clock running, stop swept
        across one stage: ``make stop-sweep``, all whole at tt
        (``doc/results.md``). An earlier, slower chain cut the first passes
-       short at slow. The present one has every record whole with the clock
-       running at slow_cold, tt and fast_hot, but the record benches still
-       release stop with the clock idle (pending: arm_chain_running_clock).
+       short at slow, and the present one is shown with the clock running at
+       tt only, so the benches release stop with the clock idle (pending:
+       arm_chain_running_clock).
    * - S2
      - A DC write-read bench keeps the input at the held level, so the write
        switch leaks nothing during the hold.
@@ -227,11 +227,12 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - Stop sweep with the clock running at slow_cold and fast_hot; benches
        release stop with the clock running once that passes.
      - ``make stop-sweep CORNER=...``; results in ``doc/results.md``. With
-       the chain that bypasses the latches, and the chain into cell 0 held
-       while tap 12 is high, every record is whole at slow_cold, tt and
-       fast_hot, and a release at any of 17 phases of the clock arms a run of
-       cells from cell 0 at those corners. The record benches still release
-       stop with the clock idle (pending: arm_chain_running_clock).
+       the chain that bypasses the latches every record is whole at
+       slow_cold, tt and fast_hot, but a release 50 to 250 ps before an edge
+       at slow_cold still arms cells behind an unarmed cell 0, so the benches
+       release stop with the clock idle (pending: arm_chain_running_clock). A
+       latch on the chain into cell 0, held while tap 12 is high, removes
+       that at slow_cold, tt and fast_hot and waits on branch ``golatch``.
    * - R23
      - About 1,500 transistors drawn one by one by script is not a short
        script, and LVS of hand-wired gates would take the rest of the
@@ -288,13 +289,8 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        so an arm chain through sixteen of them falls behind the clock.
      - minor
      - The chain's fast path stays outside the latch: one AOI22 or OAI22 a
-       cell, about 105 ps at slow_cold against a 198 ps stage. The chain into
-       cell 0 passes a latch that holds while tap 12 is high, so a release of
-       stop never reaches cell 0's latch input in the four stages before its
-       arm edge.
-     - ``make stop-sweep CORNER=C`` (every record whole at slow_cold, tt and
-       fast_hot); stop released at 17 phases of a running clock armed a run
-       of cells from cell 0 in every pass (``doc/results.md``); the
+       cell, about 105 ps at slow_cold against a 198 ps stage.
+     - ``make stop-sweep CORNER=slow_cold`` (every record whole); the
        standard-cell column logic comes with the drawn core.
    * - R30
      - A window opened five gates after its tap, so the opening of cell i+3

@@ -30,7 +30,7 @@ With the clock running, the chain through the latches (NOR, transmission gate an
 
 Two earlier versions of the bypass armed cells behind an unarmed one. We found them with the delay line alone and a running clock, releasing stop at several phases of the clock after a reset. The first left stop out of the chain, so a chain from an open cell 0 ran ahead through the open cells while stop was high. Released 400 ps after the edge, just after cell 0 had closed unarmed, stop armed cells 4 to 15 of that pass at slow_cold. The second took stop into the chain at cell 0, but an open cell's chain was also held up by its own arm. Released within 100 ps before the edge at fast_hot, a chain that cell 0 did not keep had already armed cells further on, and it fell back at latch speed, behind the edge, so cells 2 to 15 stayed armed behind cells 0 and 1. The chain into cell 0 is now `NOR(rst, stop)` with its inverse taken from the first buffer stage, and an open cell's chain follows the previous cell's chain alone.
 
-That chain still armed cells behind an unarmed one when stop was released 50 to 250 ps before a clock edge at slow_cold. Cell 0 was caught half way at its arm edge, its arm passed on as a mid-level for about 100 ps before it resolved low, and the next cells were caught the same way, so the pass armed mostly every other cell from cell 2 on. The release reached cell 0's latch input within a stage of its arm edge, because the chain into cell 0 followed stop at once. A latch on that chain, open while clk is low, only moved the window: cell 0's arm edge comes a stage after clk rises, which left the latch's own slow output (about 300 ps from stop at slow_cold) too little time, and a release 550 ps before the edge still armed cells 1 to 15 behind cell 0. The latch is now timed by tap 12 (through cell 12's own clock inverters, so the tap's load does not change): it holds from four stages before cell 0's arm edge to four stages after it. A release in that time waits for tap 12 to fall and arms from the next pass, and a release caught as the latch closes has four stages to settle before cell 0 decides. With the clock idle every tap is low and the latch is open, so the benches' releases are unchanged. Released at 17 phases from 1.1 ns before an edge to 0.2 ns after it, every pass armed a run of cells from cell 0 at slow_cold, tt and fast_hot (`doc/results.md`).
+That chain still armed cells behind an unarmed one when stop was released 50 to 250 ps before a clock edge at slow_cold. Cell 0 was caught half way at its arm edge, its arm passed on as a mid-level for about 100 ps before it resolved low, and the next cells were caught the same way, so the pass armed mostly every other cell from cell 2 on. The release reached cell 0's latch input within a stage of its arm edge, because the chain into cell 0 followed stop at once. A latch on that chain, open while clk is low, only moved the window: cell 0's arm edge comes a stage after clk rises, which left the latch's own slow output (about 300 ps from stop at slow_cold) too little time, and a release 550 ps before the edge still armed cells 1 to 15 behind cell 0. On branch `golatch` (commit af62c0d) the latch is timed by tap 12 instead (through cell 12's own clock inverters, so the tap's load does not change): it holds from four stages before cell 0's arm edge to four stages after it. A release in that time waits for tap 12 to fall and arms from the next pass, and a release caught as the latch closes has four stages to settle before cell 0 decides. With the clock idle every tap is low and the latch is open, so the benches' releases are unchanged. Released at 17 phases from 1.1 ns before an edge to 0.2 ns after it, every pass armed a run of cells from cell 0 at slow_cold, tt and fast_hot, and the stop sweep and write-read bench passed on it (`doc/results.md`). In its CI run (a fresh clone of commit 88744da, 2026-12-21) the delay bench's 0.3 V transient aborted again with "timestep too small" at fast_hot, 15 ns after the edge, so the netlist keeps the chain without that latch, and the benches release stop with the clock idle.
 
 ### Column changes held back by the delay bench
 The opening fix passed the bandwidth bench at every corner and the write-read and ramp benches at tt. With the arm chain merged as well, the bandwidth and write-read benches passed at every corner and the stop sweep at slow_cold and fast_hot. But the delay bench's 0.3 V transient, which starts from a supply ramp with `uic`, aborted with "timestep too small" on them: at fast and fast_hot with the opening fix, and at tt, fast, slow and slow_cold with the arm chain as well. trtol at 1 or 3, ending the run early and starting from an operating point each failed at some corner (`doc/results.md`). The aborts repeat at the same instants with `gmin=1e-10`, with `maxord=1` and with `itl4` at 4 or 100, so they are not chance steps.

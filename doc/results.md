@@ -38,19 +38,21 @@ The delay line alone (20 fF on each write gate, no bias, buffer or logic) took a
 |---|---|---|---|
 | commit cfe222f (chain into cell 0 follows stop at once) | slow_cold | 13, from 550 ps before to 50 ps after, 50 ps apart | 5: releases 250 to 50 ps before the edge armed `0011111010101010`, `0010101010101010` (three times) and `0010000000000000` |
 | chain into cell 0 through a latch open while clk is low (not taken) | slow_cold | the same 13 | 1: the release 550 ps before the edge armed `0111111111111111` |
-| chain into cell 0 through a latch held while tap 12 is high | slow_cold | 17, from 1100 ps before to 200 ps after | none; releases up to 950 ps before the edge arm pass 1, later ones pass 2 |
+| chain into cell 0 through a latch held while tap 12 is high (branch `golatch`) | slow_cold | 17, from 1100 ps before to 200 ps after | none; releases up to 950 ps before the edge arm pass 1, later ones pass 2 |
 | the same | tt | the same 17 | none; the change from pass 1 to pass 2 lies between 800 and 750 ps before the edge |
 | the same | fast_hot | the same 17 | none; between 750 and 700 ps before the edge |
 
 At fast_hot the script stopped with an index error on the last pass of the last release, after printing every other pass.
 
-With that latch in the netlist (commit af62c0d) the stop sweep ran again at three corners (`python benches/stopsweep.py C`, schematic, 2026-12-21). Its release, 0.6 ns before an edge, now falls while the chain into cell 0 is held, so arming starts an edge later and the sweep stops a pass later than before:
+With that latch (branch `golatch`, commit af62c0d; not in the netlist, see `doc/failures.md`) the stop sweep ran again at three corners (`python benches/stopsweep.py C`, schematic, 2026-12-21). Its release, 0.6 ns before an edge, now falls while the chain into cell 0 is held, so arming starts an edge later and the sweep stops a pass later than before:
 
 | Corner | Trim | Stop cells | Worst cell off the median pedestal | Records whole |
 |---|---|---|---|---|
 | slow_cold | 0.7200 V, 197.6 ps | 10, 10, 10, 11, 11 | 1.7 to 2.3 mV | 5 of 5 |
 | tt | 0.5657 V, 198.6 ps | 9, 10, 10, 10, 10 | 0.4 to 1.8 mV | 5 of 5 |
 | fast_hot | 0.4625 V, 198.9 ps | 9, 9, 9, 10, 10 | 1.0 to 3.0 mV | 5 of 5 |
+
+The record benches still release `stop` with the clock idle. A trial on branch `clockrun` (commit e723961, on the netlist with the latch of branch `golatch`) runs the clock for one period before each record's first edge, with `stop` high, and releases `stop` half way through that period, where the chain into cell 0 is open at every corner. The write-read bench at tt on it (`signoff sim signoff/ringsampler.toml writeread --corner tt`, schematic, 2026-12-21) decoded every record at the stop cell aimed (15, 9, 2 and 11, all valid) and gave 0.579 mV, against 0.657 mV on the same netlist with the release idle; the other benches and corners have not been run on it, so it is not merged.
 
 ## Run time of the channel benches
 
