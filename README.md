@@ -16,27 +16,27 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of commit e6fe1d2 on 2026-12-20, which ran `signoff run signoff/ringsampler.toml` at the five corners. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of commit cfe222f on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners; the commits after it up to this one change only documentation and the branches' trials (the netlist, benches and logic are the same). The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 923.5 ps at fast_hot (the worst); 6789 tt, 7729 slow, 3153 fast, 40392 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
-| interval_at_1v0 | at most 200 ps | 180.0 ps at slow (the worst); 179.9 slow_cold, 114.6 tt, 84.0 fast_hot, 79.2 fast | all five | schematic | CI |
-| interval_100ps (stretch) | at most 100 ps at tt | not met: 114.6 ps | tt | schematic | CI |
-| bandwidth | at least 700 MHz | 2990 MHz at slow_cold (the worst); tt, slow, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 3.42 mV at fast_hot (the worst); 1.43 fast, 0.89 slow_cold, 0.59 slow, 0.54 tt | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | 1.018 ps rms (raw error 7.568 ps); the largest difference is the wrap interval, 227.6 ps recovered against 224.4 ps | tt | schematic, with the logic | CI |
+| interval_at_0v3 | at least 200 ps | 921.0 ps at fast_hot (the worst); 6781 tt, 7689 slow, 3153 fast, 96384 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 177.0 ps at slow (the worst); 175.2 slow_cold, 113.0 tt, 83.5 fast_hot, 78.4 fast | all five | schematic | CI |
+| interval_100ps (stretch) | at most 100 ps at tt | not met: 113.0 ps | tt | schematic | CI |
+| bandwidth | at least 700 MHz | 2808 MHz at slow (the worst); 2898 slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 3.49 mV at fast_hot (the worst); 1.89 fast, 1.06 slow_cold, 0.70 tt, 0.61 slow | all five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | 1.410 ps rms (raw error 6.902 ps); the largest difference is the wrap interval, 223.9 ps recovered against 219.5 ps | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
-| power | at most 7 mW | 4.75 mW | tt | schematic | CI |
+| power | at most 7 mW | 5.13 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
 | bias_startup | at most 1000 ns | 78.9 ns at slow_cold (the worst); 49.7 tt | all five | schematic | CI |
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-Five fixed-seed mismatch samples at tt (`make mismatch`, schematic, 2026-12-20) meet the delay rows, write_read (0.614 to 1.045 mV) and bandwidth (at least 3000 MHz) in every sample, and every opening follows its close by at least 27.9 ps (`doc/results.md`).
+Five fixed-seed mismatch samples at tt (`make mismatch`, schematic) meet the delay rows, write_read (0.614 to 1.045 mV) and bandwidth (at least 3000 MHz) in every sample, and every opening follows its close by at least 27.9 ps: write-read and bandwidth on 2026-12-20 on the opening fix alone, the delay samples again on 2026-12-21 on the present netlist and deck (6345 to 7145 ps at 0.3 V, 113.2 to 113.5 ps at 1.0 V; `doc/results.md`).
 
-The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it. Every opening follows that close by a short fixed path: 35 ps at tt, 61 ps at slow, 61 ps at slow_cold, 21 ps at fast and 21 ps at fast_hot, the worst cell of each (`signoff sim signoff/ringsampler.toml bandwidth --corner C`, schematic, 2026-12-20). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
+The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it. Every opening follows that close by a short fixed path: 34.9 ps at tt, 60.5 ps at slow, 59.3 ps at slow_cold, 21.2 ps at fast and at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -106,13 +106,13 @@ A channel bench costs 40 to 60 ms a time point at tt on one core, since every PS
 
 | Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores at first) | Wall minutes summed over sessions |
 |---|---|---|---|
-| ramp | tt | about 77 minutes (trim, two 586 MHz sines of nine passes written, 3 DC and 8 triangle records written and read; 50,346 time points) | about 77 |
-| writeread | 5 corners | 21 to 30 minutes (trim, 3 DC records and a ramp, each written and read) | about 130 |
-| bandwidth | 5 corners | 3 to 5 minutes | about 21 |
-| delay | 5 corners | 3 to 4 minutes | about 19 |
-| power | tt | 4 minutes | 4 |
+| ramp | tt | about 101 minutes (trim, two 586 MHz sines of nine passes written, 3 DC and 8 triangle records written and read) | about 101 |
+| writeread | 5 corners | 32 to 42 minutes (trim, 3 DC records and a ramp, each written and read) | about 186 |
+| bandwidth | 5 corners | 6 to 13 minutes | about 45 |
+| delay | 5 corners | 5 to 14 minutes (slow_cold's 0.3 V edge crawls for 2 us at a 0.5 ns step limit) | about 39 |
+| power | tt | 7 minutes | 7 |
 | noise, ota, startup, the OTA fault | | under a minute each | about 2 |
 
 The last column adds up wall minutes of runs that shared the cores, taken from the first and last files each run wrote, so it is higher than the CPU time they used.
 
-The CI run (`.ci/run` in a fresh clone of commit e6fe1d2, 2026-12-20) took 77 minutes of wall time on 8 cores and 225.2 core-minutes of CPU (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first, so after the first 35 minutes the ramp bench ran alone. The ramp bench alone is over the 25 minutes allowed a bench at one corner, and the whole run is over the budget (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) and to end the delay bench's 0.3 V run early moved the reads by up to 0.5 mV, saved nothing or aborted the run (`doc/results.md`).
+The CI run (`.ci/run` in a fresh clone of commit cfe222f, 2026-12-21) took 118 minutes of wall time on 8 cores and 336.5 core-minutes of CPU, while up to six other simulations of this session shared the machine for most of the run (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first, so after about 40 minutes the ramp bench ran alone. The column logic of this netlist (the write-gate drivers that wait for the close three cells back and the arm chain beside the latches) takes the core from 1,513 to 1,843 MOS devices, and the delay bench's 0.3 V run now crawls at a 0.5 ns step limit, so every bench costs more than in the run of commit e6fe1d2 (225.2 core-minutes, ramp 77 minutes). The ramp bench alone is over the 25 minutes allowed a bench at one corner, and the whole run is over the budget (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).

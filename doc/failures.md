@@ -35,7 +35,7 @@ That chain still armed cells behind an unarmed one when stop was released 50 to 
 ### Column changes held back by the delay bench
 The opening fix passed the bandwidth bench at every corner and the write-read and ramp benches at tt. With the arm chain merged as well, the bandwidth and write-read benches passed at every corner and the stop sweep at slow_cold and fast_hot. But the delay bench's 0.3 V transient, which starts from a supply ramp with `uic`, aborted with "timestep too small" on them: at fast and fast_hot with the opening fix, and at tt, fast, slow and slow_cold with the arm chain as well. trtol at 1 or 3, ending the run early and starting from an operating point each failed at some corner (`doc/results.md`). The aborts repeat at the same instants with `gmin=1e-10`, with `maxord=1` and with `itl4` at 4 or 100, so they are not chance steps.
 
-Two things were wrong with the deck. It ramped the supply with vctrl already at 0.3 V, where a stage takes 3 to 40 ns, so whatever the ramp left in the 25 stages had not cleared 80 ns later: at slow, tap 21 was still high when the clock edge came. And it let the step grow to 2 ns while taps crawled through mid-supply for nanoseconds into the logic's gates. At slow the last accepted step before the abort was 0.86 ns, in which tap 1 rose from 0.27 to 0.54 V; from that point no step, down to 2.5e-21 s, converged. The deck now holds vctrl at 1.0 V through the ramp, where the line clears in a few nanoseconds, and lowers it to 0.3 V 30 ns before the edge; it limits the step to 0.5 ns and ends each run once tap 21 has reached 90 % of the supply after the edge. With the cleared start alone and the 2 ns limit the run still aborted at fast_hot and slow_cold; with both changes it ran at every corner (`doc/results.md`). Both column changes then went into the netlist.
+Two things were wrong with the deck. It ramped the supply with vctrl already at 0.3 V, where a stage takes 3 to 40 ns, so whatever the ramp left in the 25 stages had not cleared 80 ns later: at slow, tap 21 was still high when the clock edge came. And it let the step grow to 2 ns while taps crawled through mid-supply for nanoseconds into the logic's gates. At slow the last accepted step before the abort was 0.86 ns, in which tap 1 rose from 0.27 to 0.54 V; from that point no step, down to 2.5e-21 s, converged. The deck now holds vctrl at 1.0 V through the ramp, where the line clears in a few nanoseconds, and lowers it to 0.3 V 30 ns before the edge; it limits the step to 0.5 ns and ends each run once tap 21 has reached 90 % of the supply after the edge. With the cleared start alone and the 2 ns limit the run still aborted at fast_hot and slow_cold; with both changes it ran at every corner (`doc/results.md`). Both column changes then went into the netlist. The deck is still not robust: with one more latch on the chain into cell 0 (branch `golatch`) the 0.3 V transient aborted again at fast_hot, at 115.5 ns with vtrk named, 0.5 ns step limit and all, so why no step converges from such a point is still open.
 
 ### Delay bench stopped at fast
 The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns after the edge. The deck tied `bus_rst` to the grounded read controls, so the bus floated on the off read switches although its comment said it was held at vref. With the bus held at vref through its reset switch the same transient ran past that point. Its control was first a source at vdd from t = 0, which stopped the 0.3 V transient with "timestep too small" during the supply ramp at tt, slow and fast in the next CI run; tied to the ramped supply it runs to the end at every corner.

@@ -118,6 +118,17 @@ So the aborts follow the step sequence, not one device. A 0.3 V run with `stop w
 
 The old deck gave 40392 ps at 0.3 V at slow_cold on the earlier column logic. At about 96 ns a stage the line there cannot clear in the 80 ns between the ramp and the edge, so the old figure may have timed crossings left from the ramp; that was not checked further. Both are far above the 200 ps asked.
 
+On the netlist with the latch on the chain into cell 0 (branch `golatch`), the deck's 0.3 V transient at fast_hot aborted in CI at 115.5 ns. The same deck run alone to the tap 21 crossing (ngspice, one thread each, 2026-12-21) gave:
+
+| Change to the deck | 0.3 V transient at fast_hot |
+|---|---|
+| none (0.5 ns step limit) | aborted at 115.5 ns |
+| `vntol=1e-7 abstol=1e-13`, 0.5 ns limit | aborted at 114.6 ns |
+| `cshunt=1e-17`, 0.5 ns limit | ran to the crossing (672 points) |
+| `vntol=1e-7 abstol=1e-13`, 2 ns limit | ran to the crossing (534 points) |
+
+So no one setting has yet run every netlist at every corner, and the cause of the aborts is still open.
+
 ## Truth of the ramp bench, pass by pass
 
 The ramp bench takes each cell's effective instant from two quadrature sines written through the real sampling. A trial wrote eight passes of each 600 MHz sine (the bench then wrote four) and three DC levels, without the logic and without reads, at tt with the trim of 2026-12-20 (vctrl 0.5663 V), once at reltol 1e-3 and once at 1e-4, both at trtol 1, and took the instants pass by pass:
