@@ -127,7 +127,7 @@ On the netlist with the latch on the chain into cell 0 (branch `golatch`), the d
 | `cshunt=1e-17`, 0.5 ns limit | ran to the crossing (672 points) |
 | `vntol=1e-7 abstol=1e-13`, 2 ns limit | ran to the crossing (534 points) |
 
-So no one setting has yet run every netlist at every corner, and the cause of the aborts is still open.
+With `cshunt=1e-17` in the deck on that netlist at the other corners (`signoff sim signoff/ringsampler.toml delay --corner C`, 2026-12-21), slow, slow_cold and fast ran to the end (7693, 96419 and 3155 ps at 0.3 V), but tt aborted at 153.7 ns. So no one setting has yet run every netlist at every corner, and the cause of the aborts is still open.
 
 ## Truth of the ramp bench, pass by pass
 
