@@ -1,6 +1,6 @@
 """Bandwidth bench: held amplitude of sines written through the real sampling.
 
-The line runs at the trimmed vctrl while the 50 ohm source steps through
+The line runs at the corner's first guess of vctrl while the 50 ohm source steps through
 sines of several frequencies. Each cell's hold capacitor is read just after
 every close, and a sine of the known frequency is fitted to all of a
 segment's samples at their close instants. The amplitudes, relative to the
@@ -59,20 +59,19 @@ def open_after_close(wave, closes, vdd, begin, end):
 def main():
     env = session.Environment.from_signoff("bandwidth")
     timeline = session.Timeline(env.vdd)
-    timeline.run_in(1)
+    timeline.lead_in(keep_running=True)
     expression, windows = sine_input(timeline)
 
     nodes = {f"hold{k}": node for k, node in enumerate(session.hold_nodes())}
     nodes.update({f"wr{k}": node for k, node in enumerate(session.gate_nodes())})
-    body = session.sources(timeline, unit=expression) + session.channel_instance(with_logic=False)
-    control = (session.trim_control(env.vdd, env.corner)
-               + session.main_control(timeline, nodes.values()))
-    deck = session.deck(env, "bandwidth", body, control, with_logic=False)
-    log = session.run(env, deck)
-    trim = session.find(log, "trim")
-    levels = session.find(log, "levels")
-    source_amplitude = (levels["in_high"] - levels["in_low"]) * AMPLITUDE / 2
-    wave = session.load(env, nodes.keys())
+    # no logic in this deck, so ngspice keeps trtol at 7
+    setting = session.prepare(env, "bandwidth", trim=False, trtol=7)
+    wave, = session.run_sessions(env, "bandwidth", [timeline], setting, nodes,
+                                 units=[expression], with_logic=False)
+    first = session.first_pass_intervals(wave, timeline.lead_edge, env.vdd)
+    session.check_sessions([first])
+    near = session.check_guess(first, env.corner)
+    source_amplitude = (setting.high - setting.low) * AMPLITUDE / 2
     closes = session.closes(wave, env.vdd)
 
     amplitudes = []
@@ -93,7 +92,7 @@ def main():
     print(f"open_after_close_ps = {margins.min():.1f}")
 
     frequencies = np.array([f for f, _ in SEGMENTS])
-    print(f"trim vctrl {trim['vctrl']:.4f} V, interval {trim['interval_ps']:.1f} ps")
+    print(f"vctrl {setting.vctrl:.4f} V (first guess)")
     try:
         f3db = measure.f3db(frequencies, np.array(amplitudes))
     except measure.NoCrossingError:
@@ -105,7 +104,7 @@ def main():
     if margins.min() <= 0:
         print("a window opened before the close of the cell three places back", file=sys.stderr)
         return 1
-    return 0
+    return 0 if near else 1
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ Three DC records give each cell's read curve, and eight triangle records from
 the table in ringsampler.triangle put every interval on two rising and two
 falling slopes. The truth does not come from the triangles: two settled 586 MHz
 sines in quadrature are written in the same run but not read, and each cell's
-hold capacitor gives its phase, and so its effective instant.
+hold capacitor gives its phase, and so its effective instant. After the trim
+the records run in four sessions side by side, the sines in the first.
 """
 
 import sys
@@ -39,17 +40,17 @@ SINE_LEAD = 0.8e-9
 
 
 def quadrature_input(timeline):
-    """Write a sine and then a cosine of one phase reference, pass by pass.
+    """Write a sine and then a cosine of one phase reference, pass by pass,
+    from the running lead-in on.
 
     Returns the behavioural input, which falls back to the timeline's own
     piecewise-linear one outside the sines, and the two segments' pass edges.
     """
-    timeline.run_in(1)
     sine_edges = timeline.clock(SINE_PASSES)
     cosine_edges = timeline.clock(SINE_PASSES)
     timeline.stop.move(timeline.now, 1.0)
     timeline.clock(1)
-    timeline.now += session.PERIOD
+    timeline.now += session.PERIOD + 1e-9
 
     omega = 2 * np.pi * SINE_HZ
     terms = []
@@ -67,34 +68,56 @@ def settled_passes(edges):
     return [edge for edge in edges if edge + (DELAYS_PS[-1] + 300) * 1e-12 < end]
 
 
+# triangle records of each session after the first, which writes the sines
+# and the first triangle; the DC records go to the second
+TRIANGLES = [[0], [], [1, 2, 3, 4], [5, 6, 7]]
+
+
 def main():
     env = session.Environment.for_bench("ramp")
-    timeline = session.Timeline(env.vdd)
-    expression, sine_edges, cosine_edges = quadrature_input(timeline)
+    timelines = [session.Timeline(env.vdd) for _ in TRIANGLES]
+    for number, timeline in enumerate(timelines):
+        timeline.lead_in(keep_running=number == 0)
+    expression, sine_edges, cosine_edges = quadrature_input(timelines[0])
     for level, aim in zip(DC_LEVELS, (9, 3, 12)):
-        timeline.record("dc", level=level, hold_level=HOLD_LEVEL, stop_cell=aim)
+        timelines[1].record("dc", level=level, hold_level=HOLD_LEVEL, stop_cell=aim)
     table = triangle.record_table(DELAYS_PS, low=0.0, high=1.0, period_ps=session.PERIOD * 1e12)
-    for entry in table:
-        shape = [(when * 1e-12, level) for when, level in entry.triangle.points()]
-        timeline.record("shape", shape=shape, stop_cell=entry.stop, hold_level=HOLD_LEVEL)
-    wave, (vctrl, low, high, interval) = session.record_session(env, timeline, "ramp",
-                                                                unit=expression)
+    for timeline, entries in zip(timelines, TRIANGLES):
+        for entry in (table[n] for n in entries):
+            shape = [(when * 1e-12, level) for when, level in entry.triangle.points()]
+            timeline.record("shape", shape=shape, stop_cell=entry.stop, hold_level=HOLD_LEVEL)
 
-    # read back
-    reads, stops, valid = [], [], []
-    for record in timeline.records:
-        values, stop, ok = session.reads(wave, record, env.vdd)
+    setting = session.prepare(env, "ramp", trim=True)
+    waves = session.run_sessions(env, "ramp", timelines, setting, session.channel_nodes(),
+                                 units=[expression] + [None] * (len(timelines) - 1))
+    firsts = [session.first_pass_intervals(wave, timeline.lead_edge, env.vdd)
+              for wave, timeline in zip(waves, timelines)]
+    same = session.check_sessions(firsts)
+
+    # read back: the DC records first, then the triangles in table order
+    order = [(1, n) for n in range(len(DC_LEVELS))]
+    order += [(number, n) for number, entries in enumerate(TRIANGLES)
+              for n in range(len(timelines[number].records) - len(entries),
+                             len(timelines[number].records))]
+    reads, stops, valid, aims = [], [], [], []
+    for number, n in order:
+        record = timelines[number].records[n]
+        values, stop, ok = session.reads(waves[number], record, env.vdd)
         reads.append(values)
         stops.append(stop)
         valid.append(ok)
+        aims.append(record["aim"])
     reads = np.array(reads)
     dc = slice(0, len(DC_LEVELS))
-    print(f"trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
-    print(f"stop cells {stops}, aimed at {[r['aim'] for r in timeline.records]}")
-    print("time points " + ", ".join(f"{phase} {count}" for phase, count
-                                     in session.phase_points(wave, timeline).items()))
+    print(f"trim vctrl {setting.vctrl:.4f} V, interval {setting.interval:.1f} ps")
+    print(f"stop cells {stops}, aimed at {aims}")
+    for number, (wave, timeline) in enumerate(zip(waves, timelines)):
+        print(f"session {number} time points " + ", ".join(
+            f"{phase} {count}" for phase, count in session.phase_points(wave, timeline).items()))
     if not all(valid):
         print(f"records not valid: {valid}", file=sys.stderr)
+        return 1
+    if not same:
         return 1
 
     # local step on the triangle records, each read through its own cell's curve
@@ -107,16 +130,18 @@ def main():
                                            session.PERIOD * 1e12)
 
     # effective instants from the quadrature sines on the hold capacitors
-    closes = session.closes(wave, env.vdd)
-    holds = np.array([[session.held_after(wave, closes, record["stop_time"] - session.PERIOD, k)
-                       for k in range(session.CELLS)] for record in timeline.records[dc]])
+    closes = session.closes(waves[1], env.vdd)
+    holds = np.array([[session.held_after(waves[1], closes, record["stop_time"] - session.PERIOD,
+                                          k)
+                       for k in range(session.CELLS)] for record in timelines[1].records[dc]])
     hold_curve = voltage.fit_curve(DC_LEVELS, holds)
     sampled = {}
     settled = {"sine": settled_passes(sine_edges), "cosine": settled_passes(cosine_edges)}
     if [len(edges) for edges in settled.values()] != [SETTLED, SETTLED]:
         raise SystemExit(f"settled passes {settled}, expected {SETTLED} of each sine")
+    closes = session.closes(waves[0], env.vdd)
     for name, edges in settled.items():
-        raw = [[session.held_after(wave, closes, edge + DELAYS_PS[k] * 1e-12, k)
+        raw = [[session.held_after(waves[0], closes, edge + DELAYS_PS[k] * 1e-12, k)
                 for k in range(session.CELLS)] for edge in edges]
         sampled[name] = voltage.correct(np.array(raw), hold_curve)
     # both sines are referred to their first edge, so pass n of either lies n periods on

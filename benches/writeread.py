@@ -1,13 +1,15 @@
-"""Write-then-read bench: DC levels, a 1 us hold with the input moved away, and a ramp.
+"""Write-then-read bench: DC levels across the range, each held 1 us, and a ramp.
 
-DC levels at both ends and the middle of the range are written at different
-stop cells, held for 1 us while the input sits at the far end of the range (so
-the write switches see the largest voltage across them), and read through the
-logic. Each cell gets one straight
-line fitted on the two end levels, and every corrected read is compared with
-its input level. A rising ramp record is read too and held to the input at
-each cell's sampling instant, taken from that cell's own hold capacitor
-through the DC records, so a residue on the bus or swapped read lines show.
+Each cell's correction is a straight line through two records held at their
+own level, the ends of the range, as a user's calibration records are. Three
+levels inside the range (a quarter, the middle and three quarters) are then
+written, held for 1 us while the input sits at the far end of the range (so the
+write switches see the largest voltage across them), read through the logic
+and compared with their input after the correction. A rising ramp record is
+read too and held to the input at each cell's sampling instant, taken from that
+cell's own hold capacitor through the end records, so a residue on the bus or
+swapped read lines show. The line runs at the corner's first guess of vctrl,
+and the records run in three sessions side by side.
 """
 
 import sys
@@ -17,10 +19,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ringsampler import session, voltage  # noqa: E402
+from ringsampler import measure, session, voltage  # noqa: E402
 
-LEVELS = [0.0, 0.5, 1.0]
-AIMS = [15, 9, 3]
+# (kind, level, hold level, stop cell) of each session's records; the second
+# record of the first session follows the first at another level
+SESSIONS = [
+    [("dc", 0.0, 0.0, 15), ("dc", 0.5, 0.0, 9)],
+    [("dc", 1.0, 1.0, 3), ("dc", 0.25, 1.0, 12)],
+    [("dc", 0.75, 0.0, 6), ("ramp", 0.0, 0.5, 11)],
+]
+ENDS = (0.0, 1.0)
+INSIDE = (0.25, 0.5, 0.75)
 # held range at vtrk, V
 RANGE = session.VTRK_HIGH - session.VTRK_LOW
 
@@ -47,62 +56,147 @@ def first_pass(wave, closes, before, record, after=150e-12):
     return np.array(fractions)
 
 
+def gate_names():
+    return [f"wr{k}" for k in range(session.CELLS)] + [f"dmy{k}" for k in range(4)]
+
+
+def all_closes(wave, vdd):
+    t = wave["time"]
+    return np.sort(np.concatenate([measure.edge_times(t, wave[name], vdd / 2, rising=False)
+                                   for name in gate_names()]))
+
+
+def dummy_openings(wave, vdd):
+    """Each dummy opening minus the nearest close of a write gate or a dummy, in ps,
+    a list for each dummy. Openings with no close within half a stage either
+    way (a dummy that opens on an idle line) are left out."""
+    t = wave["time"]
+    closes = all_closes(wave, vdd)
+    gaps = []
+    for k in range(4):
+        opens = measure.edge_times(t, wave[f"dmy{k}"], vdd / 2, rising=True)
+        nearest = np.array([(when - closes[np.argmin(np.abs(closes - when))]) * 1e12
+                            for when in opens])
+        gaps.append(nearest[np.abs(nearest) < session.TARGET_PS / 2])
+    return gaps
+
+
+def capacitors_at_closes(wave, vdd, begin, end):
+    """How many hold and dummy capacitors are on vtrk as each cell closes
+    between `begin` and `end`, the closing one included."""
+    t = wave["time"]
+    counts = []
+    for k in range(session.CELLS):
+        for when in measure.edge_times(t, wave[f"wr{k}"], vdd / 2, rising=False):
+            if begin <= when <= end:
+                others = [np.interp(when, t, wave[name]) > vdd / 2
+                          for name in gate_names() if name != f"wr{k}"]
+                counts.append(1 + int(np.sum(others)))
+    return np.array(counts)
+
+
 def main():
     env = session.Environment.from_signoff("writeread")
-    timeline = session.Timeline(env.vdd)
-    timeline.reset()
-    for level, aim in zip(LEVELS, AIMS):
-        hold = 1.0 if level < 0.5 else 0.0
-        timeline.record("dc", level=level, hold_level=hold, stop_cell=aim)
-    timeline.record("ramp", slope=1, hold_level=0.5, stop_cell=11)
-    wave, (vctrl, low, high, interval) = session.record_session(env, timeline, "writeread")
+    timelines, records = [], []
+    for entries in SESSIONS:
+        timeline = session.Timeline(env.vdd)
+        timeline.lead_in()
+        for kind, level, hold, aim in entries:
+            if kind == "dc":
+                timeline.record("dc", level=level, hold_level=hold, stop_cell=aim)
+            else:
+                timeline.record("ramp", slope=1, hold_level=hold, stop_cell=aim)
+        timelines.append(timeline)
+        records += timeline.records
+
+    setting = session.prepare(env, "writeread", trim=False)
+    nodes = session.channel_nodes()
+    nodes.update({f"dmy{k}": f"xch.xcore.dmy{k}" for k in range(4)})
+    waves = session.run_sessions(env, "writeread", timelines, setting, nodes)
+    firsts = [session.first_pass_intervals(wave, timeline.lead_edge, env.vdd)
+              for wave, timeline in zip(waves, timelines)]
+    same = session.check_sessions(firsts)
+    near = session.check_guess(firsts[0], env.corner)
 
     # reads and hold voltages of every record
-    closes = session.closes(wave, env.vdd)
-    reads, holds, words = [], [], []
-    for record in timeline.records:
-        volts, stop, valid = session.reads(wave, record, env.vdd)
-        reads.append(volts)
-        words.append((stop, valid))
-        after = [session.last_close(edges, record["stop_time"] + 2 * session.PERIOD) + 50e-12
-                 for edges in closes]
-        holds.append([np.interp(when, wave["time"], wave[f"hold{k}"])
-                      for k, when in enumerate(after)])
+    reads, holds, words, waves_of = [], [], [], []
+    for wave, timeline in zip(waves, timelines):
+        closes = session.closes(wave, env.vdd)
+        for record in timeline.records:
+            volts, stop, valid = session.reads(wave, record, env.vdd)
+            reads.append(volts)
+            words.append((stop, valid))
+            after = [session.last_close(edges, record["stop_time"] + 2 * session.PERIOD) + 50e-12
+                     for edges in closes]
+            holds.append([np.interp(when, wave["time"], wave[f"hold{k}"])
+                          for k, when in enumerate(after)])
     reads = np.array(reads)
     holds = np.array(holds)
+    levels = np.array([record["level"] for record in records])
+    kinds = [record["kind"] for record in records]
 
-    # DC: one line per cell on the end levels, input-referred error in mV
-    dc = slice(0, len(LEVELS))
-    inputs = np.array([low + (high - low) * level for level in LEVELS])
-    line = voltage.fit(inputs, reads[dc], ends_only=True)
-    worst = voltage.worst(inputs, reads[dc], line)
+    def rows(wanted):
+        return [next(n for n, (kind, level) in enumerate(zip(kinds, levels))
+                     if kind == "dc" and level == value) for value in wanted]
+
+    # each cell's line through the end records, held at their own level
+    inputs = setting.low + (setting.high - setting.low) * levels
+    ends, inside = rows(ENDS), rows(INSIDE)
+    line = voltage.fit(inputs[ends], reads[ends], ends_only=True)
+    worst = voltage.worst(inputs[inside], reads[inside], line)
     dc_error = abs(worst.error) * 1e3
+    errors = np.abs(voltage.residual(inputs[inside], reads[inside], line)) * 1e3
 
-    # ramp: the input each cell sampled, from its own hold capacitor and the DC records
-    held = voltage.fit(inputs, holds[dc], ends_only=True)
-    sampled = voltage.correct(holds[-1:], held)[0]
-    ramp_error = np.max(np.abs(voltage.correct(reads[-1:], line)[0] - sampled)) * 1e3
+    # ramp: the input each cell sampled, from its own hold capacitor and the end records
+    ramp = kinds.index("ramp")
+    held = voltage.fit(inputs[ends], holds[ends], ends_only=True)
+    sampled = voltage.correct(holds[ramp:ramp + 1], held)[0]
+    ramp_error = np.max(np.abs(voltage.correct(reads[ramp:ramp + 1], line)[0] - sampled)) * 1e3
 
-    # the second DC record follows the first at another level
-    fractions = first_pass(wave, closes, timeline.records[0], timeline.records[1])
+    # the second record of the first session follows the first at another level
+    closes = session.closes(waves[0], env.vdd)
+    fractions = first_pass(waves[0], closes, *timelines[0].records[:2])
     worst_memory = fractions[np.argmax(np.abs(fractions))]
 
+    gaps = [np.concatenate(per_dummy) for per_dummy in zip(*(dummy_openings(wave, env.vdd)
+                                                              for wave in waves))]
+    loads = np.concatenate([capacitors_at_closes(wave, env.vdd, record["edges"][0],
+                                                 record["stop_time"] + 2 * session.PERIOD)
+                            for wave, timeline in zip(waves, timelines)
+                            for record in timeline.records])
+
     for number, (stop, valid) in enumerate(words):
-        record = timeline.records[number]
-        print(f"record {number} {record['kind']} stop_cell {stop} valid {int(valid)}")
-    print(f"trim vctrl {vctrl:.4f} V, interval {interval:.1f} ps")
-    print(f"input levels {low:.4f} V to {high:.4f} V for vtrk 0.15 V to 0.35 V")
-    print("time points " + ", ".join(f"{phase} {count}" for phase, count
-                                     in session.phase_points(wave, timeline).items()))
+        record = records[number]
+        print(f"record {number} {record['kind']} level {record['level']:.2f} held at "
+              f"{record['hold_level']:.2f} stop_cell {stop} valid {int(valid)}")
+    print(f"vctrl {setting.vctrl:.4f} V (first guess)")
+    print(f"input levels {setting.low:.4f} V to {setting.high:.4f} V for vtrk 0.15 V to 0.35 V")
+    for number, (wave, timeline) in enumerate(zip(waves, timelines)):
+        print(f"session {number} time points " + ", ".join(
+            f"{phase} {count}" for phase, count in session.phase_points(wave, timeline).items()))
     print("first pass against the second, % of the step between records, cells 0 to "
           f"{len(fractions) - 1}: " + " ".join(f"{100 * f:.2f}" for f in fractions))
     print(f"first_pass_full_range_mv = {abs(worst_memory) * RANGE * 1e3:.3f}")
+    for k, gap in enumerate(gaps):
+        shown = " ".join(f"{value:.0f}" for value in gap) or "none"
+        print(f"dummy {k} openings after the nearest close (ps): {shown}")
+    opened = np.concatenate(gaps)
+    if len(opened):
+        print(f"dummy_open_after_close_ps = {opened.min():.1f}")
+    counts = {n: int(np.sum(loads == n)) for n in sorted(set(loads))}
+    print("capacitors on vtrk at each close of the records: " + ", ".join(
+        f"{n} at {count} closes" for n, count in counts.items()))
+    for row, level in enumerate(INSIDE):
+        print(f"level {level:.2f} held against the far end: worst cell "
+              f"{int(np.argmax(errors[row]))} at {errors[row].max():.3f} mV")
     print(f"dc worst cell {worst.cell} at {worst.level:.4f} V")
     print(f"dc_error_mv = {dc_error:.3f}")
     print(f"ramp_error_mv = {ramp_error:.3f}")
     print(f"error_mv = {max(dc_error, ramp_error):.3f}")
     if not all(valid for _, valid in words):
         print("a record came back not valid", file=sys.stderr)
+        return 1
+    if not (same and near):
         return 1
     return 0
 

@@ -1,14 +1,17 @@
-"""One ngspice session on the unchanged channel netlist: stimulus, trim and run.
+"""ngspice sessions on the unchanged channel netlist: stimulus, trim and runs.
 
-A bench builds a Timeline of records, turns it into piecewise-linear sources,
-and runs one deck that first finds the input levels and trims vctrl by a
-secant on single clock edges, then runs every record in one transient. All
-figures then come from the same mismatch draw. Every analysis starts from
-the channel's operating point, so no session spends time settling.
+A bench builds a Timeline of records for each session, finds the input levels
+(and, where a row depends on the interval, trims vctrl by a secant on single
+clock edges), then runs the sessions side by side, each from the channel's
+operating point. Every session holds the same devices in the same order, so
+under one seed they draw the same mismatch; each prints the intervals of its
+first pass, and the bench checks that they agree.
 """
 
+import dataclasses
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -42,6 +45,10 @@ RCLK_PHASE = RCLK / 4
 # The largest time step. The logic's input bridge sees rclk only at time
 # points, and under 6.25 ns no half cycle is skipped.
 MAX_STEP = 5e-9
+# ngspice sessions of one bench at once, one thread each
+MAX_SESSIONS = 4
+# A bench that runs at its first guess of vctrl fails beyond this
+GUESS_TOLERANCE = 0.05
 
 # held range at vtrk; the input levels that give it are found per session
 VTRK_LOW = 0.15
@@ -136,6 +143,7 @@ class Timeline:
         self.now = START
         self.records = []
         self.milestones = []
+        self.lead_edge = None
 
     def clock(self, periods):
         """Run clk for whole periods from now; returns the rising edges."""
@@ -159,6 +167,24 @@ class Timeline:
         self.stop.move(self.now, 0.0)
         self.now += 1e-9
         self.clock(periods)
+
+    def lead_in(self, keep_running=False):
+        """The same first pass in every session, at mid-range, whose close
+        instants show that the sessions draw the same mismatch.
+
+        The line is then idle for a period, so no session's own stimulus
+        reaches the first pass. Unless `keep_running`, stop ends high, as
+        after a record.
+        """
+        self.reset()
+        self.unit.move(self.now, 0.5)
+        self.stop.move(self.now, 0.0)
+        self.now += 1e-9
+        self.lead_edge = self.clock(1)[0]
+        self.now = self.lead_edge + 2 * PERIOD
+        if not keep_running:
+            self.stop.move(self.now, 1.0)
+            self.now += 1e-9
 
     def reset(self):
         """Clear parities and wrap with stop high and the clock running."""
@@ -189,12 +215,12 @@ class Timeline:
             start_level = level if kind == "dc" else (0.0 if slope > 0 else 1.0)
         self.unit.move(self.now, start_level, 200e-12)
         settled = self.now + 200e-12
-        # Stop is released with the clock idle, so arming ripples through all
-        # the open latches from cell 0 before the first edge, and the first
-        # pass is whole. The wait also lets the buffer settle at the new level.
+        # the buffer settles at the new level
         self.now += RELEASE_WAIT
-        self.stop.move(self.now, 0.0)
-        self.now += RELEASE_WAIT
+        # Stop is released with the clock running, as a user runs it: half way
+        # through a period, where the chain into cell 0 is open at every corner.
+        lead = self.clock(1)[0]
+        self.stop.move(lead + PERIOD / 2, 0.0)
         edges = self.clock(1)
         # A ramp's record pass is the fourth, so the ramp's lead-in period
         # starts after the flat first pass has closed. A shape's record pass is
@@ -523,24 +549,56 @@ def last_close(edges, before):
     return earlier[-1]
 
 
-def trimmed(env, timeline, title):
-    """Level search and trim in a session of their own, without the logic.
+def levels_control(vdd, vctrl):
+    """The level search alone, for a bench that runs at its first guess."""
+    return f"""
+setplot const
+alter vprobe dc = 1
+alter vedge dc = 0
+alter vctrl dc = {vctrl}
+tran 100p {LEVEL_SWEEP[2]:.4e} 0 1n
+meas tran inlo find v(sweep) when v(xch.vtrk)={VTRK_LOW} rise=1
+meas tran inhi find v(sweep) when v(xch.vtrk)={VTRK_HIGH} rise=1
+echo "levels in_low $&inlo in_high $&inhi"
+rusage totiter traniter tranpoints trantime
+"""
+
+
+@dataclass
+class Setting:
+    """Where a bench's sessions run: vctrl, the input levels for the ends of
+    the range, and the trimmed interval (None at a first guess)."""
+    vctrl: float
+    low: float
+    high: float
+    interval: float = None
+
+
+def prepare(env, title, trim, trtol=1):
+    """Level search, and with `trim` the vctrl trim, in a session of their own
+    without the logic.
 
     Icarus runs once an ngspice session, so the logic cannot sit through the
-    probes. The channel's devices stand in the same order in both decks, so a
-    seed draws the same mismatch in both. Returns (vctrl, low, high, interval).
+    probes. The channel's devices stand in the same order in every deck, so a
+    seed draws the same mismatch in all of them. The record runs carry the
+    logic, where ngspice keeps trtol at 1, and the time step moves the stage
+    delay (188.8 ps against 198.0 ps at slow for one vctrl), so the trim runs
+    at the trtol of the runs that follow it.
     """
-    # The record run carries the logic, where ngspice keeps trtol at 1, and the
-    # time step moves the stage delay (188.8 ps against 198.0 ps at slow for one
-    # vctrl), so the trim runs at the same trtol.
-    trtol = 1
-    body = sources(timeline) + channel_instance(with_logic=False) + [f".option trtol={trtol}"]
-    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner, trtol=trtol),
-                with_logic=False)
+    guess = TRIM_START[trtol].get(env.corner, 0.6)
+    control = (trim_control(env.vdd, env.corner, trtol=trtol) if trim
+               else levels_control(env.vdd, guess))
+    body = (sources(Timeline(env.vdd)) + channel_instance(with_logic=False)
+            + [f".option trtol={trtol}"])
+    path = deck(env, f"{title}_{'trim' if trim else 'levels'}", body, control, with_logic=False)
     log = run(env, path)
     levels = find(log, "levels")
-    trim = find(log, "trim")
-    return trim["vctrl"], levels["in_low"], levels["in_high"], trim["interval_ps"]
+    if not trim:
+        return Setting(guess, levels["in_low"], levels["in_high"])
+    result = find(log, "trim")
+    print(f"trim done: vctrl {result['vctrl']:.4f} V for {result['interval_ps']:.1f} ps",
+          flush=True)
+    return Setting(result["vctrl"], levels["in_low"], levels["in_high"], result["interval_ps"])
 
 
 def channel_nodes():
@@ -550,36 +608,101 @@ def channel_nodes():
     nodes.update({f"stop{k}": f"stop{k}" for k in range(4)})
     nodes.update({f"hold{k}": node for k, node in enumerate(hold_nodes())})
     nodes.update({f"wr{k}": node for k, node in enumerate(gate_nodes())})
-    nodes.update({"tap_first": TAP_FIRST, "tap_last": TAP_LAST})
     return nodes
 
 
-def first_edge_interval(wave, vdd):
-    """Mean stage delay of the run's first clock edge, between the same taps as
-    the trim probes, in ps."""
-    taps = [measure.edge_times(wave["time"], wave[name], vdd / 2, rising=True)
-            for name in ("tap_first", "tap_last")]
-    first, last = (edges[edges > START - 1e-9][0] for edges in taps)
-    return (last - first) / 15 * 1e12
+def first_pass_intervals(wave, edge, vdd):
+    """Intervals between the closes of cells 0 to 15 on the pass of `edge`, in ps."""
+    closes = []
+    for k in range(CELLS):
+        edges = measure.edge_times(wave["time"], wave[f"wr{k}"], vdd / 2, rising=False)
+        later = edges[edges > edge]
+        if len(later) == 0:
+            raise measure.NgspiceError(f"cell {k} never closed after the edge at {edge:g}")
+        closes.append(later[0])
+    return np.diff(np.array(closes)) * 1e12
 
 
-def record_session(env, timeline, title, unit=None):
-    """Trim, then run every record of the timeline through the channel and its
-    logic. Returns the run's waves and (vctrl, low, high, interval)."""
-    nodes = channel_nodes()
-    trim = trimmed(env, timeline, title)
-    vctrl, low, high, _ = trim
-    body = (sources(timeline, probe=False, vctrl=vctrl, low=low, high=high, unit=unit)
-            + channel_instance())
-    print(f"trim done: vctrl {trim[0]:.4f} V for {trim[3]:.1f} ps", flush=True)
-    run(env, deck(env, title, body, main_control(timeline, nodes.values())), timeline.milestones)
-    wave = load(env, nodes.keys())
-    # The run's first edge meets the line as the trim's probes do (from the
-    # operating point, stop and rst high), so under one seed the two sessions
-    # must agree on it; they hold the same devices in the same order.
-    print(f"first edge of the record run {first_edge_interval(wave, env.vdd):.2f} ps a stage, "
-          f"last trim probe {trim[3]:.2f} ps at the same vctrl")
-    return wave, trim
+def check_guess(intervals, corner):
+    """A bench at its first guess of vctrl must land near the interval aimed at.
+    Prints the mean interval and returns whether it lies within tolerance."""
+    mean = float(np.mean(intervals))
+    off = abs(mean / TARGET_PS - 1)
+    print(f"first guess at {corner}: mean interval of the first pass {mean:.2f} ps, "
+          f"{100 * off:.1f} % from {TARGET_PS:.0f} ps")
+    if off > GUESS_TOLERANCE:
+        print(f"the first guess is more than {100 * GUESS_TOLERANCE:.0f} % from "
+              f"{TARGET_PS:.0f} ps", file=sys.stderr)
+        return False
+    return True
+
+
+# Largest difference of one cell's first-pass interval between two sessions
+# of one bench. Two mismatch seeds move the same intervals by SEED_SPREAD_PS
+# (rms over cells), and sessions that draw the same mismatch must agree to
+# well under that.
+SEED_SPREAD_PS = 1.0
+SESSION_SPREAD_PS = SEED_SPREAD_PS / 5
+
+
+def check_sessions(interval_sets):
+    """Print each session's first-pass intervals; returns whether every session
+    agrees with the first within SESSION_SPREAD_PS on every cell."""
+    for number, intervals in enumerate(interval_sets):
+        print(f"session {number} first pass intervals (ps): "
+              + " ".join(f"{value:.2f}" for value in intervals))
+    reference = interval_sets[0]
+    spread = max(float(np.max(np.abs(intervals - reference))) for intervals in interval_sets)
+    print(f"largest difference between sessions {spread:.3f} ps "
+          f"(at most {SESSION_SPREAD_PS:.2f} ps)")
+    if spread > SESSION_SPREAD_PS:
+        print("the sessions do not draw the same mismatch", file=sys.stderr)
+        return False
+    return True
+
+
+def cost(log):
+    """What ngspice's rusage says a run cost: time points, iterations and seconds."""
+    figures = {}
+    for line in log.splitlines():
+        for key, name in (("Transient timepoints", "points"), ("Total iterations", "iterations"),
+                          ("Transient analysis time", "seconds")):
+            if line.startswith(key + " = "):
+                figures[name] = float(line.split("=")[1])
+    missing = {"points", "iterations", "seconds"} - figures.keys()
+    if missing:
+        raise measure.NgspiceError(f"no rusage lines for {', '.join(sorted(missing))} in the log")
+    return (f"{figures['points']:.0f} time points, {figures['iterations']:.0f} iterations, "
+            f"{figures['seconds']:.0f} s")
+
+
+def session_deck(env, title, timeline, setting, nodes, unit=None, with_logic=True):
+    body = (sources(timeline, probe=False, vctrl=setting.vctrl, low=setting.low,
+                    high=setting.high, unit=unit)
+            + channel_instance(with_logic=with_logic))
+    control = main_control(timeline, nodes.values(), name=title)
+    return deck(env, title, body, control, with_logic=with_logic)
+
+
+def run_sessions(env, title, timelines, setting, nodes, units=None, with_logic=True):
+    """Run one transient for each timeline, at most MAX_SESSIONS at once, each
+    in its own folder. Returns the waves, in order."""
+    units = units or [None] * len(timelines)
+    envs = [dataclasses.replace(env, folder=env.folder / f"{title}{number}")
+            for number in range(len(timelines))]
+    decks = [session_deck(sub, f"{title}{number}", timeline, setting, nodes, unit, with_logic)
+             for number, (sub, timeline, unit) in enumerate(zip(envs, timelines, units))]
+
+    def one(number):
+        lines = [(when, f"session {number}: {line}")
+                 for when, line in timelines[number].milestones]
+        log = run(envs[number], decks[number], lines)
+        print(f"session {number} done: " + cost(log), flush=True)
+        return measure.read_wrdata(envs[number].folder / f"{title}{number}.txt",
+                                   list(nodes.keys()), single_scale=True)
+
+    with ThreadPoolExecutor(max_workers=min(MAX_SESSIONS, len(timelines))) as pool:
+        return list(pool.map(one, range(len(timelines))))
 
 
 def phase_points(wave, timeline):

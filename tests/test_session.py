@@ -124,12 +124,88 @@ def test_environment_refuses_unknown_arguments(monkeypatch):
         session.Environment.for_bench("ramp", ["--corners", "tt"])
 
 
-def test_first_edge_interval_uses_the_first_edge_after_the_start():
-    t = np.linspace(0, session.START + 20e-9, 20001)
-    def tap(delay):
-        # an early glitch before the start, then the probe edge after it
-        early = (t > 1e-9) & (t < 2e-9)
-        late = t > session.START + delay
-        return np.where(early | late, 1.2, 0.0)
-    wave = {"time": t, "tap_first": tap(2e-9), "tap_last": tap(2e-9 + 15 * 180e-12)}
-    assert session.first_edge_interval(wave, 1.2) == pytest.approx(180.0, abs=0.2)
+def gates_closing_at(t, closes, vdd=1.2):
+    """Write gates that are high until their close, then low."""
+    return {f"wr{k}": np.where(t < when, vdd, 0.0) for k, when in enumerate(closes)}
+
+
+def test_first_pass_intervals_take_the_closes_after_the_edge():
+    t = np.linspace(0, 20e-9, 200001)
+    closes = 5e-9 + 1.6e-9 + np.cumsum(np.r_[0, np.full(15, 190e-12)])
+    closes[7:] += 30e-12
+    wave = {"time": t, **gates_closing_at(t, closes)}
+    # an earlier close of cell 3, before the pass's edge, is not taken
+    wave["wr3"] = np.where((t > 1e-9) & (t < 2e-9), 0.0, wave["wr3"])
+    intervals = session.first_pass_intervals(wave, 5e-9, 1.2)
+    expected = np.full(15, 190.0)
+    expected[6] = 220.0
+    assert intervals == pytest.approx(expected, abs=0.2)
+
+
+def test_first_pass_intervals_fail_when_a_cell_never_closes():
+    t = np.linspace(0, 20e-9, 2001)
+    closes = 6.6e-9 + 200e-12 * np.arange(16)
+    wave = {"time": t, **gates_closing_at(t, closes)}
+    wave["wr9"] = np.full_like(t, 1.2)
+    with pytest.raises(measure.NgspiceError):
+        session.first_pass_intervals(wave, 5e-9, 1.2)
+
+
+@pytest.mark.parametrize("mean, near", [(200.0, True), (209.9, True), (190.1, True),
+                                        (210.1, False), (189.9, False), (400.0, False)])
+def test_check_guess_holds_the_first_pass_within_five_percent(mean, near):
+    intervals = np.full(15, mean)
+    intervals[3] += 4.0
+    intervals[11] -= 4.0
+    assert session.check_guess(intervals, "tt") is near
+
+
+@pytest.mark.parametrize("cell", [0, 14])
+def test_check_sessions_finds_one_cell_off_in_any_session(cell):
+    base = 200.0 + np.linspace(-2, 2, 15)
+    off = base.copy()
+    off[cell] += 2 * session.SESSION_SPREAD_PS
+    assert session.check_sessions([base, base.copy(), base + 0.1 * session.SESSION_SPREAD_PS])
+    assert not session.check_sessions([base, off, base])
+    assert not session.check_sessions([off, base, base])
+
+
+def test_lead_in_is_the_same_in_every_session():
+    first, second = session.Timeline(1.2), session.Timeline(1.2)
+    first.lead_in()
+    second.lead_in(keep_running=True)
+    assert first.lead_edge == second.lead_edge
+    # nothing moves until the pass has closed
+    quiet = first.lead_edge + 2 * session.PERIOD
+    for name in ("clk", "stop", "rst", "unit"):
+        a = [point for point in getattr(first, name).points if point[0] < quiet]
+        b = [point for point in getattr(second, name).points if point[0] < quiet]
+        assert a == b
+    assert first.stop.points[-1][1] == 1.0
+    assert second.stop.points[-1][1] == 0.0
+
+
+def test_record_releases_stop_half_way_through_a_running_clock_period():
+    timeline = session.Timeline(1.2)
+    timeline.lead_in()
+    record = timeline.record("dc", level=0.5, hold_level=0.0, stop_cell=6)
+    rising = [t for (t, v), (_, before) in zip(timeline.clk.points[1:], timeline.clk.points)
+              if v == 1.0 and before == 0.0]
+    release = [t for (t, v), (_, before) in zip(timeline.stop.points[1:], timeline.stop.points)
+               if v == 0.0 and before == 1.0][-1]
+    edge_before = max(t for t in rising if t < release)
+    assert release - edge_before == pytest.approx(session.PERIOD / 2, abs=session.EDGE)
+    assert record["edges"][0] + session.EDGE - edge_before == pytest.approx(session.PERIOD)
+
+
+def test_cost_reads_the_last_rusage_of_a_log():
+    log = "\n".join(["Total iterations = 100", "Transient timepoints = 20",
+                     "Transient analysis time = 3.5", "Total iterations = 13704",
+                     "Transient iterations = 13232", "Transient timepoints = 2714",
+                     "Transient analysis time = 279.712"])
+    assert session.cost(log) == "2714 time points, 13704 iterations, 280 s"
+
+
+def test_cost_fails_without_rusage():
+    with pytest.raises(measure.NgspiceError):
+        session.cost("Total iterations = 100\nTransient timepoints = 20")
