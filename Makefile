@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/readout.mk
 
-.PHONY: all main test pytest signoff-run stop-sweep crossed mismatch clean
+.PHONY: all main test pytest signoff-run stop-sweep kick crossed mismatch clean
 
 all: main
 
@@ -46,6 +46,11 @@ signoff-run: $(VENV)/ready build/readout.vvp
 # every record must be whole (make stop-sweep CORNER=slow_cold)
 stop-sweep: $(VENV)/ready build/readout.vvp
 	$(PYTHON) benches/stopsweep.py $(CORNER)
+
+# the kick of each opening cell left in the next sample, at slow and fast
+# trimmed to 197 and 203 ps: under 0.5 mV for a full-range step
+kick: $(VENV)/ready
+	$(PYTHON) benches/kick.py
 
 # each block's shortest bench at the crossed corners, outside CI
 crossed: $(VENV)/ready

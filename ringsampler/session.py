@@ -329,7 +329,8 @@ TAP_FIRST = "xch.xcore.xdl.t6"
 TAP_LAST = "xch.xcore.xdl.t21"
 
 
-def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6, trtol=7):
+def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6, trtol=7,
+                 target_ps=TARGET_PS):
     """Level search, then a secant on log(interval) over single clock edges.
 
     The level search sweeps the input slowly with the clock idle, to find
@@ -343,7 +344,7 @@ def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probe
     start = TRIM_START[trtol].get(corner, 0.6)
     return f"""
 setplot const
-let target = {TARGET_PS}
+let target = {target_ps}
 let count = 0
 let xs = vector({probes})
 let ys = vector({probes})
@@ -523,7 +524,7 @@ def last_close(edges, before):
     return earlier[-1]
 
 
-def trimmed(env, timeline, title):
+def trimmed(env, timeline, title, target_ps=TARGET_PS):
     """Level search and trim in a session of their own, without the logic.
 
     Icarus runs once an ngspice session, so the logic cannot sit through the
@@ -535,7 +536,8 @@ def trimmed(env, timeline, title):
     # vctrl), so the trim runs at the same trtol.
     trtol = 1
     body = sources(timeline) + channel_instance(with_logic=False) + [f".option trtol={trtol}"]
-    path = deck(env, f"{title}_trim", body, trim_control(env.vdd, env.corner, trtol=trtol),
+    path = deck(env, f"{title}_trim", body,
+                trim_control(env.vdd, env.corner, trtol=trtol, target_ps=target_ps),
                 with_logic=False)
     log = run(env, path)
     levels = find(log, "levels")
