@@ -47,8 +47,8 @@ signoff-run: $(VENV)/ready build/readout.vvp
 stop-sweep: $(VENV)/ready build/readout.vvp
 	$(PYTHON) benches/stopsweep.py $(CORNER)
 
-# the kick of each opening cell left in the next sample, at slow and fast
-# trimmed to 197 and 203 ps: under 0.5 mV for a full-range step
+# the kick of each opening cell left in the next sample at slow and fast, each
+# trimmed to 197 and 203 ps, outside CI: under 0.5 mV for a full-range step
 kick: $(VENV)/ready
 	$(PYTHON) benches/kick.py
 
