@@ -41,7 +41,7 @@ def main(corner):
         edges += timeline.clock(2)
         records.append({"level": level, "stop_time": stop_time, "end": timeline.now})
 
-    vctrl, low, high, interval = session.trimmed(env, timeline, "stopsweep")
+    vctrl, low, high, interval = session.trimmed(env, "stopsweep")
     nodes = {"vtrk": "xch.vtrk", "wrap": "wrap"}
     nodes.update({f"par{k}": f"par{k}" for k in range(session.CELLS)})
     nodes.update({f"hold{k}": node for k, node in enumerate(session.hold_nodes())})

@@ -355,7 +355,8 @@ TAP_FIRST = "xch.xcore.xdl.t6"
 TAP_LAST = "xch.xcore.xdl.t21"
 
 
-def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6, trtol=7):
+def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6, trtol=7,
+                 target_ps=TARGET_PS):
     """Level search, then a secant on log(interval) over single clock edges.
 
     The level search sweeps the input slowly with the clock idle, to find
@@ -369,7 +370,7 @@ def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probe
     start = TRIM_START[trtol].get(corner, 0.6)
     return f"""
 setplot const
-let target = {TARGET_PS}
+let target = {target_ps}
 let count = 0
 let xs = vector({probes})
 let ys = vector({probes})
@@ -574,7 +575,7 @@ class Setting:
     interval: float = None
 
 
-def prepare(env, title, trim, trtol=1):
+def prepare(env, title, trim, trtol=1, target_ps=TARGET_PS):
     """Level search, and with `trim` the vctrl trim, in a session of their own
     without the logic.
 
@@ -586,7 +587,7 @@ def prepare(env, title, trim, trtol=1):
     at the trtol of the runs that follow it.
     """
     guess = TRIM_START[trtol].get(env.corner, 0.6)
-    control = (trim_control(env.vdd, env.corner, trtol=trtol) if trim
+    control = (trim_control(env.vdd, env.corner, trtol=trtol, target_ps=target_ps) if trim
                else levels_control(env.vdd, guess))
     body = (sources(Timeline(env.vdd)) + channel_instance(with_logic=False)
             + [f".option trtol={trtol}"])
@@ -599,6 +600,13 @@ def prepare(env, title, trim, trtol=1):
     print(f"trim done: vctrl {result['vctrl']:.4f} V for {result['interval_ps']:.1f} ps",
           flush=True)
     return Setting(result["vctrl"], levels["in_low"], levels["in_high"], result["interval_ps"])
+
+
+def trimmed(env, title, target_ps=TARGET_PS):
+    """Level search and trim at trtol 1 for a script that runs the channel
+    without the logic. Returns (vctrl, low, high, interval)."""
+    setting = prepare(env, title, trim=True, target_ps=target_ps)
+    return setting.vctrl, setting.low, setting.high, setting.interval
 
 
 def channel_nodes():
