@@ -34,7 +34,8 @@ CLOSE_DELAYS_PS = 1600.0 + TARGET_PS * np.arange(CELLS)
 # would otherwise take every corner of its sources as a breakpoint.
 START = 45e-9
 PROBE_EDGE = 1e-9
-PROBE_END = 8e-9
+# a probe at 0.3 V reaches tap 21 after about 23 ns at slow_cold
+PROBE_END = 30e-9
 # input swept from 0.5 V to 1.3 V in 40 ns: vtrk lags the sweep by under 1 mV
 LEVEL_SWEEP = (0.5, 1.3, 40e-9)
 RELEASE_WAIT = 10e-9

@@ -46,6 +46,9 @@ Cell i opened from tap i + 2 through six gates and cell i - 3 closed from tap i 
 ### Column logic on the kit's standard cells, not taken yet
 A first standard-cell version of the column logic (every gate, latch and toggle from `sg13g2_stdcell`, the write-gate driver waiting for the open flag of slot i-3) made every opening follow a close by about two gates: 80 to 87 ps at tt, 131 to 140 ps at slow and 56 to 58 ps at fast, from a core-only trial with the clock running. Three things keep it out of the netlist for now. The core grows from 1,513 to 2,497 MOS devices, about 65 % more cost an iteration, which the run-time budget cannot carry. At slow two kit gates take 135 ps, so a kick has only 65 ps to decay before the next close, and a dummy opens about a stage after its close. With the clock running at slow_cold its arm chain cut every first pass short at cell 9 (0 of 5 records whole in the stop sweep), because the chain took the kit latch's slow output (about 290 ps from D to Q) within a stage of each tap; handing off to the latch only after the next cell had decided was worse (first pass cut at cell 3) and was backed out. The version is kept in the history (`git show 46bae8d:spice/delayline.sp`). Its first try, which opened from the close pulse through a flag and a latch (five gates against two), opened 243 to 245 ps after the close, and the kit cells' heavier tap load (6.8 um of gate against 5.4 um) left slow unable to reach 200 ps until the chain inverter on each tap was replaced by the tap's own pulse.
 
+### Kick left in the next sample at slow
+The kick target (`make kick`, schematic, netlist of commit 5d7d11a, 2026-12-21) trims the channel to 197 and 203 ps at slow and fast, steps the input by the whole range with the clock idle, and compares the first pass, in which every opening cell brings the old level, with the second. At slow a full-range step leaves 2.47 to 2.67 mV in the next sample, against the 0.5 mV that the plan aims at; at fast 0.40 to 0.50 mV. At slow, cell i + 2 opens 63 ps after cell i - 1 closes, only 127 ps before cell i closes, and cell i's slow gate edge turns its switch off about 40 ps before the gate's mid-supply crossing. The dip that the stale charge makes on `vtrk` (3.4 mV for a full-range difference) then has about 85 ps to decay through a hold-node time constant of about 76 ps. Moving the 6 ps across the trim tolerance changes the figure by only 0.2 mV. Not fixed: an earlier opening gains at most 40 ps, so meeting 0.5 mV needs a time constant of about 50 ps at slow (a faster write-gate turn-off and more tracking bandwidth at the top of the range) or a smaller kick. The row it bears on (model_match) comes with the model, which carries the kick as its own term.
+
 ## Bias and read amplifier
 
 ### Bias: vref from the PTAT current alone
