@@ -16,14 +16,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/readout.mk
 
-.PHONY: all main test pytest signoff-run stop-sweep crossed mismatch clean
+.PHONY: all main test pytest signoff-run stop-sweep crossed mismatch curve clean
 
 all: main
 
 $(VENV)/ready: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q numpy scipy pytest
+	$(VENV)/bin/pip install -q numpy scipy pytest matplotlib
 	touch $@
 
 main: $(VENV)/ready build/readout.vvp
@@ -50,6 +50,10 @@ stop-sweep: $(VENV)/ready build/readout.vvp
 # each block's shortest bench at the crossed corners, outside CI
 crossed: $(VENV)/ready
 	$(PYTHON) benches/crossed.py
+
+# the delay line's control curve on the core alone, and doc/delay_curve.png
+curve: $(VENV)/ready
+	$(PYTHON) benches/curve.py
 
 # five fixed-seed mismatch samples of the delay, bandwidth and write-read benches at tt
 mismatch: $(VENV)/ready build/readout.vvp

@@ -4,14 +4,17 @@
 Vdd vdd 0 pwl(0n {vdd*0/20} 1n {vdd*1/20} 2n {vdd*2/20} 3n {vdd*3/20} 4n {vdd*4/20} 5n {vdd*5/20} 6n {vdd*6/20} 7n {vdd*7/20} 8n {vdd*8/20} 9n {vdd*9/20} 10n {vdd*10/20} 11n {vdd*11/20} 12n {vdd*12/20} 13n {vdd*13/20} 14n {vdd*14/20} 15n {vdd*15/20} 16n {vdd*16/20} 17n {vdd*17/20} 18n {vdd*18/20} 19n {vdd*19/20} 20n {vdd*20/20})
 * vctrl at 1.0 V while the supply ramps, so the line clears whatever the ramp
 * left in it within a few nanoseconds, then lowered to the run's value with
-* the clock idle. At 0.3 V the line takes up to microseconds to clear, and the
-* clock edge at 100 ns then met taps still high at slow.
-Vctrl vctrl 0 pwl(0 1.0 60n 1.0 70n 0.3)
-* one clock edge through 50 ohm, held high to the end of the run
-Vclk clks 0 pwl(0 0 100n 0 100.04n {vdd})
+* the clock idle
+Vctrl vctrl 0 pwl(0 1.0 35n 1.0 40n 0.3)
+* The latches power up balanced and resolve together part way up the ramp,
+* which stopped the transient with "timestep too small" at slow_cold. rst
+* follows the supply until the line is idle again, and a clock pulse through
+* the line at 1.0 V closes every window. Then one clock edge through 50 ohm,
+* held high to the end of the run.
+Vclk clks 0 pwl(0 0 22n 0 22.04n {vdd} 26n {vdd} 26.04n 0 60n 0 60.04n {vdd})
 Rclk clks clk 50
 Vstop stop 0 0
-Vrst rst 0 0
+Vrst rst 0 pwl(0 0 20n {vdd} 32n {vdd} 32.04n 0)
 * the buffer's output impedance and level on vtrk
 Vtrk trks 0 0.25
 Rtrk trks vtrk 25
@@ -29,28 +32,25 @@ Cw_vtrk vtrk 0 40f
 Cw_bus bus 0 40f
 Cw_clk clk 0 10f
 * integration method and tolerance of the figure, printed with it
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 trtol=7
 .csparam half={vdd/2}
 .csparam high={vdd*0.9}
 .control
-echo "integration gear, reltol 1e-3"
+echo "integration gear, reltol 1e-3, trtol 7"
 save v(xcore.xdl.t6) v(xcore.xdl.t21)
 
-* Each run ends once the edge has taken tap 21 to 90 % of the supply. At 0.3 V
-* a 0.5 ns step limit keeps the crawling taps from aborting the run.
-stop when time > 100.1n when v(xcore.xdl.t21) > $&high
-tran 100p 5.1u 0 0.5n uic
-* At slow_cold the edge may not reach the last tap in 5 us. The measure then keeps
-* the run's end, and the figure is a lower bound on an interval far above 200 ps.
-let a21 = 5.1e-6
-meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=99n
-meas tran a21 when v(xcore.xdl.t21)=$&half rise=1 td=99n
+* both runs end once the edge has taken tap 21 to 90 % of the supply
+stop when time > 60.1n when v(xcore.xdl.t21) > $&high
+tran 5p 200n 0 0.5n uic
+meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=59n
+meas tran a21 when v(xcore.xdl.t21)=$&half rise=1 td=59n
 let i03 = (a21 - a6) / 15 * 1e12
 echo "interval_0v3_ps = $&i03"
+
 alter @vctrl[pwl] = [ 0 1.0 1u 1.0 ]
-tran 5p 110n 0 1n uic
-meas tran b6 when v(xcore.xdl.t6)=$&half rise=1 td=99n
-meas tran b21 when v(xcore.xdl.t21)=$&half rise=1 td=99n
+tran 5p 200n 0 0.5n uic
+meas tran b6 when v(xcore.xdl.t6)=$&half rise=1 td=59n
+meas tran b21 when v(xcore.xdl.t21)=$&half rise=1 td=59n
 let i10 = (b21 - b6) / 15 * 1e12
 echo "interval_1v0_ps = $&i10"
 .endc

@@ -1,15 +1,21 @@
 * ringsampler delay line: starved stages, arm latches, windows, parity and wrap
 
 * starved stage: non-inverting, xn is the starved (slow) node
-.subckt dl_stage in out xn vctrl pbias vdd vss
-* starving devices set the delay; L = 0.2u keeps 1.0 V under 200 ps at slow
-XMPS p1 pbias vdd vdd sg13_lv_pmos w=4u l=0.2u
-XMNS n1 vctrl vss vss sg13_lv_nmos w=2u l=0.2u
-XMP xn in p1 vdd sg13_lv_pmos w=1u l=0.13u
-XMN xn in n1 vss sg13_lv_nmos w=0.5u l=0.13u
-* restoring inverter
-XMRP out xn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMRN out xn vss vss sg13_lv_nmos w=0.75u l=0.13u
+.subckt dl_stage in out xn vctrl pbias vfloor vdd vss
+* starving devices set the delay; L = 0.2u keeps 1.0 V under 200 ps at slow,
+* and the widths follow the switches so that vctrl still sets 1.0 V
+XMPS p1 pbias vdd vdd sg13_lv_pmos w=8u l=0.2u
+XMNS n1 vctrl vss vss sg13_lv_nmos w=4u l=0.2u
+* Floor on the starving current, a copy of the floor reference at twice its
+* width. Without it 0.3 V took 3 to 96 ns a stage in deep subthreshold, with an
+* exponential gain; with it, about 1 ns at slow_cold and 340 ps at fast_hot.
+XMNF n1 vfloor vss vss sg13_lv_nmos w=2u l=1u
+* switches: 1u for about 150 ps at 1.0 V at slow with tap wire loads
+XMP xn in p1 vdd sg13_lv_pmos w=2u l=0.13u
+XMN xn in n1 vss sg13_lv_nmos w=1u l=0.13u
+* restoring inverter: 3u drives the tap's fan-out and its wire
+XMRP out xn vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMRN out xn vss vss sg13_lv_nmos w=1.5u l=0.13u
 .ends dl_stage
 
 * gate load of an arm latch's clock input, for taps that clock no latch
@@ -110,8 +116,16 @@ Xdmy qb dmy vdd vss rs_inv wn=2u wp=4u
 + par0 par1 par2 par3 par4 par5 par6 par7 par8 par9 par10 par11 par12 par13 par14 par15
 + wrap
 
-* PMOS starving bias, a copy of one stage's NMOS current
+* Floor reference: a long PMOS held on into a diode. Its current moves less
+* from fast_hot to slow_cold (about 1.8 times) than a starving device's at
+* 0.3 V, which keeps the 0.3 V end inside its bounds at every corner.
+XMFS vfloor vss vdd vdd sg13_lv_pmos w=0.6u l=4u
+XMFD vfloor vfloor vss vss sg13_lv_nmos w=1u l=1u
+
+* PMOS starving bias, at half scale: a copy of one stage's NMOS current and
+* floor, so both edges keep their ratio down to the floor
 XMM pbias vctrl vss vss sg13_lv_nmos w=2u l=0.2u
+XMMF pbias vfloor vss vss sg13_lv_nmos w=1u l=1u
 XMD pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.2u
 
 * clock, stop and reset buffers
@@ -131,31 +145,31 @@ Xgob rst_n stop_n gob vdd vss rs_nand2 wn=1.4u wp=1u
 
 * stages: tap k sets cell k-1 and closes cell k-6; stages 22 to 24 only end the
 * pulses of taps 19 to 21
-Xs0 t_in t0 x0 vctrl pbias vdd vss dl_stage
-Xs1 t0 t1 x1 vctrl pbias vdd vss dl_stage
-Xs2 t1 t2 x2 vctrl pbias vdd vss dl_stage
-Xs3 t2 t3 x3 vctrl pbias vdd vss dl_stage
-Xs4 t3 t4 x4 vctrl pbias vdd vss dl_stage
-Xs5 t4 t5 x5 vctrl pbias vdd vss dl_stage
-Xs6 t5 t6 x6 vctrl pbias vdd vss dl_stage
-Xs7 t6 t7 x7 vctrl pbias vdd vss dl_stage
-Xs8 t7 t8 x8 vctrl pbias vdd vss dl_stage
-Xs9 t8 t9 x9 vctrl pbias vdd vss dl_stage
-Xs10 t9 t10 x10 vctrl pbias vdd vss dl_stage
-Xs11 t10 t11 x11 vctrl pbias vdd vss dl_stage
-Xs12 t11 t12 x12 vctrl pbias vdd vss dl_stage
-Xs13 t12 t13 x13 vctrl pbias vdd vss dl_stage
-Xs14 t13 t14 x14 vctrl pbias vdd vss dl_stage
-Xs15 t14 t15 x15 vctrl pbias vdd vss dl_stage
-Xs16 t15 t16 x16 vctrl pbias vdd vss dl_stage
-Xs17 t16 t17 x17 vctrl pbias vdd vss dl_stage
-Xs18 t17 t18 x18 vctrl pbias vdd vss dl_stage
-Xs19 t18 t19 x19 vctrl pbias vdd vss dl_stage
-Xs20 t19 t20 x20 vctrl pbias vdd vss dl_stage
-Xs21 t20 t21 x21 vctrl pbias vdd vss dl_stage
-Xs22 t21 t22 x22 vctrl pbias vdd vss dl_stage
-Xs23 t22 t23 x23 vctrl pbias vdd vss dl_stage
-Xs24 t23 t24 x24 vctrl pbias vdd vss dl_stage
+Xs0 t_in t0 x0 vctrl pbias vfloor vdd vss dl_stage
+Xs1 t0 t1 x1 vctrl pbias vfloor vdd vss dl_stage
+Xs2 t1 t2 x2 vctrl pbias vfloor vdd vss dl_stage
+Xs3 t2 t3 x3 vctrl pbias vfloor vdd vss dl_stage
+Xs4 t3 t4 x4 vctrl pbias vfloor vdd vss dl_stage
+Xs5 t4 t5 x5 vctrl pbias vfloor vdd vss dl_stage
+Xs6 t5 t6 x6 vctrl pbias vfloor vdd vss dl_stage
+Xs7 t6 t7 x7 vctrl pbias vfloor vdd vss dl_stage
+Xs8 t7 t8 x8 vctrl pbias vfloor vdd vss dl_stage
+Xs9 t8 t9 x9 vctrl pbias vfloor vdd vss dl_stage
+Xs10 t9 t10 x10 vctrl pbias vfloor vdd vss dl_stage
+Xs11 t10 t11 x11 vctrl pbias vfloor vdd vss dl_stage
+Xs12 t11 t12 x12 vctrl pbias vfloor vdd vss dl_stage
+Xs13 t12 t13 x13 vctrl pbias vfloor vdd vss dl_stage
+Xs14 t13 t14 x14 vctrl pbias vfloor vdd vss dl_stage
+Xs15 t14 t15 x15 vctrl pbias vfloor vdd vss dl_stage
+Xs16 t15 t16 x16 vctrl pbias vfloor vdd vss dl_stage
+Xs17 t16 t17 x17 vctrl pbias vfloor vdd vss dl_stage
+Xs18 t17 t18 x18 vctrl pbias vfloor vdd vss dl_stage
+Xs19 t18 t19 x19 vctrl pbias vfloor vdd vss dl_stage
+Xs20 t19 t20 x20 vctrl pbias vfloor vdd vss dl_stage
+Xs21 t20 t21 x21 vctrl pbias vfloor vdd vss dl_stage
+Xs22 t21 t22 x22 vctrl pbias vfloor vdd vss dl_stage
+Xs23 t22 t23 x23 vctrl pbias vfloor vdd vss dl_stage
+Xs24 t23 t24 x24 vctrl pbias vfloor vdd vss dl_stage
 
 * rising-edge pulses: low from tap k rising until tap k+2 has risen
 Xp0 t0 x3 pn0 vdd vss rs_nand2
