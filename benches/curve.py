@@ -24,9 +24,18 @@ TARGET_PS = 200.0
 # the gain is the difference across two runs this far either side of the 200 ps point
 GAIN_STEP = 0.01
 # first guesses of the 200 ps point, where the search of the corners off the curve starts
-GUESS = {"tt": 0.50, "slow": 0.60, "slow_cold": 0.60, "fast": 0.45, "fast_hot": 0.45}
+GUESS = {"tt": 0.50, "slow": 0.55, "slow_cold": 0.55, "fast": 0.40, "fast_hot": 0.40}
 WORKERS = 3
 PLOT = session.root() / "doc" / "delay_curve.png"
+
+
+def bench_settings():
+    """reltol and trtol of the delay bench, the curve's defaults."""
+    bench = (session.root() / "benches" / "delay.sp").read_text()
+    option = re.search(r"^\.option method=gear reltol=(\S+) trtol=(\S+)$", bench, flags=re.M)
+    if not option:
+        raise SystemExit("curve: the delay bench names no gear, reltol and trtol")
+    return option.group(1), float(option.group(2))
 
 
 def deck_text(env, vctrl, trtol, reltol):
@@ -40,6 +49,9 @@ def deck_text(env, vctrl, trtol, reltol):
     body, count = re.subn(r"^(Vctrl vctrl 0 pwl\(.*) [0-9.]+\)$", rf"\g<1> {vctrl:.4f})", body, flags=re.M)
     if count != 1:
         raise SystemExit("curve: the delay bench has no single piecewise-linear vctrl")
+    control = bench.split(".control")[1]
+    stop = re.search(r"^stop when .*$", control, flags=re.M).group(0)
+    tran = re.search(r"^tran .*$", control, flags=re.M).group(0)
     return "\n".join([
         f"* delay line control curve at {env.corner}, vctrl {vctrl:.3f} V",
         env.header.read_text(),
@@ -48,8 +60,8 @@ def deck_text(env, vctrl, trtol, reltol):
         ".control",
         f'echo "integration gear, reltol {reltol}, trtol {trtol}"',
         "save v(xcore.xdl.t6) v(xcore.xdl.t21)",
-        "stop when time > 60.1n when v(xcore.xdl.t21) > $&high",
-        "tran 5p 200n 0 0.5n uic",
+        stop,
+        tran,
         "meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=59n",
         "meas tran a21 when v(xcore.xdl.t21)=$&half rise=1 td=59n",
         "let interval = (a21 - a6) / 15 * 1e12",
@@ -88,7 +100,7 @@ class Runner:
         results = self.pool.map(lambda job: run_point(*job, self.trtol, self.reltol), jobs)
         for (corner, vctrl), interval in zip(jobs, results):
             self.points[corner][vctrl] = interval
-            shown = "failed" if interval is None else f"{interval:.1f} ps"
+            shown = "failed" if interval is None else f"{interval:.2f} ps"
             print(f"{corner:9s} vctrl {vctrl:.3f} V  {shown}", flush=True)
 
     def curve(self, corner):
@@ -106,21 +118,27 @@ def crossing(vctrl, interval):
     return vctrl[k] + (np.log(TARGET_PS) - logs[0]) * (vctrl[k + 1] - vctrl[k]) / (logs[1] - logs[0])
 
 
+def bracket_jobs(runner, corners):
+    """The next runs on the 50 mV grid towards 200 ps, for corners not yet bracketed."""
+    jobs = []
+    for corner in corners:
+        vctrl, interval = runner.curve(corner)
+        if len(vctrl) and crossing(vctrl, interval) is not None:
+            continue
+        if not len(vctrl):
+            start = round(GUESS[corner] / 0.05) * 0.05
+            jobs += [(corner, start - 0.05), (corner, start), (corner, start + 0.05)]
+        elif interval[-1] > TARGET_PS:
+            jobs.append((corner, min(vctrl[-1] + 0.05, 1.0)))
+        else:
+            jobs.append((corner, max(vctrl[0] - 0.05, 0.3)))
+    return jobs
+
+
 def trim_points(runner, corners):
     """Bracket 200 ps on the 50 mV grid, then refine with a run either side."""
     for _ in range(6):
-        jobs = []
-        for corner in corners:
-            vctrl, interval = runner.curve(corner)
-            if len(vctrl) and crossing(vctrl, interval) is not None:
-                continue
-            if not len(vctrl):
-                start = round(GUESS[corner] / 0.05) * 0.05
-                jobs += [(corner, start - 0.05), (corner, start), (corner, start + 0.05)]
-            elif interval[-1] > TARGET_PS:
-                jobs.append((corner, min(vctrl[-1] + 0.05, 1.0)))
-            else:
-                jobs.append((corner, max(vctrl[0] - 0.05, 0.3)))
+        jobs = bracket_jobs(runner, corners)
         if not jobs:
             break
         runner.run(jobs)
@@ -154,8 +172,8 @@ def plot(runner, results, path, trtol, reltol):
     for corner in CURVE_CORNERS:
         vctrl, interval = runner.curve(corner)
         axes.semilogy(vctrl, interval, "o-", markersize=3, label=corner)
-    for corner, (fine, _, _, _) in results.items():
-        axes.plot(fine, TARGET_PS, "k+", markersize=7)
+    trims = [fine for fine, _, _, _ in results.values()]
+    axes.plot(trims, [TARGET_PS] * len(trims), "k+", markersize=7, label="200 ps, every corner")
     axes.axhline(TARGET_PS, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("mean stage delay (ps)")
@@ -168,24 +186,32 @@ def plot(runner, results, path, trtol, reltol):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--trtol", type=float, default=7)
-    parser.add_argument("--reltol", default="1e-3")
+    reltol, trtol = bench_settings()
+    parser.add_argument("--trtol", type=float, default=trtol, help="default: the delay bench's")
+    parser.add_argument("--reltol", default=reltol, help="default: the delay bench's")
     parser.add_argument("--trim-only", action="store_true",
                         help="only the 200 ps point and its gain at every corner, no sweep or plot")
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--at", help="only these vctrl values, with commas between them")
+    parser.add_argument("--at", help="only these runs, with commas between them: a vctrl for "
+                        "every corner, or CORNER:VCTRL for one")
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
     runner = Runner(arguments.trtol, arguments.reltol)
     print(f"integration gear, reltol {arguments.reltol}, trtol {arguments.trtol:g}", flush=True)
 
     if arguments.at:
-        runner.run([(corner, float(v)) for corner in corners for v in arguments.at.split(",")])
-        failed = [(c, v) for c in corners for v, y in runner.points[c].items() if y is None]
+        jobs = []
+        for item in arguments.at.split(","):
+            corner, _, vctrl = item.rpartition(":")
+            jobs += [(corner, float(vctrl))] if corner else [(c, float(vctrl)) for c in corners]
+        runner.run(jobs)
+        failed = [(c, v) for c in CORNERS for v, y in runner.points[c].items() if y is None]
         return 1 if failed else 0
 
     sweep = [] if arguments.trim_only else [c for c in CURVE_CORNERS if c in corners]
-    runner.run([(corner, vctrl) for corner in sweep for vctrl in SWEEP])
+    # the corners off the curve start their search alongside the sweep
+    off_curve = [corner for corner in corners if corner not in sweep]
+    runner.run([(corner, vctrl) for corner in sweep for vctrl in SWEEP] + bracket_jobs(runner, off_curve))
     results = trim_points(runner, corners)
 
     if sweep:

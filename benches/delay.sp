@@ -31,15 +31,19 @@ Xcore vdd 0 clk stop vctrl rst vtrk bus vref vdd
 Cw_vtrk vtrk 0 40f
 Cw_bus bus 0 40f
 Cw_clk clk 0 10f
-* integration method and tolerance of the figure, printed with it
-.option method=gear reltol=1e-3 trtol=7
+* Integration method and tolerance of the figure, printed with it. At trtol 1
+* the figures agree with reltol 1e-4 within 0.2 % at slow and fast; at the
+* default trtol 7 the 1.0 V figure came out 3 % long.
+.option method=gear reltol=1e-3 trtol=1
 .csparam half={vdd/2}
 .csparam high={vdd*0.9}
 .control
-echo "integration gear, reltol 1e-3, trtol 7"
+echo "integration gear, reltol 1e-3, trtol 1"
 save v(xcore.xdl.t6) v(xcore.xdl.t21)
 
-* both runs end once the edge has taken tap 21 to 90 % of the supply
+* Both runs end once the edge has taken tap 21 to 90 % of the supply. The
+* largest step is 0.5 ns, since without it ngspice holds every step to the
+* 5 ps print step.
 stop when time > 60.1n when v(xcore.xdl.t21) > $&high
 tran 5p 200n 0 0.5n uic
 meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=59n
