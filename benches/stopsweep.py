@@ -34,7 +34,9 @@ def main(corner):
         edges = timeline.clock(1)
         timeline.rst.move(timeline.now - 1.2e-9, 0.0)
         timeline.stop.move(timeline.now - 0.6e-9, 0.0)
-        edges += timeline.clock(2)
+        # A release this close to an edge comes while the chain into cell 0 is
+        # held, so arming starts an edge later; the stop falls two passes on
+        edges += timeline.clock(3)
         offset = step / STEPS * session.TARGET_PS * 1e-12
         stop_time = edges[-1] + 0.15e-9 + AIM * session.TARGET_PS * 1e-12 + offset
         timeline.stop.move(stop_time, 1.0)

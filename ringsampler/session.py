@@ -340,15 +340,14 @@ def sources(timeline, probe=True, vctrl=0.6, low=0.8, high=1.0, unit=None):
     return lines
 
 
-# First guesses of vctrl for 200 ps, by the trtol that the trim runs at. The
-# record benches trim at 1, as their runs with the logic go: slow from such a
-# trim, the others moved from the trims at 7 by about the same amount. The
-# bandwidth and power benches trim in their own deck at 7, from earlier trims
-# at 7. At slow_cold the guesses of trtol 1 led the bandwidth trim to a probe
-# at 0.746 V whose operating point did not converge (doc/failures.md).
+# First guesses of vctrl for 200 ps, by the trtol of the runs that take them:
+# 1 for the record benches with the logic, 7 for bandwidth and power, which
+# carry no XSPICE device. Each is the end of a trim of the channel at that
+# trtol (schematic, the line with its floor current, 2026-12-21), and the
+# benches that run at a guess fail if their first pass lands over 5 % off.
 TRIM_START = {
-    1: {"tt": 0.55, "slow": 0.71, "slow_cold": 0.68, "fast": 0.48, "fast_hot": 0.45},
-    7: {"tt": 0.57, "slow": 0.78, "slow_cold": 0.72, "fast": 0.50, "fast_hot": 0.47},
+    1: {"tt": 0.486, "slow": 0.560, "slow_cold": 0.600, "fast": 0.421, "fast_hot": 0.376},
+    7: {"tt": 0.488, "slow": 0.562, "slow_cold": 0.600, "fast": 0.420, "fast_hot": 0.379},
 }
 
 
@@ -452,8 +451,10 @@ def deck(env, title, body, control, with_logic=True):
     if with_logic:
         prepare_logic(folder)
         lines.append(f".include {folder / 'readout.sp'}")
-    # KLU gave the same time points as the default solver and ran 12 % faster
-    lines += [".option method=gear reltol=1e-3 klu"]
+    # KLU gave the same time points as the default solver and ran 12 % faster.
+    # Without rshunt the channel's operating point at slow_cold failed at the
+    # vctrl that gives 200 ps; 1e12 ohm moved a stage by under 0.3 ps there.
+    lines += [".option method=gear reltol=1e-3 klu rshunt=1e12"]
     lines += body
     # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices (the logic's
     # bridges) unless xtrtol says otherwise. We keep 1 there: at 7 the held

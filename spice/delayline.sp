@@ -47,7 +47,8 @@ XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
 *   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
 *   prev  open flag of the cell three places back, whose close lets this one open
 *   open  this cell's own open flag
-.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par q qb chain chainb prev open vdd vss
+*   ckb, ckd  the arm tap inverted and buffered; cell 12's time the chain into cell 0
+.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par q qb chain chainb prev open ckb ckd vdd vss
 
 * arm latch: transparent while ck is low
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
@@ -136,12 +137,21 @@ Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
 Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
 Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
 
-* chain into cell 0. gob leaves the first buffer stage, so cell 0's latch
-* input follows stop as soon as the other cells' do.
-* go drives the widest chain input, hence the wide PMOS
-Xgo rst_i stop_i go vdd vss rs_nor2 wn=1u wp=2.8u
-* gob falls through two NMOS in series
-Xgob rst_n stop_n gob vdd vss rs_nand2 wn=1.4u wp=1u
+* chain into cell 0, through a latch that holds while tap 12 is high: from four
+* stages before cell 0's arm edge to four stages after it. A release of stop or
+* rst in that time waits for tap 12 to fall, so cell 0's latch input never moves
+* in the four stages before its edge, and a release caught as tap 12 rises has
+* those stages to settle. With the clock idle all taps are low and the latch is
+* open, so the chain follows stop. Stop itself still reaches every cell's latch
+* input directly. Tap 12 is taken through cell 12's own clock inverters, so its
+* load matches the other taps'.
+Xgr rst_i stop_i gor vdd vss rs_nor2
+Xgti gor gm cb12 cd12 vdd vss rs_tg
+* gob drives cell 0's latch input and chain gates and the go inverter
+Xgmb gm gob vdd vss rs_inv wn=1u wp=2u
+* go drives the widest chain input
+Xgo gob go vdd vss rs_inv wn=1u wp=2.8u
+Xgtf go gm cd12 cb12 vdd vss rs_tg
 
 * stages: tap k sets cell k-1 and closes cell k-6; stages 22 to 24 only end the
 * pulses of taps 19 to 21
@@ -235,22 +245,22 @@ Xcl24 t24 vdd vss dl_ckload
 
 * columns: cell i is armed by tap i, set by tap i+1, opened once cell i-3 has
 * closed, and closed by tap i+6; tap i+2 opens the dummy of a cell not armed
-Xc0 t0 p1 pn6 p2 go gob stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 open13 open0 vdd vss dl_cell
-Xc1 t1 p2 pn7 p3 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 open14 open1 vdd vss dl_cell
-Xc2 t2 p3 pn8 p4 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 open15 open2 vdd vss dl_cell
-Xc3 t3 p4 pn9 p5 ch2 chb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ch3 chb3 open0 open3 vdd vss dl_cell
-Xc4 t4 p5 pn10 p6 ch3 chb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ch4 chb4 open1 open4 vdd vss dl_cell
-Xc5 t5 p6 pn11 p7 ch4 chb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ch5 chb5 open2 open5 vdd vss dl_cell
-Xc6 t6 p7 pn12 p8 ch5 chb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ch6 chb6 open3 open6 vdd vss dl_cell
-Xc7 t7 p8 pn13 p9 ch6 chb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ch7 chb7 open4 open7 vdd vss dl_cell
-Xc8 t8 p9 pn14 p10 ch7 chb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ch8 chb8 open5 open8 vdd vss dl_cell
-Xc9 t9 p10 pn15 p11 ch8 chb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ch9 chb9 open6 open9 vdd vss dl_cell
-Xc10 t10 p11 pn16 p12 ch9 chb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ch10 chb10 open7 open10 vdd vss dl_cell
-Xc11 t11 p12 pn17 p13 ch10 chb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ch11 chb11 open8 open11 vdd vss dl_cell
-Xc12 t12 p13 pn18 p14 ch11 chb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ch12 chb12 open9 open12 vdd vss dl_cell
-Xc13 t13 p14 pn19 p15 ch12 chb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ch13 chb13 open10 open13 vdd vss dl_cell
-Xc14 t14 p15 pn20 p16 ch13 chb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ch14 chb14 open11 open14 vdd vss dl_cell
-Xc15 t15 p16 pn21 p17 ch14 chb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ch15 chb15 open12 open15 vdd vss dl_cell
+Xc0 t0 p1 pn6 p2 go gob stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 open13 open0 cb0 cd0 vdd vss dl_cell
+Xc1 t1 p2 pn7 p3 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 open14 open1 cb1 cd1 vdd vss dl_cell
+Xc2 t2 p3 pn8 p4 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 open15 open2 cb2 cd2 vdd vss dl_cell
+Xc3 t3 p4 pn9 p5 ch2 chb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ch3 chb3 open0 open3 cb3 cd3 vdd vss dl_cell
+Xc4 t4 p5 pn10 p6 ch3 chb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ch4 chb4 open1 open4 cb4 cd4 vdd vss dl_cell
+Xc5 t5 p6 pn11 p7 ch4 chb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ch5 chb5 open2 open5 cb5 cd5 vdd vss dl_cell
+Xc6 t6 p7 pn12 p8 ch5 chb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ch6 chb6 open3 open6 cb6 cd6 vdd vss dl_cell
+Xc7 t7 p8 pn13 p9 ch6 chb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ch7 chb7 open4 open7 cb7 cd7 vdd vss dl_cell
+Xc8 t8 p9 pn14 p10 ch7 chb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ch8 chb8 open5 open8 cb8 cd8 vdd vss dl_cell
+Xc9 t9 p10 pn15 p11 ch8 chb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ch9 chb9 open6 open9 cb9 cd9 vdd vss dl_cell
+Xc10 t10 p11 pn16 p12 ch9 chb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ch10 chb10 open7 open10 cb10 cd10 vdd vss dl_cell
+Xc11 t11 p12 pn17 p13 ch10 chb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ch11 chb11 open8 open11 cb11 cd11 vdd vss dl_cell
+Xc12 t12 p13 pn18 p14 ch11 chb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ch12 chb12 open9 open12 cb12 cd12 vdd vss dl_cell
+Xc13 t13 p14 pn19 p15 ch12 chb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ch13 chb13 open10 open13 cb13 cd13 vdd vss dl_cell
+Xc14 t14 p15 pn20 p16 ch13 chb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ch14 chb14 open11 open14 cb14 cd14 vdd vss dl_cell
+Xc15 t15 p16 pn21 p17 ch14 chb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ch15 chb15 open12 open15 cb15 cd15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4
 Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy
