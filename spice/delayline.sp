@@ -2,15 +2,15 @@
 
 * starved stage: non-inverting, xn is the starved (slow) node
 .subckt dl_stage in out xn vctrl pbias vfloor vdd vss
-* starving devices set the delay; L = 0.2u keeps 1.0 V under 200 ps at slow,
-* and the widths follow the switches so that vctrl still sets 1.0 V
+* starving devices set the delay; L = 0.2u, and their widths doubled with the
+* switches' so that they still set the 200 ps point
 XMPS p1 pbias vdd vdd sg13_lv_pmos w=8u l=0.2u
 XMNS n1 vctrl vss vss sg13_lv_nmos w=4u l=0.2u
 * Floor on the starving current, a copy of the floor reference at twice its
 * width. Without it 0.3 V took 3 to 96 ns a stage in deep subthreshold, with an
 * exponential gain; with it, about 1 ns at slow_cold and 340 ps at fast_hot.
 XMNF n1 vfloor vss vss sg13_lv_nmos w=2u l=1u
-* switches: 1u for about 150 ps at 1.0 V at slow with tap wire loads
+* switches: 1u, so 1.0 V takes about 145 ps at slow with 3.5 fF of wire on every tap
 XMP xn in p1 vdd sg13_lv_pmos w=2u l=0.13u
 XMN xn in n1 vss sg13_lv_nmos w=1u l=0.13u
 * restoring inverter: 3u drives the tap's fan-out and its wire
