@@ -303,6 +303,61 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        corner. The interlock on the cell four places back is gone.
      - ``bandwidth`` prints every cell's open-after-close at every corner and
        fails if one is not positive: 35 ps at tt, 61 ps at slow and slow_cold,
-       21 ps at fast and fast_hot (schematic, 2026-12-20). The kick alone, at
-       both ends of the trim tolerance, is pending (kick_trim_ends). sine600
-       (pending).
+       21 ps at fast and fast_hot (schematic, 2026-12-20). ``make kick``
+       measures the kick left in the next sample at both ends of the trim
+       tolerance: 2.47 to 2.67 mV at slow and 0.40 to 0.50 mV at fast for a
+       full-range step, against 0.5 mV aimed at (schematic, netlist of commit
+       5d7d11a; pending: kick_trim_ends). sine600 (pending).
+   * - R31
+     - A blocked cell's dummy opens from tap i+2 through six gates while cell
+       i-3 closes from tap i+3 through three, so after a stop some samples
+       close with four capacitors on ``vtrk`` and a stale kick.
+     - serious
+     - Each dummy opens like a cell, gated by the close of the cell three
+       places back. Not in the netlist yet (pending: dummy_opening).
+     - ``writeread`` prints every dummy's opening against the nearest close
+       and the number of capacitors on ``vtrk`` at every close of its
+       records, at every corner.
+   * - R32
+     - Released 50 to 250 ps before a clock edge at slow_cold, ``stop`` armed
+       cells behind an unarmed cell 0, and every record until the next
+       ``rst`` was lost or misordered.
+     - serious
+     - The chain into cell 0 passes a latch held while tap 12 is high; the
+       record benches release ``stop`` half way through a running clock
+       period.
+     - ``make stop-sweep`` at slow_cold, tt and fast_hot; every record of
+       ``writeread`` and ``ramp`` decodes its stop cell with the clock running.
+   * - R33
+     - At 1.0 V a stage took 177 ps at slow, and about 3.5 fF of tap wire
+       would use up the rest of the 200 ps.
+     - serious
+     - Wider starved switches and restoring inverters: about 132 ps at slow on
+       the schematic and about 150 ps with 3.5 fF on every tap.
+     - ``delay`` at every corner; ``make curve`` prints the curve and its
+       tuning gain; the extracted core's row comes with the layout.
+   * - R34
+     - The write-read line passes through its own end records, so only the
+       middle record tested the write path.
+     - serious
+     - Each cell's line from end records held at their own level; the
+       quarter, middle and three-quarter levels each held 1 us against the
+       far end.
+     - ``writeread`` at every corner.
+   * - R35
+     - Step control moved the delay figures more than their margins (188.8
+       against 198.0 ps a stage at slow for trtol 1 and 7).
+     - serious
+     - A converged setting found once at slow and fast: trtol 1 at reltol
+       1e-3 is within 1 % of trtol 1 at 1e-4; the delay rows and the record
+       benches' trims run at it.
+     - ``doc/results.md`` (converged time step); ``delay``.
+   * - R36
+     - At 0.3 V a stage took 3 to 96 ns in deep subthreshold, where every
+       abort of the delay deck happened, and the control's gain was
+       exponential.
+     - serious
+     - A floor current beside each starving device, from a long PMOS into a
+       diode inside the line: 0.3 V gives 337 ps at fast_hot and 1014 ps at
+       slow_cold.
+     - ``delay`` at every corner; ``make curve`` and ``doc/delay_curve.png``.
