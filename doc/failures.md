@@ -46,6 +46,12 @@ Cell i opened from tap i + 2 through six gates and cell i - 3 closed from tap i 
 ### Column logic on the kit's standard cells, not taken yet
 A first standard-cell version of the column logic (every gate, latch and toggle from `sg13g2_stdcell`, the write-gate driver waiting for the open flag of slot i-3) made every opening follow a close by about two gates: 80 to 87 ps at tt, 131 to 140 ps at slow and 56 to 58 ps at fast, from a core-only trial with the clock running. Three things keep it out of the netlist for now. The core grows from 1,513 to 2,497 MOS devices, about 65 % more cost an iteration, which the run-time budget cannot carry. At slow two kit gates take 135 ps, so a kick has only 65 ps to decay before the next close, and a dummy opens about a stage after its close. With the clock running at slow_cold its arm chain cut every first pass short at cell 9 (0 of 5 records whole in the stop sweep), because the chain took the kit latch's slow output (about 290 ps from D to Q) within a stage of each tap; handing off to the latch only after the next cell had decided was worse (first pass cut at cell 3) and was backed out. The version is kept in the history (`git show 46bae8d:spice/delayline.sp`). Its first try, which opened from the close pulse through a flag and a latch (five gates against two), opened 243 to 245 ps after the close, and the kit cells' heavier tap load (6.8 um of gate against 5.4 um) left slow unable to reach 200 ps until the chain inverter on each tap was replaced by the tap's own pulse.
 
+### Latches balanced at mid-supply in the delay deck's ramp
+With the floor current, the delay deck aborted at slow_cold during the supply ramp itself (17.6 ns, "timestep too small", naming `clk` or `vtrk`, with KLU too). A dump just before the abort showed every window, parity and dummy latch sitting balanced at mid-supply: nothing reset them while the supply rose, so they all resolved at once. The deck now holds `rst` with the supply until 32 ns and sends one clock pulse through the line at vctrl 1.0 V (22 to 26 ns), which closes every window before vctrl falls to the run's value. The measured edge comes at 60 ns and each run ends by 200 ns.
+
+### A floor too weak
+A first floor gave 1.26 ns a stage at 0.3 V at tt, and the deck still aborted at tt while the taps crawled after the edge (at trtol 7 and 1); it ran only with a 0.1 ns step limit or at reltol 1e-4. The floor now gives 0.34 to 1.0 ns a stage at 0.3 V over the corners, and the deck runs at every corner with a 0.5 ns step limit. That limit stays: without it ngspice caps the step at the 5 ps print step.
+
 ### Kick left in the next sample at slow
 The kick target (`make kick`, schematic, netlist of commit 5d7d11a, 2026-12-21) trims the channel to 197 and 203 ps at slow and fast, steps the input by the whole range with the clock idle, and compares the first pass, in which every opening cell brings the old level, with the second. At slow a full-range step leaves 2.47 to 2.67 mV in the next sample, against the 0.5 mV that the plan aims at; at fast 0.40 to 0.50 mV. At slow, cell i + 2 opens 63 ps after cell i - 1 closes, only 127 ps before cell i closes, and cell i's slow gate edge turns its switch off about 40 ps before the gate's mid-supply crossing. The dip that the stale charge makes on `vtrk` (3.4 mV for a full-range difference) then has about 85 ps to decay through a hold-node time constant of about 76 ps. Moving the 6 ps across the trim tolerance changes the figure by only 0.2 mV. Not fixed: an earlier opening gains at most 40 ps, so meeting 0.5 mV needs a time constant of about 50 ps at slow (a faster write-gate turn-off and more tracking bandwidth at the top of the range) or a smaller kick. The row it bears on (model_match) comes with the model, which carries the kick as its own term.
 
@@ -101,6 +107,8 @@ The bandwidth bench failed at slow_cold in CI. The first guesses of vctrl had be
 Four fixes were tried and dropped. `reset` before each probe gave the same failure. `.option rshunt=1e12` converged, but the probes then gave 218 ps at 0.72 V against 207 ps, and the delay bench stopped with "timestep too small" at tt. Running a failed probe again 2 mV higher ended the trim, but ngspice exits with 1 after any failed analysis, so the bench still failed. `.nodeset v(xch.vtrk)=0.25` let that probe converge and gave the same probes at tt, but at slow_cold it moved the probe at 0.72 V from 207.29 ps to 207.81 ps and left vtrk above 0.15 V at the start of the level search, so the search found no level; the nodeset led Newton to another solution there.
 
 The first guesses are now kept by trtol: the record benches' trims start from the guesses at trtol 1, and bandwidth and power from the earlier guesses at trtol 7, under which every corner of both converged in CI and again in a run of each corner. The operating point of the channel at slow_cold thus still fails at some values of vctrl, and mismatch sample 3 of the bandwidth bench failed the same way once (pending: mismatch_samples).
+
+With the floor current in the line the operating point at slow_cold failed again, at vctrl 0.56 to 0.61 V, which is where the 200 ps point now lies, so no choice of guess could avoid it. `.option rshunt=1e12` now lets it converge there and moves a stage by 0.27 ps at slow_cold and 0.013 ps at tt, since the starving currents are no longer in deep subthreshold; `itl1`, more gmin and source steps, a larger `gmin` and `rshunt=1e15` did not help (`doc/results.md`).
 
 ### Ramp recovery against a truth that moved from pass to pass
 The first ramp bench wrote one ramp crossing the range in 6.5 ns, so 1 mV of pedestal curvature became 30 ps, and `ramp_recovery` read 7.2 ps rms. Triangle records with 1.6 ns slopes, each cell read through its own three-level curve, brought it to 2.33 ps against a truth from 600 MHz quadrature sines averaged over three passes. That truth moved by 1 to 4 ps between its passes at reltol 1e-3 and 1e-4 alike, so it was the circuit: a cell's effective instant moves with the level and slope it samples, and three passes met the sine at phases only 0.08 period apart. With nine passes of each sine at 586 MHz, whose eight settled passes meet it at phases an eighth of a period apart, the same triangles met the truth within 1.02 ps rms.

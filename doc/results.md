@@ -2,6 +2,88 @@
 
 Longer runs that CI does not repeat are make targets or trials, kept here with the run that made them. Every figure is from the schematic netlists (no block is drawn yet).
 
+## Control curve of the delay line
+
+Each starving device now has a floor current beside it, and the starved switches and restoring inverters are twice as wide. `make curve` (`benches/curve.py`) runs the core alone as the delay bench does (gear, reltol 1e-3, trtol 1), at vctrl 0.3 to 1.0 V, and draws `doc/delay_curve.png`. Schematic, commit d1f6dba, 2026-12-21:
+
+| vctrl | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 0.30 V | 621.6 ps | 1014.5 ps | 336.6 ps |
+| 0.40 V | 359.3 ps | 833.4 ps | 173.8 ps |
+| 0.50 V | 185.7 ps | 392.4 ps | 107.5 ps |
+| 0.60 V | 118.4 ps | 198.7 ps | |
+| 0.70 V | 97.2 ps | 150.7 ps | |
+| 1.00 V | 84.9 ps | 130.1 ps | |
+
+The same run found the 200 ps point and the tuning gain there at every corner:
+
+| Corner | vctrl for 200 ps | Gain |
+|---|---|---|
+| tt | 0.487 V | 11.65 ps / 10 mV |
+| slow | 0.563 V | 7.64 ps / 10 mV |
+| slow_cold | 0.599 V | 9.37 ps / 10 mV |
+| fast | 0.419 V | 13.78 ps / 10 mV |
+| fast_hot | 0.377 V | 12.64 ps / 10 mV |
+
+So the gain at the trim point now spans 7.6 to 13.8 ps per 10 mV over the corners, against about 2 ps per 10 mV at slow and 14 at fast on the line without the floor. At 0.3 V the slowest stage is about 1 ns (slow_cold), so the delay bench's 0.3 V run ends within 200 ns at every corner. At 1.0 V the same line at slow gave 132.2 ps on the schematic and 143.6 ps with 3.5 fF of estimated wire on every tap (a scratch copy of the netlist, not kept), against the 200 ps limit.
+
+## Converged time step
+
+The core alone at slow and fast, at vctrl 1.0 V and at the 200 ps point, run at four step settings (gear, schematic, commit 5e92e03, 2026-12-21):
+
+| Setting | slow 1.0 V | slow 0.566 V | fast 1.0 V | fast 0.420 V |
+|---|---|---|---|---|
+| trtol 7, reltol 1e-3 | 136.2 ps | 198.8 ps | 60.8 ps | 199.3 ps |
+| trtol 1, reltol 1e-3 | 132.2 ps | 197.4 ps | 59.1 ps | 199.1 ps |
+| trtol 7, reltol 1e-4 | 132.0 ps | 197.4 ps | 59.0 ps | 199.1 ps |
+| trtol 1, reltol 1e-4 | 131.3 ps | 197.3 ps | 58.7 ps | 198.9 ps |
+
+trtol 1 at reltol 1e-3 agrees with both settings at 1e-4 within 0.7 %, while trtol 7 at 1e-3 is 3.7 % off at slow and 1.0 V. The delay bench and the record benches' trims therefore run at trtol 1 and reltol 1e-3. The bandwidth and power benches carry no XSPICE device and run at trtol 7, but they no longer trim: they run at a first guess and hold the interval of their own first pass within 5 % of 200 ps.
+
+## Operating point of the channel at slow_cold
+
+With the floor line, the channel's transient operating point at slow_cold failed at vctrl 0.56, 0.60 and 0.61 V: dynamic and true gmin stepping and source stepping all failed, so every trim probe there gave no interval. One probe deck (vctrl 0.6 V, a single clock edge, trtol 1), run alone with one option changed (2026-12-21):
+
+| Option | slow_cold 0.60 V | slow_cold 0.57 V | tt 0.486 V |
+|---|---|---|---|
+| none | no operating point | 232.08 ps | 199.484 ps |
+| `itl1=400` | no operating point | | |
+| `gminsteps=30 srcsteps=30` | no operating point | | |
+| `gmin=1e-10` | no operating point | | |
+| `rshunt=1e15` | no operating point | | 199.484 ps |
+| `rshunt=1e14` | 197.67 ps (after failed source stepping) | | |
+| `rshunt=1e12` | 198.24 ps | 231.81 ps | 199.497 ps |
+
+The channel decks now carry `rshunt=1e12`, which moves a stage by 0.27 ps at slow_cold and 0.013 ps at tt. On the line without the floor it had moved a stage by about 10 ps at 0.72 V, where the starving currents were in deep subthreshold (`doc/failures.md`).
+
+## Kick at the ends of the trim tolerance
+
+`make kick` (`benches/kick.py`, schematic, netlist of commit 5d7d11a, the line without the floor, 2026-12-21) trims the channel to 197 and 203 ps, writes one end of the range into every cell, steps the input to the other end with the clock idle, waits 20 ns, and runs two passes. In the first every opening cell brings the old level; in the second none does. Figures are the first pass's held value less the second's, for cells 3 to 15, as mV for a full-range (0.2 V) step:
+
+| Case | vctrl | Worst up (cell) | Worst down (cell) |
+|---|---|---|---|
+| slow 197 ps | 0.7110 V | -2.666 mV (5) | +2.163 mV (4) |
+| slow 203 ps | 0.6861 V | -2.466 mV (6) | +2.146 mV (4) |
+| fast 197 ps | 0.5017 V | +0.504 mV (6) | +0.219 mV (10) |
+| fast 203 ps | 0.4974 V | +0.401 mV (9) | +0.290 mV (11) |
+
+A wait of 60 ns instead of 20 gave -2.637 mV at slow 197 ps and +0.477 mV at fast 197 ps, and vtrk before the two passes differed by under 0.02 mV, so the buffer's memory of the step is not what is measured. The kick at slow is about five times the 0.5 mV aimed at (`doc/failures.md`). The target has not been run on the line with its floor.
+
+## Records in sessions side by side
+
+A channel bench now writes a lead-in pass at mid-range in every session, then runs its records in up to four ngspice sessions at once, each from the operating point. The lead-in is the same in every session up to two periods after its edge, so the close instants of its pass show whether the sessions draw the same mismatch. The ramp bench at tt on the line without the floor (`signoff sim signoff/ringsampler.toml ramp --corner tt`, session code of commit 00ebd47, 2026-12-21, beside five to eight other runs) trimmed to 0.5657 V for 198.6 ps and decoded every stop cell as aimed:
+
+| Session | Records | Time points | Iterations | Seconds |
+|---|---|---|---|---|
+| 0 | two 586 MHz sines (written only), one triangle | 15,782 | 59,895 | 1,605 |
+| 1 | three DC | 17,005 | 62,055 | 1,638 |
+| 2 | four triangles | 23,444 | 86,184 | 2,022 |
+| 3 | three triangles | 18,141 | 66,819 | 1,710 |
+
+The four sessions' first-pass intervals agreed to 0.000 ps, and `ramp_recovery` read 1.683 ps rms (raw error 7.034 ps; the wrap interval 226.3 ps recovered against 220.4 ps). The bench took 40 minutes of wall time against about 100 in one session, but 74,372 time points against 50,346, because each session pays for its own lead-in and each record now runs the clock a period before its release. A record written and read through the logic costs about 4,400 time points at tt (write 1,900, hold 370, read 2,170).
+
+The write-read bench at tt on the same netlist (session code of commit 00ebd47, first guess 0.55 V) put the first pass 8.5 % above 200 ps and so failed its own check, which is how it should fail; its three levels inside the range read 1.941 mV (0.25, held at 1.0), 0.604 mV (0.5) and 0.631 mV (0.75). Counted at every close of its records, 153 closes had three capacitors on `vtrk`, 22 had four and 8 had five (R31).
+
 ## Stop swept across one stage delay
 
 `make stop-sweep` (`benches/stopsweep.py`, tt, schematic) writes five DC records in a row with the clock running throughout. Each record starts with `rst` and releases `stop` with the clock running, alternates its level between the ends of the range, and stops 40 ps later in the period than the one before, so the five stops cover one stage delay around the arm decision of cells 10 and 11. A record is whole when its parity word decodes with `wrap` set and every cell sits within 15 mV of the median pedestal (a runt window would keep most of the other record's level, about 150 mV away).
