@@ -46,17 +46,17 @@ Two commands do all the set-up and work on a fresh machine that has the tools be
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up `build/venv` with numpy, scipy and pytest, builds the logic's co-simulation image and runs the main job: the channel at typical writes DC, quadrature-sine and triangle records, reads them back through the logic, and prints the 16 intervals recovered by the local step beside the effective intervals of the same run. It takes about 80 minutes on one core and prints a line as the trim ends and as each record is written and read. `make CORNER=slow` runs it at another corner. |
+| `make` | Sets up `build/venv` with numpy, scipy, pytest and matplotlib, builds the logic's co-simulation image and runs the main job: the channel at typical trims vctrl, then writes DC, quadrature-sine and triangle records in four ngspice sessions side by side, reads them back through the logic, and prints the 16 intervals recovered by the local step beside the effective intervals of the same run. It wants four free cores and takes about 30 to 40 minutes (40 on a loaded machine), and prints a line as the trim ends and as each session writes and reads each record. `make CORNER=slow` runs it at another corner. |
 | `make test` | What CI runs, with the same venv: pytest, the logic's testbench, `signoff run` on every configuration in `signoff/`, then the pending list. |
 
-`.ci/run` installs make and python3-venv, calls `make test`, and prints its wall time and the CPU time of everything it ran in core-minutes. Longer runs are make targets whose results are kept in `doc/results.md`: `make stop-sweep CORNER=C`, `make crossed` (each block's shortest bench at the crossed corners) and `make mismatch` (five fixed-seed samples of the delay, bandwidth and write-read benches at tt).
+`.ci/run` installs make and python3-venv, calls `make test`, and prints its wall time and the CPU time of everything it ran in core-minutes. Longer runs are make targets whose results are kept in `doc/results.md`: `make stop-sweep CORNER=C`, `make crossed` (each block's shortest bench at the crossed corners), `make mismatch` (five fixed-seed samples of the delay, bandwidth and write-read benches at tt), `make kick` (the kick of a newly opened cell left in the next sample, at both ends of the trim tolerance at slow and fast) and `make curve` (the delay line's control curve and `doc/delay_curve.png`).
 
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. It judges the benches' figures against the specification's locked limits in `signoff/ringsampler.limits.toml`. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with the XSPICE code models and the Icarus co-simulation library (`ivlng`), Icarus Verilog 13, and GNU make.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its OSDI models.
-- Python 3.11 with numpy, scipy and pytest.
+- Python 3.11 with numpy, scipy, pytest and matplotlib, which `make` installs into `build/venv`.
 
 ## How the channel works
 
