@@ -71,7 +71,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | Step | Rule |
 |---|---|
 | Before an acquisition | Pulse `rst` while `stop` is high. |
-| Start | Release `stop` at any time, with `clk` running or idle. A release near cell 0's arm edge arms from the next pass, so the armed cells are always a run from cell 0. The benches release `stop` half way through a running clock period. |
+| Start | Release `stop` with `clk` running or idle. A release near cell 0's arm edge arms from the next pass, so the armed cells are a run from cell 0: `make stop-sweep` has every record whole at slow_cold, tt and fast_hot on this netlist, and releases at 17 phases of a running clock armed a run from cell 0 at the same corners on the line before its floor current (`doc/results.md`). The benches release `stop` half way through a running clock period. |
 | Trigger | Raise `stop` at any time. Windows already open complete. |
 | Hold and read | Stop `clk` a period after `stop`, wait at least 1 us, then pulse `start` on the logic. |
 | Data | Apply each cell's pedestal and gain from DC records, then the time calibration. |

@@ -134,7 +134,15 @@ With that latch (branch `golatch`, commit af62c0d; not in the netlist, see `doc/
 | tt | 0.5657 V, 198.6 ps | 9, 10, 10, 10, 10 | 0.4 to 1.8 mV | 5 of 5 |
 | fast_hot | 0.4625 V, 198.9 ps | 9, 9, 9, 10, 10 | 1.0 to 3.0 mV | 5 of 5 |
 
-The record benches still release `stop` with the clock idle. A trial on branch `clockrun` (commit e723961, on the netlist with the latch of branch `golatch`) runs the clock for one period before each record's first edge, with `stop` high, and releases `stop` half way through that period, where the chain into cell 0 is open at every corner. The write-read bench at tt on it (`signoff sim signoff/ringsampler.toml writeread --corner tt`, schematic, 2026-12-21) decoded every record at the stop cell aimed (15, 9, 2 and 11, all valid) and gave 0.579 mV, against 0.657 mV on the same netlist with the release idle; the other benches and corners have not been run on it, so it is not merged.
+The latch is now in the netlist, on the line with its floor current, and the record benches release `stop` half way through a running clock period. The stop sweep on that netlist (`python benches/stopsweep.py C`, the script of `make stop-sweep CORNER=C`, schematic, commit 8064f0d, 2026-12-21, beside a CI run):
+
+| Corner | Trim | Stop cells | Worst cell off the median pedestal | Records whole |
+|---|---|---|---|---|
+| slow_cold | 0.6000 V, 198.2 ps | 10, 10, 10, 11, 11 | 1.7 to 3.3 mV | 5 of 5 |
+| tt | 0.4860 V, 199.5 ps | 9, 9, 10, 10, 10 | 0.4 to 1.8 mV | 5 of 5 |
+| fast_hot | 0.3760 V, 199.3 ps | 9, 9, 9, 9, 10 | 0.8 to 1.5 mV | 5 of 5 |
+
+The release at 17 phases of a running clock was run on the line without the floor only.
 
 ## Run time of the channel benches
 
