@@ -84,6 +84,15 @@ The four sessions' first-pass intervals agreed to 0.000 ps, and `ramp_recovery` 
 
 The write-read bench at tt on the same netlist (session code of commit 00ebd47, first guess 0.55 V) put the first pass 8.5 % above 200 ps and so failed its own check, which is how it should fail; its three levels inside the range read 1.941 mV (0.25, held at 1.0), 0.604 mV (0.5) and 0.631 mV (0.75). Counted at every close of its records, 153 closes had three capacitors on `vtrk`, 22 had four and 8 had five (R31).
 
+The write-read bench in the CI run of commit 8064f0d (the line with its floor, the latch on the chain into cell 0, stop released with the clock running, first guesses) put the first pass 0.1 % from 200 ps at tt and decoded every record as valid:
+
+| Corner | Level 0.25, held at 1.0 | 0.5, held at 0.0 | 0.75, held at 0.0 | Ramp record | Closes with 3 / 4 capacitors | Worst dummy opening against the nearest close |
+|---|---|---|---|---|---|---|
+| tt | 1.451 mV | 0.528 mV | 0.521 mV | 0.346 mV | 163 / 23 | 90.9 ps before |
+| fast_hot | 1.285 mV | 1.857 mV | 1.308 mV | 0.976 mV | 166 / 18 | 78.4 ps before |
+
+Each of its sessions took 11,900 to 12,600 time points and about 56 minutes of CPU while 20 ngspice processes shared 8 cores. The three sessions of each corner gave the same first-pass intervals to 0.000 ps.
+
 ## Stop swept across one stage delay
 
 `make stop-sweep` (`benches/stopsweep.py`, tt, schematic) writes five DC records in a row with the clock running throughout. Each record starts with `rst` and releases `stop` with the clock running, alternates its level between the ends of the range, and stops 40 ps later in the period than the one before, so the five stops cover one stage delay around the arm decision of cells 10 and 11. A record is whole when its parity word decodes with `wrap` set and every cell sits within 15 mV of the median pedestal (a runt window would keep most of the other record's level, about 150 mV away).
