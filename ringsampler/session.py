@@ -648,10 +648,10 @@ def check_guess(intervals, corner):
 
 
 # Largest difference of one cell's first-pass interval between two sessions
-# of one bench. Two mismatch seeds move the same intervals by SEED_SPREAD_PS
-# (rms over cells), and sessions that draw the same mismatch must agree to
-# well under that.
-SEED_SPREAD_PS = 1.0
+# of one bench. Two mismatch seeds gave the same intervals 15.0 ps apart (rms
+# over cells; the bandwidth bench at tt, samples 1 and 2, doc/results.md), and
+# sessions that draw the same mismatch must agree to well under that.
+SEED_SPREAD_PS = 15.0
 SESSION_SPREAD_PS = SEED_SPREAD_PS / 5
 
 

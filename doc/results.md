@@ -93,6 +93,18 @@ The write-read bench in the CI run of commit 8064f0d (the line with its floor, t
 
 Each of its sessions took 11,900 to 12,600 time points and about 56 minutes of CPU while 20 ngspice processes shared 8 cores. The three sessions of each corner gave the same first-pass intervals to 0.000 ps.
 
+## Mismatch between two seeds and between sessions
+
+The bandwidth bench at tt with two fixed-seed mismatch samples (`signoff sim signoff/ringsampler.toml bandwidth --corner tt --samples 2`, schematic, commit 8064f0d, 2026-12-21) printed the intervals of its lead-in pass at the first guess of vctrl (0.488 V):
+
+| Run | Intervals of cells 0 to 14 (ps) | Mean |
+|---|---|---|
+| nominal | 195.48 198.85 195.31 193.26 195.69 196.59 196.02 196.16 196.27 202.87 203.22 201.45 202.48 203.43 204.72 | 198.79 ps |
+| sample 1 | 192.04 189.19 178.33 189.71 197.90 191.47 198.21 204.98 203.80 211.63 179.62 238.55 198.21 224.37 194.73 | 199.52 ps |
+| sample 2 | 193.27 192.45 190.51 198.50 192.00 186.71 207.82 204.01 197.64 203.79 195.81 199.19 197.72 199.88 216.57 | 198.39 ps |
+
+The two seeds put the same intervals 15.0 ps apart (rms over cells, 39.4 ps at most), while their means differ by 1.1 ps. So a bench's sessions must agree within a fifth of that, 3.0 ps, on every cell (`session.SESSION_SPREAD_PS`); in every run so far they agreed to 0.000 ps. Both samples met the bandwidth row (at least 3000 MHz) with every opening at least 28.7 ps after its close. `make mismatch` itself (five samples of the delay, bandwidth and write-read benches) was not run on this netlist.
+
 ## Stop swept across one stage delay
 
 `make stop-sweep` (`benches/stopsweep.py`, tt, schematic) writes five DC records in a row with the clock running throughout. Each record starts with `rst` and releases `stop` with the clock running, alternates its level between the ends of the range, and stops 40 ps later in the period than the one before, so the five stops cover one stage delay around the arm decision of cells 10 and 11. A record is whole when its parity word decodes with `wrap` set and every cell sits within 15 mV of the median pedestal (a runt window would keep most of the other record's level, about 150 mV away).
