@@ -32,8 +32,11 @@ def main(corner):
         timeline.rst.move(timeline.now, 1.0)
         timeline.unit.move(timeline.now, level, 200e-12)
         edges = timeline.clock(1)
-        timeline.rst.move(timeline.now - 1.2e-9, 0.0)
-        timeline.stop.move(timeline.now - 0.6e-9, 0.0)
+        # The chain into cell 0 is held while tap 12 is high, from about 0.6 ns
+        # before an edge to 1 ns after it, so rst and stop fall before that and
+        # the pass of the next edge arms from cell 0.
+        timeline.rst.move(timeline.now - 2.0e-9, 0.0)
+        timeline.stop.move(timeline.now - 1.4e-9, 0.0)
         edges += timeline.clock(2)
         offset = step / STEPS * session.TARGET_PS * 1e-12
         stop_time = edges[-1] + 0.15e-9 + AIM * session.TARGET_PS * 1e-12 + offset

@@ -19,29 +19,38 @@ XMN vss ck vss vss sg13_lv_nmos w=1u l=0.13u
 XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends dl_ckload
 
-* write-gate driver gated by the close of the cell three places back
-.subckt dl_wrdrv qb prev wr vdd vss
+* write-gate driver gated by the close of the slot three places back
+.subckt dl_wrdrv qb prev skip wr vdd vss
 * closing edge: the same pull-down as a plain 2u/4u driver
 XMN wr qb vss vss sg13_lv_nmos w=2u l=0.13u
-* keeps the gate low while the earlier cell is still open; never the fast edge
+* keeps the gate low while the earlier slot is still open; never the fast edge
 XMNP wr prev vss vss sg13_lv_nmos w=0.3u l=0.13u
-* opening edge through two in series, prev next to the output as it switches last;
-* 4u each opens the switch within about a gate delay
-XMPQ p1 qb vdd vdd sg13_lv_pmos w=4u l=0.13u
+* keeps the gate low in a pass that the cell is not armed for
+XMNS wr skip vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Opening edge through three in series, prev next to the output as it switches
+* last. skip settles stages before the opening, so its device sits at the rail
+* and is twice as wide, which keeps the stack near a plain 4u/4u pair.
+XMPS p2 skip vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMPQ p1 qb p2 vdd sg13_lv_pmos w=4u l=0.13u
 XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
 .ends dl_wrdrv
 
-* One column of the line: arm latch, window latch, write-gate driver and
-* parity toggle.
+* One column of the line: arm latch, window latch, write-gate driver, dummy
+* driver and parity toggle.
 *   ck    arm tap
-*   set   active-high pulse from the tap after the arm tap, which sets the window
+*   setn  active-low pulse from the tap after the arm tap, which sets the window
 *   rstn  active-low pulse from the closing tap, five stages after set
-*   dset  active-high pulse a stage after set, which opens the class's dummy
-*         window when the cell is not armed
-*   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
-*   prev  open flag of the cell three places back, whose close lets this one open
-*   open  this cell's own open flag
-.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par q qb chain chainb prev open vdd vss
+*   dchain, dchainb  previous cell's chain, or the chain into cell 0
+*   dset  active-high pulse from the tap after this slot's set tap
+*   dmy, dmyn  the class's dummy gate, and the node that opens it when low
+*   prevheld  the dummy gate of the slot three places back, inverted
+*   prev  open flag of the slot three places back, whose close lets this one open
+*   prevshut  closed flag of that slot, for the dummy
+*   nexthold, nextshut  hold flag and closed flag of the slot after this one
+*   open, shut, hold  this slot's own flags
+*   ckb, ckd  the arm tap inverted and buffered; cell 12's time the chain into cell 0
+.subckt dl_cell ck setn rstn dset dchain dchainb stop rst wr dmy dmyn prevheld par q qb arm chain chainb
++ prev prevshut nexthold nextshut open shut hold ckb ckd vdd vss
 
 * arm latch: transparent while ck is low
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
@@ -64,44 +73,82 @@ Xckd ckb ckd vdd vss rs_inv wn=1u wp=2u
 Xcn dchain ckb arm ckd chainb vdd vss rs_aoi22 wn=1u wp=2u
 Xcp dchainb ckd armb ckb chain vdd vss rs_oai22 wn=1u wp=2u
 
-* The window latch is set a stage after the arm tap, early enough at every
-* corner that the close of the cell three places back, not this path, opens it
-Xs set arm sb vdd vss rs_nand2
-Xsd dset armb setdb vdd vss rs_nand2
-Xq sb qb q vdd vss rs_nand2 wn=1u wp=1u
+* Window latch of the slot, set a stage after the arm tap and reset by the
+* closing tap in every pass, armed or not. The arm decision only steers the
+* window to the cell's own capacitor or to the class's dummy, so a dummy opens
+* and closes, and the slot three places on waits for it, exactly as for a cell.
+Xq setn qb q vdd vss rs_nand2 wn=1u wp=1u
 Xqb rstn q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
+* the decision inverted for the driver, the dummy request and the toggle, so
+* that their gates put no load on the latch and the chain
+Xskip arm skip vdd vss rs_inv wn=1u wp=2u
 
 * write-gate driver: its fall is the sampling instant. The window opens only
-* once the cell three places back has closed, one gate after that close at
+* once the slot three places back has closed, one gate after that close at
 * every corner, so the stale charge lands just after a sample and not before.
-Xwr qb prev wr vdd vss dl_wrdrv
-* open flag: a light copy of the driver's input, so the next cell's opening
-* puts no load on this cell's write gate
+Xwr qb prev skip wr vdd vss dl_wrdrv
+* Flags for the slots around this one, each a light copy so that the long wire
+* back from the slot three places on puts no load on this driver's input. open
+* and hold are the driver's input inverted, open for the cells' drivers and
+* hold for the dummies; shut is a second half latch on the latch's inputs,
+* small, so that it rises with the loaded qb.
 Xopen qb open vdd vss rs_inv wn=1u wp=2u
+Xhold qb hold vdd vss rs_inv wn=1u wp=2u
+Xshut rstn q shut vdd vss rs_nand2
 
-* parity toggle, flipped as the window opens, cleared by rst
-Xtma parb ma qb q vdd vss rs_tg
+* Dummy request in a pass that the cell is not armed for: dmyn falls as the
+* slot three places back closes, on its closed flag, so the dummy opens two
+* gates after that slot's qb, as a write gate does. Where that slot was not
+* armed either, the request also waits for its dummy (the other class's) to
+* have closed, on prevheld. dset has risen a stage before and falls about a
+* stage before this slot closes, which ends the request. skip sits next to
+* dmyn, so that in an armed pass the stack's inner nodes cannot pull it down.
+XMRK dmyn skip r1 vss sg13_lv_nmos w=5u l=0.13u
+XMRD r1 dset r2 vss sg13_lv_nmos w=5u l=0.13u
+XMRH r2 prevheld r3 vss sg13_lv_nmos w=5u l=0.13u
+XMRS r3 prevshut vss vss sg13_lv_nmos w=5u l=0.13u
+* dmyn is pulled back up from the end of dset until the slot after this one
+* closes, the moment the class's next slot may request; the dummy gate holds
+* its level until this slot closes.
+XMCD dmyn dset c1 vdd sg13_lv_pmos w=4u l=0.13u
+XMCN c1 nextshut vdd vdd sg13_lv_pmos w=4u l=0.13u
+* Dummy close from the qb edge that closes the write gate, through two in
+* series on a heavier node, so just after the cell it stands for and never
+* ahead of it. It lets go as the slot after this one closes, before the
+* class's next slot opens.
+XMDX dmy nexthold dn vss sg13_lv_nmos w=2.5u l=0.13u
+XMDQ dn qb vss vss sg13_lv_nmos w=2.5u l=0.13u
+
+* Parity toggle, flipped as the window closes, in a pass that the cell is
+* armed for, and cleared by rst. The master follows the mux while the window
+* is open, so it takes the arm decision long after it has settled.
+Xtxa parb flip arm skip vdd vss rs_tg
+Xtxs par flip skip arm vdd vss rs_tg
+Xtma flip ma q qb vdd vss rs_tg
 Xmb ma mb vdd vss rs_inv
 Xmf mb mf vdd vss rs_inv
-Xtmf mf ma q qb vdd vss rs_tg
-Xtsa mf sa q qb vdd vss rs_tg
+Xtmf mf ma qb q vdd vss rs_tg
+Xtsa mf sa qb q vdd vss rs_tg
 Xsab sa sab vdd vss rs_inv
 Xpar sab rst par vdd vss rs_nor2
 Xparb par parb vdd vss rs_inv
-Xtsf par sa qb q vdd vss rs_tg
+Xtsf par sa q qb vdd vss rs_tg
 .ends dl_cell
 
-* dummy window of one class (i mod 4): opened by any blocked cell of the
-* class, closed by the class's closing taps. Set wins, so a dummy standing in
-* for two blocked cells in a row stays on instead of closing and reopening.
-.subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 dmy vdd vss
-Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
-Xra r0 r1 r2 r3 rany vdd vss rs_nand4
-Xrb rany rb vdd vss rs_inv
-Xre rb sany reff vdd vss rs_nor2
-Xq reff qb q vdd vss rs_nor2
-Xqb sany q qb vdd vss rs_nor2
-Xdmy qb dmy vdd vss rs_inv wn=2u wp=4u
+* Dummy window of one class (i mod 4). A cell of the class that is not armed
+* pulls dmyn low to open it; each cell of the class closes it from its own
+* close. Between those the gate holds its level.
+*   held  the gate inverted, which a cell of the next class waits on
+.subckt dl_dummy dmyn dmy held vdd vss
+* opening edge: one 6u, for the drains of the four cells on the node
+XMP dmy dmyn vdd vdd sg13_lv_pmos w=6u l=0.13u
+* keepers for the time between the cells' drives; long and narrow, so every
+* cell overrides them
+XMW dmyn vss vdd vdd sg13_lv_pmos w=0.3u l=1u
+* held also drives four request stacks of the next class
+Xsense dmy held vdd vss rs_inv wn=1u wp=2u
+XMKN dmy held vss vss sg13_lv_nmos w=0.3u l=1u
+XMKP dmy held vdd vdd sg13_lv_pmos w=0.3u l=1u
 .ends dl_dummy
 
 .subckt delayline vdd vss clk stop vctrl rst
@@ -122,12 +169,21 @@ Xst2 stop_n stop_i vdd vss rs_inv wn=2u wp=4u
 Xrs1 rst rst_n vdd vss rs_inv wn=0.5u wp=1u
 Xrs2 rst_n rst_i vdd vss rs_inv wn=3u wp=6u
 
-* chain into cell 0. gob leaves the first buffer stage, so cell 0's latch
-* input follows stop as soon as the other cells' do.
-* go drives the widest chain input, hence the wide PMOS
-Xgo rst_i stop_i go vdd vss rs_nor2 wn=1u wp=2.8u
-* gob falls through two NMOS in series
-Xgob rst_n stop_n gob vdd vss rs_nand2 wn=1.4u wp=1u
+* chain into cell 0, through a latch that holds while tap 12 is high: from four
+* stages before cell 0's arm edge to four stages after it. A release of stop or
+* rst in that time waits for tap 12 to fall, so cell 0's latch input never moves
+* in the four stages before its edge, and a release caught as tap 12 rises has
+* those stages to settle. With the clock idle all taps are low and the latch is
+* open, so the chain follows stop. Stop itself still reaches every cell's latch
+* input directly. Tap 12 is taken through cell 12's own clock inverters, so its
+* load matches the other taps'.
+Xgr rst_i stop_i gor vdd vss rs_nor2
+Xgti gor gm cb12 cd12 vdd vss rs_tg
+* gob drives cell 0's latch input and chain gates and the go inverter
+Xgmb gm gob vdd vss rs_inv wn=1u wp=2u
+* go drives the widest chain input
+Xgo gob go vdd vss rs_inv wn=1u wp=2.8u
+Xgtf go gm cd12 cb12 vdd vss rs_tg
 
 * stages: tap k sets cell k-1 and closes cell k-6; stages 22 to 24 only end the
 * pulses of taps 19 to 21
@@ -185,8 +241,15 @@ Xpx0 vss x0 pnx0 vdd vss rs_nand2
 Xpx1 vss x1 pnx1 vdd vss rs_nand2
 Xpx2 vss x2 pnx2 vdd vss rs_nand2
 
-* set pulses, active high; taps 18 to 21 only close cells, so they get a dummy inverter
-Xi1 pn1 p1 vdd vss rs_inv
+* Taps 17 to 21 only close cells, so their pulses get the load of the window
+* latch input that the others set, and every closing pulse carries the same.
+Xl17 pn17 nl17 vdd vss rs_inv wn=1u wp=1u
+Xl18 pn18 nl18 vdd vss rs_inv wn=1u wp=1u
+Xl19 pn19 nl19 vdd vss rs_inv wn=1u wp=1u
+Xl20 pn20 nl20 vdd vss rs_inv wn=1u wp=1u
+Xl21 pn21 nl21 vdd vss rs_inv wn=1u wp=1u
+
+* pulses inverted, for the dummy requests
 Xi2 pn2 p2 vdd vss rs_inv
 Xi3 pn3 p3 vdd vss rs_inv
 Xi4 pn4 p4 vdd vss rs_inv
@@ -203,10 +266,6 @@ Xi14 pn14 p14 vdd vss rs_inv
 Xi15 pn15 p15 vdd vss rs_inv
 Xi16 pn16 p16 vdd vss rs_inv
 Xi17 pn17 p17 vdd vss rs_inv
-Xi18 pn18 p18 vdd vss rs_inv
-Xi19 pn19 p19 vdd vss rs_inv
-Xi20 pn20 p20 vdd vss rs_inv
-Xi21 pn21 p21 vdd vss rs_inv
 
 * taps 16 to 22 clock no arm latch
 Xcl16 t16 vdd vss dl_ckload
@@ -219,32 +278,48 @@ Xcl22 t22 vdd vss dl_ckload
 Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
-* columns: cell i is armed by tap i, set by tap i+1, opened once cell i-3 has
-* closed, and closed by tap i+6; tap i+2 opens the dummy of a cell not armed
-Xc0 t0 p1 pn6 p2 go gob stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 open13 open0 vdd vss dl_cell
-Xc1 t1 p2 pn7 p3 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 open14 open1 vdd vss dl_cell
-Xc2 t2 p3 pn8 p4 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 open15 open2 vdd vss dl_cell
-Xc3 t3 p4 pn9 p5 ch2 chb2 stop_i rst_i wr3 sd3 par3 q3 qb3 ch3 chb3 open0 open3 vdd vss dl_cell
-Xc4 t4 p5 pn10 p6 ch3 chb3 stop_i rst_i wr4 sd4 par4 q4 qb4 ch4 chb4 open1 open4 vdd vss dl_cell
-Xc5 t5 p6 pn11 p7 ch4 chb4 stop_i rst_i wr5 sd5 par5 q5 qb5 ch5 chb5 open2 open5 vdd vss dl_cell
-Xc6 t6 p7 pn12 p8 ch5 chb5 stop_i rst_i wr6 sd6 par6 q6 qb6 ch6 chb6 open3 open6 vdd vss dl_cell
-Xc7 t7 p8 pn13 p9 ch6 chb6 stop_i rst_i wr7 sd7 par7 q7 qb7 ch7 chb7 open4 open7 vdd vss dl_cell
-Xc8 t8 p9 pn14 p10 ch7 chb7 stop_i rst_i wr8 sd8 par8 q8 qb8 ch8 chb8 open5 open8 vdd vss dl_cell
-Xc9 t9 p10 pn15 p11 ch8 chb8 stop_i rst_i wr9 sd9 par9 q9 qb9 ch9 chb9 open6 open9 vdd vss dl_cell
-Xc10 t10 p11 pn16 p12 ch9 chb9 stop_i rst_i wr10 sd10 par10 q10 qb10 ch10 chb10 open7 open10 vdd vss dl_cell
-Xc11 t11 p12 pn17 p13 ch10 chb10 stop_i rst_i wr11 sd11 par11 q11 qb11 ch11 chb11 open8 open11 vdd vss dl_cell
-Xc12 t12 p13 pn18 p14 ch11 chb11 stop_i rst_i wr12 sd12 par12 q12 qb12 ch12 chb12 open9 open12 vdd vss dl_cell
-Xc13 t13 p14 pn19 p15 ch12 chb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ch13 chb13 open10 open13 vdd vss dl_cell
-Xc14 t14 p15 pn20 p16 ch13 chb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ch14 chb14 open11 open14 vdd vss dl_cell
-Xc15 t15 p16 pn21 p17 ch14 chb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ch15 chb15 open12 open15 vdd vss dl_cell
+* columns: cell i is armed by tap i, set by tap i+1, opened once slot i-3 has
+* closed, and closed by tap i+6; a cell not armed opens its class's dummy instead
+Xc0 t0 pn1 pn6 p2 go gob stop_i rst_i wr0 dmy0 dmyn0 held1 par0 q0 qb0 arm0 ch0 chb0
++ open13 shut13 hold1 shut1 open0 shut0 hold0 cb0 cd0 vdd vss dl_cell
+Xc1 t1 pn2 pn7 p3 ch0 chb0 stop_i rst_i wr1 dmy1 dmyn1 held2 par1 q1 qb1 arm1 ch1 chb1
++ open14 shut14 hold2 shut2 open1 shut1 hold1 cb1 cd1 vdd vss dl_cell
+Xc2 t2 pn3 pn8 p4 ch1 chb1 stop_i rst_i wr2 dmy2 dmyn2 held3 par2 q2 qb2 arm2 ch2 chb2
++ open15 shut15 hold3 shut3 open2 shut2 hold2 cb2 cd2 vdd vss dl_cell
+Xc3 t3 pn4 pn9 p5 ch2 chb2 stop_i rst_i wr3 dmy3 dmyn3 held0 par3 q3 qb3 arm3 ch3 chb3
++ open0 shut0 hold4 shut4 open3 shut3 hold3 cb3 cd3 vdd vss dl_cell
+Xc4 t4 pn5 pn10 p6 ch3 chb3 stop_i rst_i wr4 dmy0 dmyn0 held1 par4 q4 qb4 arm4 ch4 chb4
++ open1 shut1 hold5 shut5 open4 shut4 hold4 cb4 cd4 vdd vss dl_cell
+Xc5 t5 pn6 pn11 p7 ch4 chb4 stop_i rst_i wr5 dmy1 dmyn1 held2 par5 q5 qb5 arm5 ch5 chb5
++ open2 shut2 hold6 shut6 open5 shut5 hold5 cb5 cd5 vdd vss dl_cell
+Xc6 t6 pn7 pn12 p8 ch5 chb5 stop_i rst_i wr6 dmy2 dmyn2 held3 par6 q6 qb6 arm6 ch6 chb6
++ open3 shut3 hold7 shut7 open6 shut6 hold6 cb6 cd6 vdd vss dl_cell
+Xc7 t7 pn8 pn13 p9 ch6 chb6 stop_i rst_i wr7 dmy3 dmyn3 held0 par7 q7 qb7 arm7 ch7 chb7
++ open4 shut4 hold8 shut8 open7 shut7 hold7 cb7 cd7 vdd vss dl_cell
+Xc8 t8 pn9 pn14 p10 ch7 chb7 stop_i rst_i wr8 dmy0 dmyn0 held1 par8 q8 qb8 arm8 ch8 chb8
++ open5 shut5 hold9 shut9 open8 shut8 hold8 cb8 cd8 vdd vss dl_cell
+Xc9 t9 pn10 pn15 p11 ch8 chb8 stop_i rst_i wr9 dmy1 dmyn1 held2 par9 q9 qb9 arm9 ch9 chb9
++ open6 shut6 hold10 shut10 open9 shut9 hold9 cb9 cd9 vdd vss dl_cell
+Xc10 t10 pn11 pn16 p12 ch9 chb9 stop_i rst_i wr10 dmy2 dmyn2 held3 par10 q10 qb10 arm10 ch10 chb10
++ open7 shut7 hold11 shut11 open10 shut10 hold10 cb10 cd10 vdd vss dl_cell
+Xc11 t11 pn12 pn17 p13 ch10 chb10 stop_i rst_i wr11 dmy3 dmyn3 held0 par11 q11 qb11 arm11 ch11 chb11
++ open8 shut8 hold12 shut12 open11 shut11 hold11 cb11 cd11 vdd vss dl_cell
+Xc12 t12 pn13 pn18 p14 ch11 chb11 stop_i rst_i wr12 dmy0 dmyn0 held1 par12 q12 qb12 arm12 ch12 chb12
++ open9 shut9 hold13 shut13 open12 shut12 hold12 cb12 cd12 vdd vss dl_cell
+Xc13 t13 pn14 pn19 p15 ch12 chb12 stop_i rst_i wr13 dmy1 dmyn1 held2 par13 q13 qb13 arm13 ch13 chb13
++ open10 shut10 hold14 shut14 open13 shut13 hold13 cb13 cd13 vdd vss dl_cell
+Xc14 t14 pn15 pn20 p16 ch13 chb13 stop_i rst_i wr14 dmy2 dmyn2 held3 par14 q14 qb14 arm14 ch14 chb14
++ open11 shut11 hold15 shut15 open14 shut14 hold14 cb14 cd14 vdd vss dl_cell
+Xc15 t15 pn16 pn21 p17 ch14 chb14 stop_i rst_i wr15 dmy3 dmyn3 held0 par15 q15 qb15 arm15 ch15 chb15
++ open12 shut12 hold0 shut0 open15 shut15 hold15 cb15 cd15 vdd vss dl_cell
 
 * dummy windows, one for each class i mod 4
-Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy
-Xd1 sd1 sd5 sd9 sd13 pn7 pn11 pn15 pn19 dmy1 vdd vss dl_dummy
-Xd2 sd2 sd6 sd10 sd14 pn8 pn12 pn16 pn20 dmy2 vdd vss dl_dummy
-Xd3 sd3 sd7 sd11 sd15 pn9 pn13 pn17 pn21 dmy3 vdd vss dl_dummy
+Xd0 dmyn0 dmy0 held0 vdd vss dl_dummy
+Xd1 dmyn1 dmy1 held1 vdd vss dl_dummy
+Xd2 dmyn2 dmy2 held2 vdd vss dl_dummy
+Xd3 dmyn3 dmy3 held3 vdd vss dl_dummy
 
-* wrap flag: set while cell 15's window is open, cleared by rst
+* wrap flag: set while cell 15's window is open in an armed pass, cleared by rst
 Xw1 rst_i wrapb wrap vdd vss rs_nor2
-Xw2 q15 wrap wrapb vdd vss rs_nor2
+Xw2 q15 arm15 wrap wrapb vdd vss rs_aoi21 wp=1.4u
 .ends delayline

@@ -70,3 +70,13 @@ XMPD p2 d vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XMN a en b vss sg13_lv_nmos w=0.5u l=0.13u
 XMP a enb b vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends rs_tg
+
+* y = not(a and b or c)
+.subckt rs_aoi21 a b c y vdd vss wn=0.5u wp=1u
+XMNA y a n1 vss sg13_lv_nmos w={wn} l=0.13u
+XMNB n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
+XMNC y c vss vss sg13_lv_nmos w={wn} l=0.13u
+XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
+XMPB y b p1 vdd sg13_lv_pmos w={wp} l=0.13u
+XMPC p1 c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends rs_aoi21
