@@ -314,7 +314,7 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        close with four capacitors on ``vtrk`` and a stale kick.
      - serious
      - Each dummy opens like a cell, gated by the close of the cell three
-       places back. Not in the netlist yet (pending: dummy_opening).
+       places back. Not in the netlist yet; an unverified trial is kept in commit a547a32 (pending: dummy_opening).
      - ``writeread`` prints every dummy's opening against the nearest close
        and the number of capacitors on ``vtrk`` at every close of its
        records, at every corner.

@@ -16,27 +16,27 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the run named in its last column. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner; `signoff run` runs them all. CI is `.ci/run` in a fresh clone of commit cfe222f on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners; the commits after it up to this one change only documentation and the branches' trials (the netlist, benches and logic are the same). The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit 8064f0d on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners while other simulations shared the machine; the commits after it change only documentation, the pending list and two benches' time limits. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 921.0 ps at fast_hot (the worst); 6781 tt, 7689 slow, 3153 fast, 96384 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
-| interval_at_1v0 | at most 200 ps | 177.0 ps at slow (the worst); 175.2 slow_cold, 113.0 tt, 83.5 fast_hot, 78.4 fast | all five | schematic | CI |
-| interval_100ps (stretch) | at most 100 ps at tt | not met: 113.0 ps | tt | schematic | CI |
-| bandwidth | at least 700 MHz | 2808 MHz at slow (the worst); 2898 slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 3.49 mV at fast_hot (the worst); 1.89 fast, 1.06 slow_cold, 0.70 tt, 0.61 slow | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | 1.410 ps rms (raw error 6.902 ps); the largest difference is the wrap interval, 223.9 ps recovered against 219.5 ps | tt | schematic, with the logic | CI |
+| interval_at_0v3 | at least 200 ps | 336.7 ps at fast_hot (the worst); 436.6 fast, 621.6 tt, 982.2 slow, 1014.5 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 132.2 ps at slow (the worst); 130.1 slow_cold, 84.9 tt, 63.2 fast_hot, 59.1 fast | all five | schematic | CI |
+| interval_100ps (stretch) | at most 100 ps at tt | 84.9 ps | tt | schematic | CI |
+| bandwidth | at least 700 MHz | 2724 MHz at slow (the worst); tt, slow_cold, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 1.857 mV at fast_hot, 1.451 mV at tt, each the worst cell at a level inside the range held 1 us against the far end; slow, slow_cold and fast were still running when this was written | tt and fast_hot of five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | not finished in the CI run when this was written; 1.683 ps rms (raw error 7.034 ps) on the line before its floor current, with the sessions side by side | tt | schematic, with the logic | `signoff sim`, session code of commit 00ebd47 (`doc/results.md`) |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
-| power | at most 7 mW | 5.13 mW | tt | schematic | CI |
+| power | at most 7 mW | 5.26 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
 | bias_startup | at most 1000 ns | 78.9 ns at slow_cold (the worst); 49.7 tt | all five | schematic | CI |
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-Five fixed-seed mismatch samples at tt (`make mismatch`, schematic) meet the delay rows, write_read (0.614 to 1.045 mV) and bandwidth (at least 3000 MHz) in every sample, and every opening follows its close by at least 27.9 ps: write-read and bandwidth on 2026-12-20 on the opening fix alone, the delay samples again on 2026-12-21 on the present netlist and deck (6345 to 7145 ps at 0.3 V, 113.2 to 113.5 ps at 1.0 V; `doc/results.md`).
+The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.3 to 1.3 % from 200 ps in CI. The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 35.9 ps at tt, 60.2 ps at slow, 62.2 ps at slow_cold, 20.5 ps at fast and 21.5 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
 
-The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it. Every opening follows that close by a short fixed path: 34.9 ps at tt, 60.5 ps at slow, 59.3 ps at slow_cold, 21.2 ps at fast and at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is caught in CI.
+The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic). The stop sweep has every record whole at slow_cold, tt and fast_hot on this netlist, with `stop` released with the clock running, and the kick left in the next sample was measured on the line before its floor current (`doc/results.md`). `make mismatch` and `make crossed` were run on earlier netlists only; on this netlist two fixed-seed samples of the bandwidth bench at tt met the row and put the same intervals 15.0 ps rms apart, which sets how closely a bench's sessions must agree (3.0 ps).
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -102,17 +102,14 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 
 ## Run time
 
-A channel bench costs 40 to 60 ms a time point at tt on one core, since every PSP instance is evaluated at every iteration. Every session now starts from the channel's operating point, only `writeread` and `ramp` read cells back through the logic, the read takes a sine `rclk`, and bandwidth writes behavioural sines of one or two line periods a frequency (`doc/results.md` has the cost of each phase). The decks with the logic run at trtol 1, which ngspice sets for any deck with XSPICE devices and which the write-read row needs, so a record written and read costs about 3,500 time points, or about 5 minutes at tt, against the 3 minutes aimed at.
+A channel bench costs 40 to 100 ms a time point at tt on one core, since every PSP instance is evaluated at every iteration, and more when the machine is loaded. Every session starts from the channel's operating point, only `writeread` and `ramp` read cells back through the logic, the read takes a sine `rclk`, and bandwidth writes behavioural sines of one or two line periods a frequency. The decks with the logic run at trtol 1, which ngspice sets for any deck with XSPICE devices and which the write-read row needs, so a record written, held 1 us and read costs about 4,400 time points (write 1,900, hold 370, read 2,170). Only the ramp bench trims vctrl; the others run at a first guess for their corner and fail if their first pass lands more than 5 % from 200 ps. A bench runs its records in up to four ngspice sessions at once, one thread each, after one lead-in pass that every session shares; the bench prints the intervals of each session's lead-in pass and fails if two sessions differ, so every session is shown to draw the same mismatch.
 
-| Bench | Sessions | Measured in the CI run, one session (wall, 8 runs in parallel on 8 cores at first) | Wall minutes summed over sessions |
+| Bench | Sessions | A session | Records |
 |---|---|---|---|
-| ramp | tt | about 101 minutes (trim, two 586 MHz sines of nine passes written, 3 DC and 8 triangle records written and read) | about 101 |
-| writeread | 5 corners | 32 to 42 minutes (trim, 3 DC records and a ramp, each written and read) | about 186 |
-| bandwidth | 5 corners | 6 to 13 minutes | about 45 |
-| delay | 5 corners | 5 to 14 minutes (slow_cold's 0.3 V edge crawls for 2 us at a 0.5 ns step limit) | about 39 |
-| power | tt | 7 minutes | 7 |
-| noise, ota, startup, the OTA fault | | under a minute each | about 2 |
+| ramp | trim, then 4 at tt | 15,800 to 23,400 time points, 27 to 34 minutes beside five to eight other runs (`doc/results.md`) | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
+| writeread | 3 at each of 5 corners | 11,900 to 12,600 time points, about 56 minutes of CPU each in CI | 6 records written and read |
+| bandwidth | 1 at each of 5 corners | 1,400 to 2,800 time points, 5 to 20 minutes in CI | sines of 100 MHz to 3 GHz written |
+| delay | 1 at each of 5 corners, two transients | ends within 200 ns of simulated time | |
+| power | 1 at tt | 2,700 time points | 12 periods written |
 
-The last column adds up wall minutes of runs that shared the cores, taken from the first and last files each run wrote, so it is higher than the CPU time they used.
-
-The CI run (`.ci/run` in a fresh clone of commit cfe222f, 2026-12-21) took 118 minutes of wall time on 8 cores and 336.5 core-minutes of CPU, while up to six other simulations of this session shared the machine for most of the run (user and system time of everything it ran, which `.ci/run` prints at its end), against a budget of 200; it ended SIGNOFF OPEN, with every failing item on the pending list. `signoff run -j 8` runs the benches and corners in parallel, longest first, so after about 40 minutes the ramp bench ran alone. The column logic of this netlist (the write-gate drivers that wait for the close three cells back and the arm chain beside the latches) takes the core from 1,513 to 1,843 MOS devices, and the delay bench's 0.3 V run now crawls at a 0.5 ns step limit, so every bench costs more than in the run of commit e6fe1d2 (225.2 core-minutes, ramp 77 minutes). The ramp bench alone is over the 25 minutes allowed a bench at one corner, and the whole run is over the budget (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
+The CI run of commit 8064f0d (`.ci/run` in a fresh clone, 2026-12-21) shared the machine with up to four other simulations, and its write-read and ramp sessions each got about a quarter of a core while 20 ngspice processes ran on 8 cores. That run had not finished when this was written: after 80 minutes the ramp bench and the write-read bench at slow, slow_cold and fast were still running, so its wall time and core-minutes are not known. Its write-read sessions at slow, slow_cold and fast were paused for 23 minutes (SIGSTOP) so that tt, fast_hot and the ramp bench could finish first; that moves no figure. The earlier run of commit cfe222f took 118 minutes and 336.5 core-minutes with the ramp bench in one session of 101 minutes. Splitting the records over sessions shortens the longest session, but every session pays for its own lead-in and operating point, and the write-read bench now reads six records a corner instead of four, so the whole run stays over the budget of 200 core-minutes and 60 minutes (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
