@@ -16,7 +16,7 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit 8064f0d on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners while other simulations shared the machine; the commits after it change only documentation, the pending list and two benches' time limits. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit 8064f0d on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners while other simulations shared the machine; the commits after it change only documentation, the pending list, two benches' time limits and the limit on how far a bench's sessions may differ (from an estimate of 0.2 ps to 3.0 ps, a fifth of the measured spread between two seeds). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
