@@ -355,6 +355,18 @@ TAP_FIRST = "xch.xcore.xdl.t6"
 TAP_LAST = "xch.xcore.xdl.t21"
 
 
+def level_search(vctrl):
+    """A slow input sweep with the clock idle, which finds the input levels
+    that put vtrk at the ends of the range (inlo, inhi)."""
+    return f"""alter vprobe dc = 1
+alter vedge dc = 0
+alter vctrl dc = {vctrl}
+tran 100p {LEVEL_SWEEP[2]:.4e} 0 1n
+meas tran inlo find v(sweep) when v(xch.vtrk)={VTRK_LOW} rise=1
+meas tran inhi find v(sweep) when v(xch.vtrk)={VTRK_HIGH} rise=1
+"""
+
+
 def trim_control(vdd, corner="tt", tap_first=TAP_FIRST, tap_last=TAP_LAST, probes=6, trtol=7,
                  target_ps=TARGET_PS):
     """Level search, then a secant on log(interval) over single clock edges.
@@ -380,13 +392,7 @@ let xa = 0
 let xb = 0
 let ya = 0
 let yb = 0
-alter vprobe dc = 1
-alter vedge dc = 0
-alter vctrl dc = {start}
-tran 100p {LEVEL_SWEEP[2]:.4e} 0 1n
-meas tran inlo find v(sweep) when v(xch.vtrk)={VTRK_LOW} rise=1
-meas tran inhi find v(sweep) when v(xch.vtrk)={VTRK_HIGH} rise=1
-alter vprobe dc = 0
+{level_search(start)}alter vprobe dc = 0
 alter vedge dc = 1
 alter vlo dc = $&inlo
 alter vhi dc = $&inhi
@@ -556,13 +562,7 @@ def levels_control(vdd, vctrl):
     """The level search alone, for a bench that runs at its first guess."""
     return f"""
 setplot const
-alter vprobe dc = 1
-alter vedge dc = 0
-alter vctrl dc = {vctrl}
-tran 100p {LEVEL_SWEEP[2]:.4e} 0 1n
-meas tran inlo find v(sweep) when v(xch.vtrk)={VTRK_LOW} rise=1
-meas tran inhi find v(sweep) when v(xch.vtrk)={VTRK_HIGH} rise=1
-echo "levels in_low $&inlo in_high $&inhi"
+{level_search(vctrl)}echo "levels in_low $&inlo in_high $&inhi"
 rusage totiter traniter tranpoints trantime
 """
 
