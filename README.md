@@ -25,7 +25,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet). CI
 | interval_100ps (stretch) | at most 100 ps at tt | 84.9 ps | tt | schematic | CI |
 | bandwidth | at least 700 MHz | 2724 MHz at slow (the worst); tt, slow_cold, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
 | write_read | at most 5 mV | 1.857 mV at fast_hot, 1.451 mV at tt, each the worst cell at a level inside the range held 1 us against the far end; slow, slow_cold and fast were still running when this was written | tt and fast_hot of five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | not finished in the CI run when this was written; 1.683 ps rms (raw error 7.034 ps) on the line before its floor current, with the sessions side by side | tt | schematic, with the logic | `signoff sim`, session code of commit 00ebd47 (`doc/results.md`) |
+| ramp_recovery | at most 2 ps rms | not met: 3.818 ps rms (raw error 4.670 ps), the wrap interval 201.6 ps recovered against 187.2 ps; 1.683 ps rms on the line before its floor current with the same session code (`doc/results.md`). Most records stopped one cell short of their aim on this line (pending: ramp_recovery) | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
 | power | at most 7 mW | 5.26 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
