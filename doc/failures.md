@@ -53,7 +53,7 @@ With the floor current, the delay deck aborted at slow_cold during the supply ra
 A first floor gave 1.26 ns a stage at 0.3 V at tt, and the deck still aborted at tt while the taps crawled after the edge (at trtol 7 and 1); it ran only with a 0.1 ns step limit or at reltol 1e-4. The floor now gives 0.34 to 1.0 ns a stage at 0.3 V over the corners, and the deck runs at every corner with a 0.5 ns step limit. That limit stays: without it ngspice caps the step at the 5 ps print step.
 
 ### Ramp recovery lost on the line with its floor current
-In the fresh-clone CI run of commit 8064f0d the ramp bench read 3.818 ps rms against 2 ps (raw error 4.670 ps). Most of it is the wrap interval, 201.6 ps recovered against 187.2 ps effective; every other cell is within 2.6 ps. On the line before its floor current the same session code gave 1.683 ps. Seven of the eleven records stopped one cell short of the cell aimed at (8 for 9, 2 for 3 and so on), and so did three of the six write-read records. The timeline raises `stop` 0.01 ns before c stages after the record's edge, which lay half way between two arm decisions on the old line; the stop sweep on the new line puts the decision of cell c about 0.01 ns after c stages, so the aim now sits on a decision and the stop cells, and with them the triangle table's coverage of each interval near its turning points, moved. Not mended yet: the aim should move about 0.1 ns later, and the table's coverage be checked against the stop cells decoded, before the bench runs again.
+In the fresh-clone CI run of commit 8064f0d the ramp bench read 3.818 ps rms against 2 ps (raw error 4.670 ps). Most of it is the wrap interval, 201.6 ps recovered against 187.2 ps effective; every other cell is within 2.6 ps. On the line before its floor current the same session code gave 1.683 ps. Ten of the eleven records stopped one cell short of the cell aimed at (8 for 9, 2 for 3 and so on), and so did four of the six write-read records. The timeline raises `stop` 0.01 ns before c stages after the record's edge, which lay half way between two arm decisions on the old line; the stop sweep on the new line puts the decision of cell c about 0.01 ns after c stages, so the aim now sits on a decision and the stop cells, and with them the triangle table's coverage of each interval near its turning points, moved. Not mended yet: the aim should move about 0.1 ns later, and the table's coverage be checked against the stop cells decoded, before the bench runs again.
 
 ### Kick left in the next sample at slow
 The kick target (`make kick`, schematic, netlist of commit 5d7d11a, 2026-12-21) trims the channel to 197 and 203 ps at slow and fast, steps the input by the whole range with the clock idle, and compares the first pass, in which every opening cell brings the old level, with the second. At slow a full-range step leaves 2.47 to 2.67 mV in the next sample, against the 0.5 mV that the plan aims at; at fast 0.40 to 0.50 mV. At slow, cell i + 2 opens 63 ps after cell i - 1 closes, only 127 ps before cell i closes, and cell i's slow gate edge turns its switch off about 40 ps before the gate's mid-supply crossing. The dip that the stale charge makes on `vtrk` (3.4 mV for a full-range difference) then has about 85 ps to decay through a hold-node time constant of about 76 ps. Moving the 6 ps across the trim tolerance changes the figure by only 0.2 mV. Not fixed: an earlier opening gains at most 40 ps, so meeting 0.5 mV needs a time constant of about 50 ps at slow (a faster write-gate turn-off and more tracking bandwidth at the top of the range) or a smaller kick. The row it bears on (model_match) comes with the model, which carries the kick as its own term.
