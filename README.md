@@ -24,7 +24,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet). CI
 | interval_at_1v0 | at most 200 ps | 132.2 ps at slow (the worst); 130.1 slow_cold, 84.9 tt, 63.2 fast_hot, 59.1 fast | all five | schematic | CI |
 | interval_100ps (stretch) | at most 100 ps at tt | 84.9 ps | tt | schematic | CI |
 | bandwidth | at least 700 MHz | 2724 MHz at slow (the worst); tt, slow_cold, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 1.857 mV at fast_hot, 1.451 mV at tt, each the worst cell at a level inside the range held 1 us against the far end; slow, slow_cold and fast were still running when this was written | tt and fast_hot of five | schematic, with the logic | CI |
+| write_read | at most 5 mV | 1.857 mV at fast_hot (the worst); 1.724 slow_cold, 1.451 tt, 1.241 slow, 0.799 fast, each the worst cell at a level inside the range held 1 us against the far end | all five | schematic, with the logic | CI |
 | ramp_recovery | at most 2 ps rms | not met: 3.818 ps rms (raw error 4.670 ps), the wrap interval 201.6 ps recovered against 187.2 ps; 1.683 ps rms on the line before its floor current with the same session code (`doc/results.md`). Most records stopped one cell short of their aim on this line (pending: ramp_recovery) | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
 | power | at most 7 mW | 5.26 mW | tt | schematic | CI |
@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet). CI
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.3 to 1.3 % from 200 ps in CI. The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 35.9 ps at tt, 60.2 ps at slow, 62.2 ps at slow_cold, 20.5 ps at fast and 21.5 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
+The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.1 to 1.4 % from 200 ps in CI, and every bench's sessions gave the same first-pass intervals to 0.000 ps. Write-read counts the capacitors on `vtrk` at every close of its records: 6 to 23 closes a corner had four instead of three (R31, pending: dummy_opening). The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 35.9 ps at tt, 60.2 ps at slow, 62.2 ps at slow_cold, 20.5 ps at fast and 21.5 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
 
 The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic). The stop sweep has every record whole at slow_cold, tt and fast_hot on this netlist, with `stop` released with the clock running, and the kick left in the next sample was measured on the line before its floor current (`doc/results.md`). `make mismatch` and `make crossed` were run on earlier netlists only; on this netlist two fixed-seed samples of the bandwidth bench at tt met the row and put the same intervals 15.0 ps rms apart, which sets how closely a bench's sessions must agree (3.0 ps).
 
@@ -112,4 +112,4 @@ A channel bench costs 40 to 100 ms a time point at tt on one core, since every P
 | delay | 1 at each of 5 corners, two transients | ends within 200 ns of simulated time | |
 | power | 1 at tt | 2,700 time points | 12 periods written |
 
-The CI run of commit 8064f0d (`.ci/run` in a fresh clone, 2026-12-21) shared the machine with up to four other simulations, and its write-read and ramp sessions each got about a quarter of a core while 20 ngspice processes ran on 8 cores. That run had not finished when this was written: after 80 minutes the ramp bench and the write-read bench at slow, slow_cold and fast were still running, so its wall time and core-minutes are not known. Its write-read sessions at slow, slow_cold and fast were paused for 23 minutes (SIGSTOP) so that tt, fast_hot and the ramp bench could finish first; that moves no figure. The earlier run of commit cfe222f took 118 minutes and 336.5 core-minutes with the ramp bench in one session of 101 minutes. Splitting the records over sessions shortens the longest session, but every session pays for its own lead-in and operating point, and the write-read bench now reads six records a corner instead of four, so the whole run stays over the budget of 200 core-minutes and 60 minutes (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
+The CI run of commit 8064f0d (`.ci/run` in a fresh clone, 2026-12-21) shared the machine with up to four other simulations, and its write-read and ramp sessions each got about a quarter of a core while 20 ngspice processes ran on 8 cores. It took 100 minutes of wall time and ended SIGNOFF FAIL on `ramp_recovery` alone, which is now on the pending list; because make stopped there, `.ci/run` printed no core-minutes. Its write-read sessions at slow, slow_cold and fast were paused for 23 minutes (SIGSTOP) so that tt, fast_hot and the ramp bench could finish first, which moves no figure. The earlier run of commit cfe222f took 118 minutes and 336.5 core-minutes with the ramp bench in one session of 101 minutes. Splitting the records over sessions shortens the longest session, but every session pays for its own lead-in and operating point, and the write-read bench now reads six records a corner instead of four, so the whole run stays over the budget of 200 core-minutes and 60 minutes (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
