@@ -107,7 +107,7 @@ A channel bench costs 40 to 100 ms a time point at tt on one core, since every P
 | Bench | Sessions | A session | Records |
 |---|---|---|---|
 | ramp | trim, then 4 at tt | 15,800 to 23,400 time points, 27 to 34 minutes beside five to eight other runs (`doc/results.md`) | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
-| writeread | 3 at each of 5 corners | 11,900 to 12,600 time points, about 56 minutes of CPU each in CI | 6 records written and read |
+| writeread | 3 at each of 5 corners | 11,900 to 12,600 time points, about 56 minutes of wall time each in CI, where 20 ngspice processes shared 8 cores | 6 records written and read |
 | bandwidth | 1 at each of 5 corners | 1,400 to 2,800 time points, 5 to 20 minutes in CI | sines of 100 MHz to 3 GHz written |
 | delay | 1 at each of 5 corners, two transients | ends within 200 ns of simulated time | |
 | power | 1 at tt | 2,700 time points | 12 periods written |

@@ -73,7 +73,7 @@ A wait of 60 ns instead of 20 gave -2.637 mV at slow 197 ps and +0.477 mV at fas
 
 A channel bench now writes a lead-in pass at mid-range in every session, then runs its records in up to four ngspice sessions at once, each from the operating point. The lead-in is the same in every session up to two periods after its edge, so the close instants of its pass show whether the sessions draw the same mismatch. The ramp bench at tt on the line without the floor (`signoff sim signoff/ringsampler.toml ramp --corner tt`, session code of commit 00ebd47, 2026-12-21, beside five to eight other runs) trimmed to 0.5657 V for 198.6 ps and decoded every stop cell as aimed:
 
-| Session | Records | Time points | Iterations | Seconds |
+| Session | Records | Time points | Iterations | Wall seconds |
 |---|---|---|---|---|
 | 0 | two 586 MHz sines (written only), one triangle | 15,782 | 59,895 | 1,605 |
 | 1 | three DC | 17,005 | 62,055 | 1,638 |
@@ -91,7 +91,7 @@ The write-read bench in the CI run of commit 8064f0d (the line with its floor, t
 | tt | 1.451 mV | 0.528 mV | 0.521 mV | 0.346 mV | 163 / 23 | 90.9 ps before |
 | fast_hot | 1.285 mV | 1.857 mV | 1.308 mV | 0.976 mV | 166 / 18 | 78.4 ps before |
 
-Each of its sessions took 11,900 to 12,600 time points and about 56 minutes of CPU while 20 ngspice processes shared 8 cores. The three sessions of each corner gave the same first-pass intervals to 0.000 ps.
+Each of its sessions took 11,900 to 12,600 time points and about 56 minutes of wall time (the analysis time that ngspice prints, which follows the wall clock) while 20 ngspice processes shared 8 cores; `ps` gave each about a quarter of a core. The three sessions of each corner gave the same first-pass intervals to 0.000 ps.
 
 ## Mismatch between two seeds and between sessions
 
