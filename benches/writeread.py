@@ -198,6 +198,14 @@ def main():
         return 1
     if not (same and near):
         return 1
+    # every dummy opens after a close, and every sample closes with three
+    # capacitors on vtrk: its own and the two after it, cells or dummies
+    if len(opened) and opened.min() <= 0:
+        print("a dummy opened before the close of the cell three places back", file=sys.stderr)
+        return 1
+    if np.any(loads != 3):
+        print("a sample closed with other than three capacitors on vtrk", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -39,6 +39,9 @@ PROBE_END = 30e-9
 # input swept from 0.5 V to 1.3 V in 40 ns: vtrk lags the sweep by under 1 mV
 LEVEL_SWEEP = (0.5, 1.3, 40e-9)
 RELEASE_WAIT = 10e-9
+# stop rises this long after stop_cell stages from its record's edge, half
+# way between two arm decisions at tt (Timeline.record)
+ARM_AIM = 0.10e-9
 # rclk is a free-running sine whose rising mid-supply crossings lie on this
 # grid; a sine has no corners, so the read takes far fewer time points than
 # with a piecewise-linear clock
@@ -228,11 +231,13 @@ class Timeline:
         # the third: what the first pass holds is overwritten anyway.
         edges += self.clock({"dc": 1, "ramp": 3, "shape": 2}[kind])
         record_edge = edges[-1]
-        # Aim between the arm decisions of stop_cell and the next cell. The stop
-        # sweep put the decision of cell c about 0.11 ns before c stages after
-        # the edge, as stop reaches it, so halfway between two is 0.01 ns before.
-        # The decoded word says where it fell.
-        stop_time = record_edge - 0.01e-9 + stop_cell * TARGET_PS * 1e-12
+        # Aim between the arm decisions of stop_cell and the next cell, at tt.
+        # The stop sweep on the line with its floor current put the decision of
+        # cell c 0.01 to 0.03 ns after c stages from the edge at tt, so halfway
+        # to the next is 0.1 ns after. At slow_cold the decisions come about
+        # 0.16 ns earlier and at fast_hot about 0.08 ns later, so there a stop
+        # may land a cell on or short; the decoded word says where it fell.
+        stop_time = record_edge + ARM_AIM + stop_cell * TARGET_PS * 1e-12
         if kind == "ramp":
             # cells close about 1.6 ns plus a stage each after their edge
             first = record_edge - PERIOD + 1.6e-9 + (stop_cell + 1) * TARGET_PS * 1e-12

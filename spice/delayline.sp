@@ -42,7 +42,7 @@ XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
 *   ck    arm tap
 *   set   active-high pulse from the tap after the arm tap, which sets the window
 *   rstn  active-low pulse from the closing tap, five stages after set
-*   dset  active-high pulse a stage after set, which opens the class's dummy
+*   dset  active-high pulse a stage after set, which sets the class's dummy
 *         window when the cell is not armed
 *   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
 *   prev  open flag of the cell three places back, whose close lets this one open
@@ -98,17 +98,21 @@ Xparb par parb vdd vss rs_inv
 Xtsf par sa qb q vdd vss rs_tg
 .ends dl_cell
 
-* dummy window of one class (i mod 4): opened by any blocked cell of the
-* class, closed by the class's closing taps. Set wins, so a dummy standing in
-* for two blocked cells in a row stays on instead of closing and reopening.
-.subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 dmy vdd vss
+* dummy window of one class (i mod 4): set by any blocked cell of the class a
+* stage before its slot opens, reset by the class's closing taps. Set wins, so a
+* dummy standing in for two blocked cells in a row stays on instead of closing
+* and reopening. It opens the way a cell does: its driver waits for the close of
+* the cell three places back (prev high while any cell of the next class is open).
+.subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 prev dmy vdd vss
 Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
 Xra r0 r1 r2 r3 rany vdd vss rs_nand4
 Xrb rany rb vdd vss rs_inv
 Xre rb sany reff vdd vss rs_nor2
 Xq reff qb q vdd vss rs_nor2
 Xqb sany q qb vdd vss rs_nor2
-Xdmy qb dmy vdd vss rs_inv wn=2u wp=4u
+* the same driver as a cell's write gate, so the dummy opens one gate after
+* that close, as a cell does, and closes as fast
+Xdmy qb prev dmy vdd vss dl_wrdrv
 .ends dl_dummy
 
 .subckt delayline vdd vss clk stop vctrl rst
@@ -244,7 +248,8 @@ Xcl23 t23 vdd vss dl_ckload
 Xcl24 t24 vdd vss dl_ckload
 
 * columns: cell i is armed by tap i, set by tap i+1, opened once cell i-3 has
-* closed, and closed by tap i+6; tap i+2 opens the dummy of a cell not armed
+* closed, and closed by tap i+6; tap i+2 sets the dummy of a cell not armed,
+* which opens once cell i-3 has closed
 Xc0 t0 p1 pn6 p2 go gob stop_i rst_i wr0 sd0 par0 q0 qb0 ch0 chb0 open13 open0 cb0 cd0 vdd vss dl_cell
 Xc1 t1 p2 pn7 p3 ch0 chb0 stop_i rst_i wr1 sd1 par1 q1 qb1 ch1 chb1 open14 open1 cb1 cd1 vdd vss dl_cell
 Xc2 t2 p3 pn8 p4 ch1 chb1 stop_i rst_i wr2 sd2 par2 q2 qb2 ch2 chb2 open15 open2 cb2 cd2 vdd vss dl_cell
@@ -262,11 +267,24 @@ Xc13 t13 p14 pn19 p15 ch12 chb12 stop_i rst_i wr13 sd13 par13 q13 qb13 ch13 chb1
 Xc14 t14 p15 pn20 p16 ch13 chb13 stop_i rst_i wr14 sd14 par14 q14 qb14 ch14 chb14 open11 open14 cb14 cd14 vdd vss dl_cell
 Xc15 t15 p16 pn21 p17 ch14 chb14 stop_i rst_i wr15 sd15 par15 q15 qb15 ch15 chb15 open12 open15 cb15 cd15 vdd vss dl_cell
 
+* Open flags of the dummies, one for each class. A blocked cell's slot opens
+* once the cell three places back has closed, and that cell is of the next
+* class. Every later cell of a record is blocked as well, so once that cell has
+* closed no cell of the next class opens before the dummy is reset: the dummy of
+* class k may open as soon as no cell of class k+1 is open. The NAND4 reads the
+* cells' qb, a gate earlier than their open flags, so the dummy opens one gate
+* after that close, as a cell does; every cell's qb carries one input of one of
+* them. 2u: the opening edge falls through four NMOS in series.
+Xdp0 qb1 qb5 qb9 qb13 dprev0 vdd vss rs_nand4 wn=2u wp=0.5u
+Xdp1 qb2 qb6 qb10 qb14 dprev1 vdd vss rs_nand4 wn=2u wp=0.5u
+Xdp2 qb3 qb7 qb11 qb15 dprev2 vdd vss rs_nand4 wn=2u wp=0.5u
+Xdp3 qb0 qb4 qb8 qb12 dprev3 vdd vss rs_nand4 wn=2u wp=0.5u
+
 * dummy windows, one for each class i mod 4
-Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dmy0 vdd vss dl_dummy
-Xd1 sd1 sd5 sd9 sd13 pn7 pn11 pn15 pn19 dmy1 vdd vss dl_dummy
-Xd2 sd2 sd6 sd10 sd14 pn8 pn12 pn16 pn20 dmy2 vdd vss dl_dummy
-Xd3 sd3 sd7 sd11 sd15 pn9 pn13 pn17 pn21 dmy3 vdd vss dl_dummy
+Xd0 sd0 sd4 sd8 sd12 pn6 pn10 pn14 pn18 dprev0 dmy0 vdd vss dl_dummy
+Xd1 sd1 sd5 sd9 sd13 pn7 pn11 pn15 pn19 dprev1 dmy1 vdd vss dl_dummy
+Xd2 sd2 sd6 sd10 sd14 pn8 pn12 pn16 pn20 dprev2 dmy2 vdd vss dl_dummy
+Xd3 sd3 sd7 sd11 sd15 pn9 pn13 pn17 pn21 dprev3 dmy3 vdd vss dl_dummy
 
 * wrap flag: set while cell 15's window is open, cleared by rst
 Xw1 rst_i wrapb wrap vdd vss rs_nor2
