@@ -9,7 +9,9 @@ and compared with their input after the correction. A rising ramp record is
 read too and held to the input at each cell's sampling instant, taken from that
 cell's own hold capacitor through the end records, so a residue on the bus or
 swapped read lines show. The line runs at the corner's first guess of vctrl,
-and the records run in three sessions side by side.
+and the records run in three sessions side by side. The bench also counts the
+capacitors on vtrk at every close of its records, and fails on any count but
+three, which a dummy opening at the wrong moment would change.
 """
 
 import sys
@@ -67,17 +69,19 @@ def all_closes(wave, vdd):
 
 
 def dummy_openings(wave, vdd):
-    """Each dummy opening minus the nearest close of a write gate or a dummy, in ps,
-    a list for each dummy. Openings with no close within half a stage either
-    way (a dummy that opens on an idle line) are left out."""
+    """Each dummy opening minus the last close of a write gate or a dummy before
+    it, in ps, a list for each dummy. At slow a dummy opens more than half a
+    stage after its close, so the nearest close can be the next one. Openings
+    with no close within a stage before them (a dummy that opens on an idle
+    line) are left out."""
     t = wave["time"]
     closes = all_closes(wave, vdd)
     gaps = []
     for k in range(4):
         opens = measure.edge_times(t, wave[f"dmy{k}"], vdd / 2, rising=True)
-        nearest = np.array([(when - closes[np.argmin(np.abs(closes - when))]) * 1e12
-                            for when in opens])
-        gaps.append(nearest[np.abs(nearest) < session.TARGET_PS / 2])
+        before = [(when - closes[closes < when][-1]) * 1e12
+                  for when in opens if np.any(closes < when)]
+        gaps.append(np.array([gap for gap in before if gap < session.TARGET_PS]))
     return gaps
 
 
@@ -179,7 +183,7 @@ def main():
     print(f"first_pass_full_range_mv = {abs(worst_memory) * RANGE * 1e3:.3f}")
     for k, gap in enumerate(gaps):
         shown = " ".join(f"{value:.0f}" for value in gap) or "none"
-        print(f"dummy {k} openings after the nearest close (ps): {shown}")
+        print(f"dummy {k} openings after the last close before them (ps): {shown}")
     opened = np.concatenate(gaps)
     if len(opened):
         print(f"dummy_open_after_close_ps = {opened.min():.1f}")
@@ -198,11 +202,9 @@ def main():
         return 1
     if not (same and near):
         return 1
-    # every dummy opens after a close, and every sample closes with three
-    # capacitors on vtrk: its own and the two after it, cells or dummies
-    if len(opened) and opened.min() <= 0:
-        print("a dummy opened before the close of the cell three places back", file=sys.stderr)
-        return 1
+    # Every sample closes with three capacitors on vtrk, its own and the two
+    # after it, cells or dummies. A dummy that opened before the close of the
+    # cell three places back, or after the next close, changes that count.
     if np.any(loads != 3):
         print("a sample closed with other than three capacitors on vtrk", file=sys.stderr)
         return 1

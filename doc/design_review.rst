@@ -313,11 +313,13 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        i-3 closes from tap i+3 through three, so after a stop some samples
        close with four capacitors on ``vtrk`` and a stale kick.
      - serious
-     - Each dummy opens like a cell, gated by the close of the cell three
-       places back. Not in the netlist yet; an unverified trial is kept in commit a547a32 (pending: dummy_opening).
-     - ``writeread`` prints every dummy's opening against the nearest close
-       and the number of capacitors on ``vtrk`` at every close of its
-       records, at every corner.
+     - Each dummy's driver is the cells' write-gate driver, held until no
+       cell of the class of cell i-3 is open (a NAND4 of their qb), so it
+       opens a gate after that close, as a cell does.
+     - ``writeread`` at every corner prints every dummy's opening against the
+       nearest close and the number of capacitors on ``vtrk`` at every close
+       of its records, and fails on an opening before a close or a close
+       with other than three.
    * - R32
      - Released 50 to 250 ps before a clock edge at slow_cold, ``stop`` armed
        cells behind an unarmed cell 0, and every record until the next

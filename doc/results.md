@@ -58,7 +58,18 @@ The channel decks now carry `rshunt=1e12`, which moves a stage by 0.27 ps at slo
 
 ## Kick at the ends of the trim tolerance
 
-`make kick` (`benches/kick.py`, schematic, netlist of commit 5d7d11a, the line without the floor, 2026-12-21) trims the channel to 197 and 203 ps, writes one end of the range into every cell, steps the input to the other end with the clock idle, waits 20 ns, and runs two passes. In the first every opening cell brings the old level; in the second none does. Figures are the first pass's held value less the second's, for cells 3 to 15, as mV for a full-range (0.2 V) step:
+`make kick` (`benches/kick.py`, schematic) trims the channel to 197 and 203 ps, writes one end of the range into every cell, steps the input to the other end with the clock idle, waits 20 ns, and runs two passes. In the first every opening cell brings the old level; in the second none does. Figures are the first pass's held value less the second's, for cells 3 to 15, as mV for a full-range (0.2 V) step. Cells 14 and 15 have no opening after them in a single pass, so their figures (0.1 to 0.7 mV) show what is left without a kick.
+
+On the line with its floor current and the dummies' new drivers (netlist of commit 39f1e9b, 2026-12-21):
+
+| Case | vctrl | Worst up (cell) | Worst down (cell) |
+|---|---|---|---|
+| slow 197 ps | 0.5641 V | -2.518 mV (5) | +2.146 mV (3) |
+| slow 203 ps | 0.5565 V | -2.340 mV (5) | +2.108 mV (4) |
+| fast 197 ps | 0.4210 V | +0.522 mV (5) | +0.189 mV (12) |
+| fast 203 ps | 0.4167 V | +0.473 mV (8) | +0.143 mV (10) |
+
+On the line without the floor (netlist of commit 5d7d11a) the same target gave:
 
 | Case | vctrl | Worst up (cell) | Worst down (cell) |
 |---|---|---|---|
@@ -67,7 +78,7 @@ The channel decks now carry `rshunt=1e12`, which moves a stage by 0.27 ps at slo
 | fast 197 ps | 0.5017 V | +0.504 mV (6) | +0.219 mV (10) |
 | fast 203 ps | 0.4974 V | +0.401 mV (9) | +0.290 mV (11) |
 
-A wait of 60 ns instead of 20 gave -2.637 mV at slow 197 ps and +0.477 mV at fast 197 ps, and vtrk before the two passes differed by under 0.02 mV, so the buffer's memory of the step is not what is measured. The kick at slow is about five times the 0.5 mV aimed at (`doc/failures.md`). The target has not been run on the line with its floor.
+A wait of 60 ns instead of 20 gave -2.637 mV at slow 197 ps and +0.477 mV at fast 197 ps on the older line, and vtrk before the two passes differed by under 0.02 mV, so the buffer's memory of the step is not what is measured. The kick at slow is about five times the 0.5 mV aimed at, and the 6 ps across the trim tolerance moves it by about 0.2 mV (`doc/failures.md`).
 
 ## Records in sessions side by side
 
@@ -164,6 +175,16 @@ The latch is now in the netlist, on the line with its floor current, and the rec
 | fast_hot | 0.3760 V, 199.3 ps | 9, 9, 9, 9, 10 | 0.8 to 1.5 mV | 5 of 5 |
 
 The release at 17 phases of a running clock was run on the line without the floor only.
+
+With the dummies' new drivers (netlist of commit 39f1e9b, 2026-12-21, `python benches/stopsweep.py C`, schematic, beside other runs) the sweep again had every record whole:
+
+| Corner | Trim | Stop cells | Worst cell off the median pedestal | Records whole |
+|---|---|---|---|---|
+| slow_cold | 0.6000 V, 197.9 ps | 10, 10, 10, 11, 11 | 1.5 to 3.0 mV | 5 of 5 |
+| tt | 0.4860 V, 199.5 ps | 9, 9, 10, 10, 10 | 0.4 to 1.5 mV | 5 of 5 |
+| fast_hot | 0.3760 V, 199.3 ps | 9, 9, 9, 10, 10 | 0.9 to 1.7 mV | 5 of 5 |
+
+The sweep raises `stop` 1.95 ns after its pass's edge plus 0, 40, 80, 120 and 160 ps. So the arm decision of cell c comes 0.01 ns before to 0.03 ns after c stages at tt, 0.17 to 0.13 ns before at slow_cold and 0.03 to 0.07 ns after at fast_hot. The record benches raise `stop` 0.10 ns after c stages, half way between two decisions at tt; at slow_cold a record may stop a cell later than aimed, which the decoded word shows.
 
 ## Run time of the channel benches
 
