@@ -86,16 +86,20 @@ Xwr qb prev wr vdd vss dl_wrdrv
 * puts no load on this cell's write gate
 Xopen qb open vdd vss rs_inv wn=1u wp=2u
 
-* parity toggle, flipped as the window opens, cleared by rst
-Xtma parb ma qb q vdd vss rs_tg
+* Parity toggle, flipped as the window opens, cleared by rst. It is clocked
+* through its own inverters: its transmission gates load their clock by the
+* parity they hold, which moved every close by a few ps from pass to pass.
+Xtq q tqb vdd vss rs_inv
+Xtqb qb tq vdd vss rs_inv
+Xtma parb ma tqb tq vdd vss rs_tg
 Xmb ma mb vdd vss rs_inv
 Xmf mb mf vdd vss rs_inv
-Xtmf mf ma q qb vdd vss rs_tg
-Xtsa mf sa q qb vdd vss rs_tg
+Xtmf mf ma tq tqb vdd vss rs_tg
+Xtsa mf sa tq tqb vdd vss rs_tg
 Xsab sa sab vdd vss rs_inv
 Xpar sab rst par vdd vss rs_nor2
 Xparb par parb vdd vss rs_inv
-Xtsf par sa qb q vdd vss rs_tg
+Xtsf par sa tqb tq vdd vss rs_tg
 .ends dl_cell
 
 * dummy window of one class (i mod 4): set by any blocked cell of the class a
@@ -123,9 +127,13 @@ Xdmy qb prev dmy vdd vss dl_wrdrv
 
 * Floor reference: a long PMOS held on into a diode. Its current moves less
 * from fast_hot to slow_cold (about 1.8 times) than a starving device's at
-* 0.3 V, which keeps the 0.3 V end inside its bounds at every corner.
-XMFS vfloor vss vdd vdd sg13_lv_pmos w=0.6u l=4u
-XMFD vfloor vfloor vss vss sg13_lv_nmos w=1u l=1u
+* 0.3 V, which keeps the 0.3 V end inside its bounds at every corner. Each
+* stage's floor device kicks vfloor as its starved node moves, and the diode
+* rectifies the ripple. At 0.6u/4u into a 1u diode the node took about 10 ns
+* to settle, so the line slowed by 0.7 % over the first passes after an idle
+* spell. Ten units of each, at the same density, settle it within a pass.
+XMFS vfloor vss vdd vdd sg13_lv_pmos w=0.6u l=4u m=10
+XMFD vfloor vfloor vss vss sg13_lv_nmos w=1u l=1u m=10
 
 * PMOS starving bias, at half scale: a copy of one stage's NMOS current and
 * floor, so both edges keep their ratio down to the floor
