@@ -186,6 +186,21 @@ With the dummies' new drivers (netlist of commit 39f1e9b, 2026-12-21, `python be
 
 The sweep raises `stop` 1.95 ns after its pass's edge plus 0, 40, 80, 120 and 160 ps. So the arm decision of cell c comes 0.01 ns before to 0.03 ns after c stages at tt, 0.17 to 0.13 ns before at slow_cold and 0.03 to 0.07 ns after at fast_hot. The record benches raise `stop` 0.10 ns after c stages, half way between two decisions at tt; at slow_cold a record may stop a cell later than aimed, which the decoded word shows.
 
+## Intervals of a running line
+
+The ramp bench's closes (run of commit 39f1e9b at tt) showed the mean of the first fifteen intervals growing from 200.3 to 201.8 ps over the first 15 passes after an idle spell, and the wrap interval falling from 188 to 172 ps. A deck of the core alone (ideal `vtrk`, vctrl 0.486 V, tt, clock running from an idle line, gear, step limit 50 ps, ngspice one thread, 2026-12-21; a scratch deck, not kept) gave, pass by pass, the stage delay from tap 0 to tap 15 and the means of the two bias nodes:
+
+| Pass after idle | Stage, old floor reference | vfloor | pbias | Stage, ten-unit reference | vfloor | pbias |
+|---|---|---|---|---|---|---|
+| 1 | 198.99 ps | 425.00 mV | 621.07 mV | 199.07 ps | 422.48 mV | 621.71 mV |
+| 2 | 198.28 ps | 425.92 mV | 620.27 mV | 198.50 ps | 421.59 mV | 620.75 mV |
+| 3 | 198.56 ps | 424.26 mV | 622.45 mV | 199.60 ps | 421.15 mV | 623.12 mV |
+| 5 | 199.12 ps | 422.86 mV | 623.26 mV | 199.51 ps | 421.22 mV | 623.62 mV |
+| 10 | 199.55 ps | 421.52 mV | 623.59 mV | 199.30 ps | 421.24 mV | 623.67 mV |
+| 20 | 199.52 ps | 421.16 mV | 623.62 mV | 199.42 ps | 421.22 mV | 623.65 mV |
+
+With the old reference the closes of cell 15 and the next cell 0 were 177 ps apart at first and then alternated between about 156 and 162 ps with the parity. With the ten-unit reference and the toggles clocked through their own inverters they stayed between 159 and 168 ps with no trend and no alternation. (The core alone runs a little faster than the channel, so its wrap interval is shorter.)
+
 ## Run time of the channel benches
 
 Trials at tt on one core each, on the channel before the flipped-follower buffer, read from ngspice's `rusage` and from the time points that each phase spent. The machine carried five to eight other runs at the same time, so the seconds are high by up to half; iterations and time points are not.
