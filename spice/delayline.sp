@@ -31,10 +31,12 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMN wr qb vss vss sg13_lv_nmos w=2u l=0.13u
 * keeps the gate low while the earlier cell is still open; never the fast edge
 XMNP wr prev vss vss sg13_lv_nmos w=0.3u l=0.13u
-* opening edge through two in series, prev next to the output as it switches last;
-* 4u each opens the switch within about a gate delay
-XMPQ p1 qb vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
+* opening edge through two in series, prev next to the output as it switches last.
+* Trial: 8u each. At slow the write switch conducts only in the top third of the
+* gate's swing, so a sharper opening edge moves the stale charge earlier, further
+* from the next close.
+XMPQ p1 qb vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMPP wr prev p1 vdd sg13_lv_pmos w=8u l=0.13u
 .ends dl_wrdrv
 
 * One column of the line: arm latch, window latch, write-gate driver and
@@ -83,8 +85,8 @@ Xqb rstn q qb vdd vss rs_nand2 wn=1.4u wp=1.4u
 * every corner, so the stale charge lands just after a sample and not before.
 Xwr qb prev wr vdd vss dl_wrdrv
 * open flag: a light copy of the driver's input, so the next cell's opening
-* puts no load on this cell's write gate
-Xopen qb open vdd vss rs_inv wn=1u wp=2u
+* puts no load on this cell's write gate; twice the minimum, as it drives 8u
+Xopen qb open vdd vss rs_inv wn=2u wp=4u
 
 * parity toggle, flipped as the window opens, cleared by rst
 Xtma parb ma qb q vdd vss rs_tg
