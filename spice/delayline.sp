@@ -27,8 +27,9 @@ XMP vdd ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * write-gate driver gated by the close of the cell three places back
 .subckt dl_wrdrv qb prev wr vdd vss
-* closing edge: the same pull-down as a plain 2u/4u driver
-XMN wr qb vss vss sg13_lv_nmos w=2u l=0.13u
+* closing edge. Trial: 4u, as the 8u pull-up adds drain and gate load; at 2u the
+* close took 124 to 132 ps at slow and the opening came before it at fast
+XMN wr qb vss vss sg13_lv_nmos w=4u l=0.13u
 * keeps the gate low while the earlier cell is still open; never the fast edge
 XMNP wr prev vss vss sg13_lv_nmos w=0.3u l=0.13u
 * opening edge through two in series, prev next to the output as it switches last.
