@@ -58,6 +58,8 @@ In the fresh-clone CI run of commit 8064f0d the ramp bench read 3.818 ps rms aga
 ### Kick left in the next sample at slow
 The kick target (`make kick`, schematic, netlist of commit 5d7d11a, 2026-12-21) trims the channel to 197 and 203 ps at slow and fast, steps the input by the whole range with the clock idle, and compares the first pass, in which every opening cell brings the old level, with the second. At slow a full-range step leaves 2.47 to 2.67 mV in the next sample, against the 0.5 mV that the plan aims at; at fast 0.40 to 0.50 mV. At slow, cell i + 2 opens 63 ps after cell i - 1 closes, only 127 ps before cell i closes, and cell i's slow gate edge turns its switch off about 40 ps before the gate's mid-supply crossing. The dip that the stale charge makes on `vtrk` (3.4 mV for a full-range difference) then has about 85 ps to decay through a hold-node time constant of about 76 ps. Moving the 6 ps across the trim tolerance changes the figure by only 0.2 mV. Not fixed: an earlier opening gains at most 40 ps, so meeting 0.5 mV needs a time constant of about 50 ps at slow (a faster write-gate turn-off and more tracking bandwidth at the top of the range) or a smaller kick. The row it bears on (model_match) comes with the model, which carries the kick as its own term.
 
+Three trials on branch `kick2` (`doc/kick_trials.md`, schematic, 2026-12-21) did not fix it. A 75 fF hold capacitor took the upward step from -2.5 to -1.5 mV at slow 197 ps but left the downward one at +2.1 mV, because the switch at the bottom of the range follows `vtrk` and still catches the dip at the close. A wider opening stack on top of it gave -1.107 mV, mostly because the stack fought the close and made it later, and the opening then came 1 to 3 ps before the close three places back at fast. A stronger closing pull-down gave that margin back and the downward kick with it (+2.264 mV). The downward figure follows the time from the opening to the next close, which the fast corner's break before make bounds while the opening is timed from `qb`.
+
 ## Bias and read amplifier
 
 ### Bias: vref from the PTAT current alone
