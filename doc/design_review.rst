@@ -305,9 +305,10 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        fails if one is not positive: 35 ps at tt, 61 ps at slow and slow_cold,
        21 ps at fast and fast_hot (schematic, 2026-12-20). ``make kick``
        measures the kick left in the next sample at both ends of the trim
-       tolerance: 2.47 to 2.67 mV at slow and 0.40 to 0.50 mV at fast for a
+       tolerance: 2.34 to 2.52 mV at slow and 0.47 to 0.52 mV at fast for a
        full-range step, against 0.5 mV aimed at (schematic, netlist of commit
-       5d7d11a; pending: kick_trim_ends). sine600 (pending).
+       39f1e9b; three trials in ``doc/kick_trials.md``; pending:
+       kick_trim_ends). sine600 (pending).
    * - R31
      - A blocked cell's dummy opens from tap i+2 through six gates while cell
        i-3 closes from tap i+3 through three, so after a stop some samples

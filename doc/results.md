@@ -78,7 +78,7 @@ On the line without the floor (netlist of commit 5d7d11a) the same target gave:
 | fast 197 ps | 0.5017 V | +0.504 mV (6) | +0.219 mV (10) |
 | fast 203 ps | 0.4974 V | +0.401 mV (9) | +0.290 mV (11) |
 
-A wait of 60 ns instead of 20 gave -2.637 mV at slow 197 ps and +0.477 mV at fast 197 ps on the older line, and vtrk before the two passes differed by under 0.02 mV, so the buffer's memory of the step is not what is measured. The kick at slow is about five times the 0.5 mV aimed at, and the 6 ps across the trim tolerance moves it by about 0.2 mV (`doc/failures.md`).
+A wait of 60 ns instead of 20 gave -2.637 mV at slow 197 ps and +0.477 mV at fast 197 ps on the older line, and vtrk before the two passes differed by under 0.02 mV, so the buffer's memory of the step is not what is measured. The kick at slow is about five times the 0.5 mV aimed at, and the 6 ps across the trim tolerance moves it by about 0.2 mV (`doc/failures.md`). Three circuit trials against it, none taken, are in `doc/kick_trials.md`.
 
 ## Records in sessions side by side
 
