@@ -56,12 +56,12 @@ With the floor current, the delay deck aborted at slow_cold during the supply ra
 A first floor gave 1.26 ns a stage at 0.3 V at tt, and the deck still aborted at tt while the taps crawled after the edge (at trtol 7 and 1); it ran only with a 0.1 ns step limit or at reltol 1e-4. The floor now gives 0.34 to 1.0 ns a stage at 0.3 V over the corners, and the deck runs at every corner with a 0.5 ns step limit. That limit stays: without it ngspice caps the step at the 5 ps print step.
 
 ### Ramp recovery lost on the line with its floor current
-In the fresh-clone CI run of commit 8064f0d the ramp bench read 3.818 ps rms against 2 ps (raw error 4.670 ps). Most of it is the wrap interval, 201.6 ps recovered against 187.2 ps effective; every other cell is within 2.6 ps. On the line before its floor current the same session code gave 1.683 ps. Ten of the eleven records stopped one cell short of the cell aimed at (8 for 9, 2 for 3 and so on), and so did four of the six write-read records. The timeline raises `stop` 0.01 ns before c stages after the record's edge, which lay half way between two arm decisions on the old line; the stop sweep on the new line puts the decision of cell c about 0.01 ns after c stages, so the aim now sits on a decision and the stop cells, and with them the triangle table's coverage of each interval near its turning points, moved. Not mended yet: the aim should move about 0.1 ns later, and the table's coverage be checked against the stop cells decoded, before the bench runs again.
+In the fresh-clone CI run of commit 8064f0d the ramp bench read 3.818 ps rms against 2 ps (raw error 4.670 ps), and ten of the eleven records stopped one cell short of the cell aimed at, as did four of the six write-read records. The timeline raised `stop` 0.01 ns before c stages after the record's edge, half way between two arm decisions on the old line. The stop sweep on the new line puts the decision of cell c 0.01 ns before to 0.03 ns after c stages at tt, so the aim sat on a decision. The timeline now raises `stop` 0.10 ns after c stages, and every record stopped where aimed, but the row still read 3.458 ps: the stop cells were not the cause (next entry).
 
 ### Intervals that drifted with the line's activity
 On the line with its floor current the ramp bench missed `ramp_recovery` (3.818 ps rms in the fresh-clone CI run of commit 8064f0d, and 3.458 ps with every stop cell as aimed, commit 39f1e9b). Nearly all of it was the wrap interval, 194.1 ps recovered against 181.0 ps effective. The closes of the running line showed why: after an idle spell the mean interval grew from 200.3 to 201.8 ps over about 15 passes, and the wrap interval fell from about 188 to 172 ps, while it also alternated by about 4 ps from pass to pass. The triangle records are written three passes after an idle spell, but the truth comes from sines 2 to 18 passes into a running segment, so the two measured different lines.
 
-A run of the core alone at tt with the clock running found two causes. Each stage's floor device kicks `vfloor` as its starved node moves, the diode rectifies that ripple, and the node, a 1u diode on the 25 floor gates, took about 10 ns to settle: it fell by 4.7 mV while `pbias` rose by 3.3 mV. And the parity toggles clocked their transmission gates straight from the window latch, whose load then depended on the parity held, so the closes moved with the parity from pass to pass. The floor reference is now ten units of the same devices, so its current density and voltage are unchanged and the node settles within two passes, and each toggle takes its clock through its own two inverters. On the core alone the stage now holds 199.3 to 199.7 ps from the third pass on, and the wrap interval no longer drifts.
+A run of the core alone at tt with the clock running found two causes. Each stage's floor device kicks `vfloor` as its starved node moves, the diode rectifies that ripple, and the node, a 1u diode on the 25 floor gates, took about 10 ns to settle: it fell by 4.7 mV while `pbias` rose by 3.3 mV. And the parity toggles clocked their transmission gates straight from the window latch, whose load then depended on the parity held, so the closes moved with the parity from pass to pass. The floor reference is now ten units of the same devices, so its current density and voltage are unchanged and the node settles within two passes, and each toggle takes its clock through its own two inverters. On the core alone the stage now holds 199.3 to 199.7 ps from the third pass on, and the wrap interval no longer drifts. The ramp bench then met its row again at tt: 1.019 ps rms, with the wrap interval 179.6 ps recovered against 177.8 ps effective (`signoff sim signoff/ringsampler.toml ramp --corner tt`, schematic, commit 4ad476e, 2026-12-21).
 
 ### Kick left in the next sample at slow
 The kick target (`make kick`, schematic, netlist of commit 5d7d11a, 2026-12-21) trims the channel to 197 and 203 ps at slow and fast, steps the input by the whole range with the clock idle, and compares the first pass, in which every opening cell brings the old level, with the second. At slow a full-range step leaves 2.47 to 2.67 mV in the next sample, against the 0.5 mV that the plan aims at; at fast 0.40 to 0.50 mV. At slow, cell i + 2 opens 63 ps after cell i - 1 closes, only 127 ps before cell i closes, and cell i's slow gate edge turns its switch off about 40 ps before the gate's mid-supply crossing. The dip that the stale charge makes on `vtrk` (3.4 mV for a full-range difference) then has about 85 ps to decay through a hold-node time constant of about 76 ps. Moving the 6 ps across the trim tolerance changes the figure by only 0.2 mV. Not fixed: an earlier opening gains at most 40 ps, so meeting 0.5 mV needs a time constant of about 50 ps at slow (a faster write-gate turn-off and more tracking bandwidth at the top of the range) or a smaller kick. The row it bears on (model_match) comes with the model, which carries the kick as its own term.
