@@ -16,27 +16,27 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit 8064f0d on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners while other simulations shared the machine; the commits after it change only documentation, the pending list, two benches' time limits and the limit on how far a bench's sessions may differ (from an estimate of 0.2 ps to 3.0 ps, a fifth of the measured spread between two seeds). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit a2249a2 on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners; the commits after it change only documentation. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 336.7 ps at fast_hot (the worst); 436.6 fast, 621.6 tt, 982.2 slow, 1014.5 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
-| interval_at_1v0 | at most 200 ps | 132.2 ps at slow (the worst); 130.1 slow_cold, 84.9 tt, 63.2 fast_hot, 59.1 fast | all five | schematic | CI |
-| interval_100ps (stretch) | at most 100 ps at tt | 84.9 ps | tt | schematic | CI |
-| bandwidth | at least 700 MHz | 2724 MHz at slow (the worst); tt, slow_cold, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 1.857 mV at fast_hot (the worst); 1.724 slow_cold, 1.451 tt, 1.241 slow, 0.799 fast, each the worst cell at a level inside the range held 1 us against the far end | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | not met: 3.818 ps rms (raw error 4.670 ps), the wrap interval 201.6 ps recovered against 187.2 ps; 1.683 ps rms on the line before its floor current with the same session code (`doc/results.md`). Most records stopped one cell short of their aim on this line (pending: ramp_recovery) | tt | schematic, with the logic | CI |
+| interval_at_0v3 | at least 200 ps | 336.7 ps at fast_hot (the worst); 445.2 fast, 618.0 tt, 911.4 slow, 984.7 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 132.2 ps at slow (the worst); 130.3 slow_cold, 85.0 tt, 63.3 fast_hot, 59.2 fast | all five | schematic | CI |
+| interval_100ps (stretch) | at most 100 ps at tt | 85.0 ps | tt | schematic | CI |
+| bandwidth | at least 700 MHz | 2699 MHz at slow (the worst), 2923 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 1.915 mV at fast_hot (the worst); 1.572 tt, 1.506 slow_cold, 1.329 slow, 0.570 fast, each the worst cell at a level inside the range held 1 us against the far end | all five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | 1.019 ps rms (raw error 6.805 ps); the wrap interval 179.61 ps recovered against 177.80 ps effective, every other interval within 1.6 ps, and every record stopped at the cell aimed at | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
-| power | at most 7 mW | 5.26 mW | tt | schematic | CI |
+| power | at most 7 mW | 5.42 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
 | bias_startup | at most 1000 ns | 78.9 ns at slow_cold (the worst); 49.7 tt | all five | schematic | CI |
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.1 to 1.4 % from 200 ps in CI, and every bench's sessions gave the same first-pass intervals to 0.000 ps. Write-read counts the capacitors on `vtrk` at every close of its records: 6 to 23 closes a corner had four instead of three (R31, pending: dummy_opening). The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 35.9 ps at tt, 60.2 ps at slow, 62.2 ps at slow_cold, 20.5 ps at fast and 21.5 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
+The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.2 to 1.0 % from 200 ps in CI, and every bench's sessions gave the same first-pass intervals to 0.000 ps. Write-read counts the capacitors on `vtrk` at every close of its records and fails on any count but three: every one of 190 to 196 closes a corner had three, and the dummies opened 27.5 ps (fast_hot) to 71.8 ps (slow_cold) after the last close before them, the least of each corner (CI). The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 36.1 ps at tt, 61.2 ps at slow, 63.4 ps at slow_cold, 21.1 ps at fast and 21.7 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
 
-The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic). The stop sweep has every record whole at slow_cold, tt and fast_hot on this netlist, with `stop` released with the clock running, and the kick left in the next sample was measured on the line before its floor current (`doc/results.md`). `make mismatch` and `make crossed` were run on earlier netlists only; on this netlist two fixed-seed samples of the bandwidth bench at tt met the row and put the same intervals 15.0 ps rms apart, which sets how closely a bench's sessions must agree (3.0 ps).
+Outside CI, on the same netlist (`doc/results.md`): the stop sweep has every record whole at slow_cold, tt and fast_hot with `stop` released with the clock running, `make crossed` met every limit at the four crossings, and five mismatch samples of the delay bench ran to the end (0.3 V: 613.5 to 623.2 ps at tt). The kick left in the next sample is 2.34 to 2.52 mV at slow against 0.5 mV aimed at, and three circuit trials against it are in `doc/kick_trials.md` (pending: kick_trim_ends). The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic, on the line before its ten-unit floor reference, whose first points the final netlist repeats within 0.6 %).
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -60,9 +60,9 @@ The project needs these tools on the machine:
 
 ## How the channel works
 
-An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Beside each starving NMOS sits a floor device, biased inside the line from a long PMOS into a diode, so that at 0.3 V a stage takes about 0.34 ns at fast_hot and 1 ns at slow_cold instead of crawling for 3 to 96 ns in deep subthreshold. At 1.0 V the starved switches and the restoring inverters set the delay, about 132 ps a stage at slow, which leaves room for the tap wires of the drawn core (`doc/delay_curve.png`, `make curve`). The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. Cell i's window latch is set by the pulse of tap i + 1 and reset by that of tap i + 6, and its write-gate driver closes the window two gates after the reset pulse. The driver does not open the window as the latch is set. It waits for the cell three places back to close, and opens a gate after that close. The set comes early enough at every corner that this close, and not the set, opens the window, so each cell tracks from just after the close of cell i - 3 to its own close, about three stages. The stale charge that an opening cell brings to `vtrk` thus lands just after a sample and has most of a stage to decay before the next one.
+An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Beside each starving NMOS sits a floor device, biased inside the line from a long PMOS into a diode, so that at 0.3 V a stage takes about 0.34 ns at fast_hot and 1 ns at slow_cold instead of crawling for 3 to 96 ns in deep subthreshold. The floor reference is ten units of the same devices, so its node, which every stage kicks as it switches, settles within two passes after an idle spell and the intervals do not drift with the line's activity. At 1.0 V the starved switches and the restoring inverters set the delay, about 132 ps a stage at slow, which leaves room for the tap wires of the drawn core (`doc/delay_curve.png`, `make curve`). The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. Cell i's window latch is set by the pulse of tap i + 1 and reset by that of tap i + 6, and its write-gate driver closes the window two gates after the reset pulse. The driver does not open the window as the latch is set. It waits for the cell three places back to close, and opens a gate after that close. The set comes early enough at every corner that this close, and not the set, opens the window, so each cell tracks from just after the close of cell i - 3 to its own close, about three stages. The stale charge that an opening cell brings to `vtrk` thus lands just after a sample and has most of a stage to decay before the next one.
 
-Each cell has an arm latch, transparent while tap i is low. The window latch takes the arm decision a stage after that tap, and the window opens about three stages after it, so a late decision still opens the window at its usual instant. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. The chain into cell 0 passes a latch that holds while tap 12 is high, from four stages before cell 0's arm edge to four after it, so a release of `stop` near that edge waits for the next pass instead of catching cell 0's latch half way. The chain that carries this bypasses the latches: an open cell passes on its neighbour's state and a closed one its own, through one gate a cell, so arming outruns the edge. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, one for each class of cells (i mod 4), so the load on `vtrk` stays the same after a stop. The dummy's driver is the cells' own, held until no cell of the class of cell i - 3 is open, so a dummy too opens a gate after the close of the cell three places back, and every sample closes with three capacitors on `vtrk`: its own and those of the two cells or dummies after it. The write-read bench counts them at every close and fails on any other count. Each cell's parity toggles when its window opens, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
+Each cell has an arm latch, transparent while tap i is low. The window latch takes the arm decision a stage after that tap, and the window opens about three stages after it, so a late decision still opens the window at its usual instant. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. The chain into cell 0 passes a latch that holds while tap 12 is high, from four stages before cell 0's arm edge to four after it, so a release of `stop` near that edge waits for the next pass instead of catching cell 0's latch half way. The chain that carries this bypasses the latches: an open cell passes on its neighbour's state and a closed one its own, through one gate a cell, so arming outruns the edge. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, one for each class of cells (i mod 4), so the load on `vtrk` stays the same after a stop. The dummy's driver is the cells' own, held until no cell of the class of cell i - 3 is open, so a dummy too opens a gate after the close of the cell three places back, and every sample closes with three capacitors on `vtrk`: its own and those of the two cells or dummies after it. The write-read bench counts them at every close and fails on any other count. Each cell's parity toggles when its window opens, clocked through its own two inverters so that the parity it holds never loads the window latch, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
 
 The read is a charge share onto the bus, which a unity-gain OTA drives into the ADC. The logic reads cells 0 to 15 in index order, four `rclk` cycles a cell: bus reset to `vref`, idle, and two cycles with the read switch closed. `bus_rst` and `rd` change on opposite `rclk` edges, and the ADC samples `out` on the falling edge of the second read cycle, 18.75 ns after the read switch closed. While idle the logic holds `bus_rst`, so the bus and the OTA wait at `vref` through a hold.
 
@@ -98,7 +98,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 | `ringsampler/` | Sample files, per-cell voltage calibration (lines and three-level curves), the two-step time calibration with the local step on triangle records and the truth from quadrature sines, the triangle record table, the stop-cell decoder, bench post-processing and the channel session driver. |
 | `signoff/` | The locked limits, the project's configuration and the pending list. |
 | `tests/` | pytest, the planted fault, inputs written by the project (`cases/`) and the few figures taken from papers (`fixtures/`). |
-| `doc/` | `design_review.rst` (findings and what covers them), `failures.md` (design failures with cause and fix), `results.md` (runs made outside CI). |
+| `doc/` | `design_review.rst` (findings and what covers them), `failures.md` (design failures with cause and fix), `results.md` (runs made outside CI), `kick_trials.md` (circuit trials against the kick at slow). |
 
 ## Run time
 
@@ -106,10 +106,10 @@ A channel bench costs 40 to 100 ms a time point at tt on one core, since every P
 
 | Bench | Sessions | A session | Records |
 |---|---|---|---|
-| ramp | trim, then 4 at tt | 15,800 to 23,400 time points, 27 to 34 minutes beside five to eight other runs (`doc/results.md`) | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
-| writeread | 3 at each of 5 corners | 11,900 to 12,600 time points, about 56 minutes of wall time each in CI, where 20 ngspice processes shared 8 cores | 6 records written and read |
-| bandwidth | 1 at each of 5 corners | 1,400 to 2,800 time points, 5 to 20 minutes in CI | sines of 100 MHz to 3 GHz written |
+| ramp | trim, then 4 at tt | 15,300 to 23,400 time points, 42 to 53 minutes of wall time each in CI | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
+| writeread | 3 at each of 5 corners | 9,900 to 14,700 time points, 36 to 45 minutes of wall time each in CI, where up to 20 ngspice processes shared 8 cores | 6 records written and read |
+| bandwidth | 1 at each of 5 corners | 1,400 to 2,700 time points, 9 to 20 minutes in CI | sines of 100 MHz to 3 GHz written |
 | delay | 1 at each of 5 corners, two transients | ends within 200 ns of simulated time | |
 | power | 1 at tt | 2,700 time points | 12 periods written |
 
-The CI run of commit 8064f0d (`.ci/run` in a fresh clone, 2026-12-21) shared the machine with up to four other simulations, and its write-read and ramp sessions each got about a quarter of a core while 20 ngspice processes ran on 8 cores. It took 100 minutes of wall time and ended SIGNOFF FAIL on `ramp_recovery` alone, which is now on the pending list; because make stopped there, `.ci/run` printed no core-minutes. Its write-read sessions at slow, slow_cold and fast were paused for 23 minutes (SIGSTOP) so that tt, fast_hot and the ramp bench could finish first, which moves no figure. The earlier run of commit cfe222f took 118 minutes and 336.5 core-minutes with the ramp bench in one session of 101 minutes. Splitting the records over sessions shortens the longest session, but every session pays for its own lead-in and operating point, and the write-read bench now reads six records a corner instead of four, so the whole run stays over the budget of 200 core-minutes and 60 minutes (pending: run_time). Trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
+The CI run of commit a2249a2 (`.ci/run` in a fresh clone, 2026-12-21) took 84 minutes of wall time on 8 cores and 445.5 core-minutes, and ended SIGNOFF OPEN. Runs outside CI shared the machine at lower priority for its first 35 minutes (the crossed corners, three stop sweeps, mismatch samples of the delay and bandwidth benches and the control curve, the last two stopped early) and its last 5 (mismatch samples of the bandwidth bench). The write-read and ramp benches started only after the delay and bandwidth benches, so that about 20 ngspice processes then shared 8 cores. The budget is 200 core-minutes and 60 minutes, so the run time stays on the pending list (run_time). Nearly all of it is the 15 write-read and 4 ramp sessions: a record written, held 1 us and read through the logic costs about 4,400 time points at trtol 1. Splitting the records over sessions shortened the longest bench, but every session pays for its own lead-in and operating point, and trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).

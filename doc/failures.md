@@ -44,7 +44,7 @@ The 0.3 V transient at fast stopped with "timestep too small" at vtrk 150 ns aft
 Cell i opened from tap i + 2 through six gates and cell i - 3 closed from tap i + 3 through three, so the opening came before that close wherever three gates were faster than a stage: 3.4 ps early at tt and up to 68 ps at fast in the CI run of commit 8a19221. On branch `column` the write-gate driver waits for an open flag of the cell three places back (a small inverter on that cell's driver input), through two series PMOS. With that alone, fast and fast_hot opened 21 to 25 ps after the close, but slow still opened 167 to 196 ps after it, about a stage, because there the set path itself arrived that late and the kick landed near the next close. The window latch is set from tap i + 1 there, and the interlock on the cell four places back, which would have held that set back again, is gone. Every opening then follows the close by 21 to 66 ps at every corner (bandwidth bench, schematic, 2026-12-20).
 
 ### Dummies opening before the close three cells back
-Once every cell opened on the close of the cell three places back, the dummy windows still opened from their own set pulse: tap i + 2 through six gates, against three gates from tap i + 3 for the close of cell i - 3. In the CI run of commit 8064f0d the dummies opened 61 to 91 ps before that close at every corner, so after each stop the last three samples closed with four capacitors on `vtrk` (6 to 23 closes a corner). Each dummy's driver is now the cells' own write-gate driver, held by the closed flags of the next class: a NAND4 of the qb of the four cells of class k + 1, the class of cell i - 3. Every cell after a stop is blocked, so once cell i - 3 has closed no cell of that class opens again before the dummy is reset, and the flag needs no latch of its own. A first trial that ran every window latch in every pass and steered it to the cell or the dummy (commit a547a32) was never simulated and was set aside for this smaller change. At tt the dummies now open 43 to 64 ps after the close and every one of 190 closes has three capacitors on `vtrk` (`doc/results.md`).
+Once every cell opened on the close of the cell three places back, the dummy windows still opened from their own set pulse: tap i + 2 through six gates, against three gates from tap i + 3 for the close of cell i - 3. In the CI run of commit 8064f0d the dummies opened 61 to 91 ps before that close at every corner, so after each stop the last three samples closed with four capacitors on `vtrk` (6 to 23 closes a corner). Each dummy's driver is now the cells' own write-gate driver, held by the closed flags of the next class: a NAND4 of the qb of the four cells of class k + 1, the class of cell i - 3. Every cell after a stop is blocked, so once cell i - 3 has closed no cell of that class opens again before the dummy is reset, and the flag needs no latch of its own. A first trial that ran every window latch in every pass and steered it to the cell or the dummy (commit a547a32) was never simulated and was set aside for this smaller change. The dummies now open 43 to 64 ps after that close at tt, 27 to 44 ps at fast_hot and 72 to 128 ps at slow_cold, and every close of the write-read records has three capacitors on `vtrk` at those corners (`doc/results.md`). At slow_cold the dummy's own latch is set about as late as the close that releases it, so its opening still comes about 55 ps later than a cell's.
 
 ### Column logic on the kit's standard cells, not taken yet
 A first standard-cell version of the column logic (every gate, latch and toggle from `sg13g2_stdcell`, the write-gate driver waiting for the open flag of slot i-3) made every opening follow a close by about two gates: 80 to 87 ps at tt, 131 to 140 ps at slow and 56 to 58 ps at fast, from a core-only trial with the clock running. Three things keep it out of the netlist for now. The core grows from 1,513 to 2,497 MOS devices, about 65 % more cost an iteration, which the run-time budget cannot carry. At slow two kit gates take 135 ps, so a kick has only 65 ps to decay before the next close, and a dummy opens about a stage after its close. With the clock running at slow_cold its arm chain cut every first pass short at cell 9 (0 of 5 records whole in the stop sweep), because the chain took the kit latch's slow output (about 290 ps from D to Q) within a stage of each tap; handing off to the latch only after the next cell had decided was worse (first pass cut at cell 3) and was backed out. The version is kept in the history (`git show 46bae8d:spice/delayline.sp`). Its first try, which opened from the close pulse through a flag and a latch (five gates against two), opened 243 to 245 ps after the close, and the kit cells' heavier tap load (6.8 um of gate against 5.4 um) left slow unable to reach 200 ps until the chain inverter on each tap was replaced by the tap's own pulse.

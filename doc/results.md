@@ -4,7 +4,7 @@ Longer runs that CI does not repeat are make targets or trials, kept here with t
 
 ## Control curve of the delay line
 
-Each starving device now has a floor current beside it, and the starved switches and restoring inverters are twice as wide. `make curve` (`benches/curve.py`) runs the core alone as the delay bench does (gear, reltol 1e-3, trtol 1), at vctrl 0.3 to 1.0 V, and draws `doc/delay_curve.png`. Schematic, commit d1f6dba, 2026-12-21:
+Each starving device now has a floor current beside it, and the starved switches and restoring inverters are twice as wide. `make curve` (`benches/curve.py`) runs the core alone as the delay bench does (gear, reltol 1e-3, trtol 1), at vctrl 0.3 to 1.0 V, and draws `doc/delay_curve.png`. Schematic, commit d1f6dba, 2026-12-21. The ten-unit floor reference of the final netlist (commit a2249a2) keeps the floor's voltage, and a run of the target on it, stopped after three points so that a CI run could have the machine, gave 618.2, 498.2 and 357.4 ps at tt for 0.30, 0.35 and 0.40 V; the table and `doc/delay_curve.png` are from commit d1f6dba:
 
 | vctrl | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -184,6 +184,14 @@ With the dummies' new drivers (netlist of commit 39f1e9b, 2026-12-21, `python be
 | tt | 0.4860 V, 199.5 ps | 9, 9, 10, 10, 10 | 0.4 to 1.5 mV | 5 of 5 |
 | fast_hot | 0.3760 V, 199.3 ps | 9, 9, 9, 10, 10 | 0.9 to 1.7 mV | 5 of 5 |
 
+On the final netlist (commit a2249a2: the ten-unit floor reference and the parity toggles clocked through their own inverters; the same script, schematic, 2026-12-21, beside a CI run) every record was whole again:
+
+| Corner | Trim | Stop cells | Worst cell off the median pedestal | Records whole |
+|---|---|---|---|---|
+| slow_cold | 0.6000 V, 198.2 ps | 10, 10, 10, 11, 11 | 1.5 to 3.2 mV | 5 of 5 |
+| tt | 0.4860 V, 200.3 ps | 9, 9, 10, 10, 10 | 0.3 to 2.2 mV | 5 of 5 |
+| fast_hot | 0.3760 V, 200.9 ps | 9, 9, 9, 9, 10 | 0.5 to 1.6 mV | 5 of 5 |
+
 The sweep raises `stop` 1.95 ns after its pass's edge plus 0, 40, 80, 120 and 160 ps. So the arm decision of cell c comes 0.01 ns before to 0.03 ns after c stages at tt, 0.17 to 0.13 ns before at slow_cold and 0.03 to 0.07 ns after at fast_hot. The record benches raise `stop` 0.10 ns after c stages, half way between two decisions at tt; at slow_cold a record may stop a cell later than aimed, which the decoded word shows.
 
 ## Intervals of a running line
@@ -200,6 +208,8 @@ The ramp bench's closes (run of commit 39f1e9b at tt) showed the mean of the fir
 | 20 | 199.52 ps | 421.16 mV | 623.62 mV | 199.42 ps | 421.22 mV | 623.65 mV |
 
 With the old reference the closes of cell 15 and the next cell 0 were 177 ps apart at first and then alternated between about 156 and 162 ps with the parity. With the ten-unit reference and the toggles clocked through their own inverters they stayed between 159 and 168 ps with no trend and no alternation. (The core alone runs a little faster than the channel, so its wrap interval is shorter.)
+
+The ramp bench on that netlist (commit 4ad476e, `signoff sim signoff/ringsampler.toml ramp --corner tt`, schematic, 2026-12-21, beside a CI run) trimmed to 0.4860 V for 200.3 ps, stopped every record where aimed, and met its row: 1.019 ps rms (raw error 6.805 ps), with the wrap interval 179.61 ps recovered against 177.80 ps effective and every other interval within 1.6 ps. On the netlist before (commit 39f1e9b) the same bench gave 3.458 ps, with the wrap interval 194.08 ps against 181.04 ps.
 
 ## Run time of the channel benches
 
@@ -297,16 +307,16 @@ The delay bench's 1.0 V transient at tt, run once at each tolerance (gear, schem
 
 ## Crossed corners
 
-`make crossed` (`benches/crossed.py`) runs each block's shortest bench at the crossings that the specification's ranges allow, with the kit's corner libraries and the netlist of 2026-12-20 (flipped-follower buffer, 108 fF cells; the delay deck still had the bus reset's control at vdd from t = 0). Nothing failed, and every figure is inside the limits that the locked corners hold it to.
+`make crossed` (`benches/crossed.py`) runs each block's shortest bench at the crossings that the specification's ranges allow, with the kit's corner libraries. On the final netlist (commit a2249a2, schematic, 2026-12-21, beside a CI run) nothing failed, and every figure is inside the limits that the locked corners hold it to:
 
 | Crossing | MOS | res, cap | vdd | temp | startup (ns) | OTA phase margin (deg) | GBW (MHz) | interval at 0.3 V (ps) | at 1.0 V (ps) | noise (mV, estimate) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | wcs | 1.08 V | 0 C | 78.9 | 75.2 | 62.5 | 40390 | 180.6 | 0.489 |
-| ff_hot_low_supply | ff | bcs | 1.08 V | 85 C | 4.5 | 75.4 | 91.4 | 893 | 115.0 | 0.630 |
-| ss_passives_best | ss | bcs | 1.08 V | 85 C | 63.3 | 73.7 | 81.5 | 7730 | 180.3 | 0.619 |
-| ff_passives_worst | ff | wcs | 1.32 V | 0 C | 26.8 | 80.1 | 82.0 | 3152 | 79.2 | 0.500 |
+| ss_cold | ss | wcs | 1.08 V | 0 C | 78.9 | 75.2 | 62.5 | 984.7 | 130.3 | 0.489 |
+| ff_hot_low_supply | ff | bcs | 1.08 V | 85 C | 4.5 | 75.4 | 91.4 | 377.8 | 86.6 | 0.630 |
+| ss_passives_best | ss | bcs | 1.08 V | 85 C | 63.3 | 73.7 | 81.5 | 911.3 | 132.2 | 0.619 |
+| ff_passives_worst | ff | wcs | 1.32 V | 0 C | 26.8 | 80.1 | 82.0 | 445.1 | 59.2 | 0.500 |
 
-ss_cold is the locked slow_cold corner again. The least margin is the interval at 1.0 V with slow transistors (180.3 to 180.6 ps against at most 200), which the locked slow corners already hold.
+ss_cold is the locked slow_cold corner again. The least margins are the interval at 1.0 V with slow transistors (132.2 ps against at most 200) and the interval at 0.3 V with fast transistors at the low supply (377.8 ps against at least 200). The run of 2026-12-20, on the line before its floor current, gave 180.6 ps at 1.0 V and 893 to 40390 ps at 0.3 V, with the other blocks' figures as now.
 
 ## Opening after close: a trial of the interlock
 
@@ -334,6 +344,22 @@ In the netlist now (first on branch `column`, see `doc/failures.md`), each write
 
 Each opening thus lands a gate or two after a close and 137 to 180 ps before the next one. The windows are about a stage shorter than before, which took the bandwidth at slow from 2995 to 2737 MHz. With the driver's wait alone and the set still from tap i + 2, fast and fast_hot opened 21 to 25 ps after the close, but slow opened 167 to 196 ps after it (cell 0 alone at 78 ps), because there the set path arrived about a stage late.
 
+## Dummy openings
+
+Each dummy's driver is now the cells' write-gate driver, held until no cell of the class of cell i - 3 is open (`doc/failures.md`). The write-read bench ran on that netlist (commit 39f1e9b, `signoff sim signoff/ringsampler.toml writeread --corner C`, schematic, 2026-12-21, beside other runs) at three corners. The openings below are each dummy's opening against the last close before it, read again from the same runs after the bench's first version had measured them against the nearest close, which at slow_cold is the next one:
+
+| Corner | Stop cells (aimed 15, 9, 3, 12, 6, 11) | Dummy openings after the last close before them | Capacitors on `vtrk` at the closes of the records | write_read |
+|---|---|---|---|---|
+| tt | 15, 9, 3, 12, 6, 11 | 43 to 64 ps, and 116 to 200 ps for four openings | 3 at all 190 | 1.453 mV |
+| slow_cold | 0, 10, 4, 13, 7, 12 | 72 to 128 ps | 3 at all 196 | 1.535 mV |
+| fast_hot | 15, 9, 3, 12, 6, 11 | 27 to 44 ps, and 90 to 149 ps for five openings | 3 at all 190 | 1.720 mV |
+
+The long openings were not traced one by one. In a scratch deck of the core alone at tt a dummy whose cell three places back was blocked too opened from its own set pulse, with no close to wait for, and such openings come after the last armed close. In the CI run of commit 8064f0d, with the dummies opened from their own set pulse, 6 to 23 closes a corner had four capacitors on `vtrk`. At slow_cold the dummy's latch is set at about the same time as the close that releases its driver, so the dummy opens about 120 ps after that close against about 65 ps for a cell, and its stale charge has about 80 ps to settle before the next close. A scratch trial that set the dummy's latch a stage earlier opened it 40 ps after the close at tt, but a dummy standing in for a blocked cell after a blocked cell then opened right at the last armed close, so it was not taken.
+
+## Mismatch samples on the final netlist
+
+Five samples with the kit's fixed seeds at tt, schematic, commit a2249a2, 2026-12-21 (`signoff sim signoff/ringsampler.toml delay --corner tt --samples 5`, the first bench of `make mismatch`), beside a CI run. Every sample ran to the end, where sample 4 of the line before its floor had aborted at 0.3 V: the interval at 0.3 V was 613.5 to 623.2 ps (sigma 3.4 ps, nominal 618.0) and at 1.0 V 84.7 to 85.6 ps (sigma 0.36 ps, nominal 85.0). The bandwidth and write-read samples of `make mismatch` were started but stopped, so that the CI run could have the machine, and were not run on this netlist.
+
 ## Mismatch samples
 
 Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread). The bandwidth and write-read samples ran on the netlist and benches of commit 5c63b58 (the bandwidth trim starting from its first guess at trtol 7). The delay samples are an earlier run of the same deck.
@@ -350,7 +376,7 @@ Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff s
 Every write-read sample meets its row (at most 5 mV), and every bandwidth sample stays above -3 dB up to 3000 MHz, the highest frequency run. Bandwidth sample 3 failed in an earlier run, whose trim started from another first guess, when its first probe's operating point did not converge (doc/failures.md). The write-read trims of the samples ended between 0.5629 V and 0.5680 V for the same 198.6 ps, so a sample moves the stage delay at one vctrl by about 1 ps. The record run's first edge and the trim's last probe agree within 0.07 ps in every sample, so both sessions draw the same mismatch. The nominal run differs by 0.13 ps, which is the time step, since it has no mismatch to draw.
 
 Delay sample 4 still fails. Its 0.3 V transient stops with "timestep too small" at 190.8 ns, 91 ns after the clock edge, where the whole solution turns to NaN after one step from a point that looks normal (tap 13 rising through 0.63 V). `.option itl4=50` failed at the same instant, `.option klu` moved the failure to the nominal run at 215 ns, and a 1 ns step limit let sample 4 through but failed sample 1 at 173 ns and moved the fast figure by 0.11 %. The figure printed for sample 4 is the run's end, a lower bound far above 200 ps (pending: mismatch_samples).
-## Mismatch samples on the present column logic
+## Mismatch samples on the column logic of commit a4cd60d
 
 Five samples with the kit's fixed seeds at tt, schematic, 2026-12-20 (`signoff sim signoff/ringsampler.toml BENCH --corner tt --samples 5`, which `make mismatch` runs for delay, bandwidth and writeread), on the netlist of commit a4cd60d (each window opened by the close of the cell three places back); the write-read samples ran the bench of commit 9542444, which also prints what a first pass keeps of the record before.
 
