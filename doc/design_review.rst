@@ -318,9 +318,10 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        cell of the class of cell i-3 is open (a NAND4 of their qb), so it
        opens a gate after that close, as a cell does.
      - ``writeread`` at every corner prints every dummy's opening against the
-       nearest close and the number of capacitors on ``vtrk`` at every close
-       of its records, and fails on an opening before a close or a close
-       with other than three.
+       last close before it and the number of capacitors on ``vtrk`` at every
+       close of its records, and fails on any count but three: three at every
+       close, openings 27.5 to 71.8 ps after the close at the least (CI of
+       commit a2249a2).
    * - R32
      - Released 50 to 250 ps before a clock edge at slow_cold, ``stop`` armed
        cells behind an unarmed cell 0, and every record until the next
