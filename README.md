@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet). CI
 
 The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.2 to 1.0 % from 200 ps in CI, and every bench's sessions gave the same first-pass intervals to 0.000 ps. Write-read counts the capacitors on `vtrk` at every close of its records and fails on any count but three: every one of 190 to 196 closes a corner had three, and the dummies opened 27.5 ps (fast_hot) to 71.8 ps (slow_cold) after the last close before them, the least of each corner (CI). The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 36.1 ps at tt, 61.2 ps at slow, 63.4 ps at slow_cold, 21.1 ps at fast and 21.7 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
 
-Outside CI, on the same netlist (`doc/results.md`): the stop sweep has every record whole at slow_cold, tt and fast_hot with `stop` released with the clock running, `make crossed` met every limit at the four crossings, five mismatch samples of the delay bench ran to the end (0.3 V: 613.5 to 623.2 ps at tt), and five of the bandwidth bench met the row with every opening 28.8 ps or more after its close. The kick left in the next sample is 2.34 to 2.52 mV at slow against 0.5 mV aimed at, and three circuit trials against it are in `doc/kick_trials.md` (pending: kick_trim_ends). The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic, on the line before its ten-unit floor reference, whose first points the final netlist repeats within 0.6 %).
+Outside CI, on the same netlist (`doc/results.md`): the stop sweep has every record whole at slow_cold, tt and fast_hot with `stop` released with the clock running, `make crossed` met every limit at the four crossings, five mismatch samples of the delay bench ran to the end (0.3 V: 613.5 to 623.2 ps at tt), five of the bandwidth bench met the row with every opening 28.8 ps or more after its close, and five of the write-read bench met the row (1.354 to 1.630 mV) with three capacitors on `vtrk` at every close. The kick left in the next sample is 2.34 to 2.52 mV at slow against 0.5 mV aimed at, and three circuit trials against it are in `doc/kick_trials.md` (pending: kick_trim_ends). The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic, on the line before its ten-unit floor reference, whose first points the final netlist repeats within 0.6 %).
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 

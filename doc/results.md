@@ -358,7 +358,9 @@ The long openings were not traced one by one. In a scratch deck of the core alon
 
 ## Mismatch samples on the final netlist
 
-Five samples with the kit's fixed seeds at tt, schematic, commit a2249a2, 2026-12-21 (`signoff sim signoff/ringsampler.toml delay --corner tt --samples 5`, the first bench of `make mismatch`), beside a CI run. Every sample ran to the end, where sample 4 of the line before its floor had aborted at 0.3 V: the interval at 0.3 V was 613.5 to 623.2 ps (sigma 3.4 ps, nominal 618.0) and at 1.0 V 84.7 to 85.6 ps (sigma 0.36 ps, nominal 85.0). The bandwidth samples (`signoff sim signoff/ringsampler.toml bandwidth --corner tt --samples 5`, after the CI run) all met the row: every sample stayed above -3 dB up to 3000 MHz, the highest frequency run, with every opening 28.8 to 32.5 ps after the close of the cell three places back (36.1 ps nominal), and every first pass 0.3 to 0.5 % from 200 ps at the first guess of 0.488 V.
+Five samples with the kit's fixed seeds at tt, schematic, commit a2249a2, 2026-12-21, bench by bench as `make mismatch` runs them. The delay samples (`signoff sim signoff/ringsampler.toml delay --corner tt --samples 5`) ran beside a CI run. Every sample ran to the end, where sample 4 of the line before its floor had aborted at 0.3 V: the interval at 0.3 V was 613.5 to 623.2 ps (sigma 3.4 ps, nominal 618.0) and at 1.0 V 84.7 to 85.6 ps (sigma 0.36 ps, nominal 85.0). The bandwidth samples (`signoff sim signoff/ringsampler.toml bandwidth --corner tt --samples 5`, after the CI run) all met the row: every sample stayed above -3 dB up to 3000 MHz, the highest frequency run, with every opening 28.8 to 32.5 ps after the close of the cell three places back (36.1 ps nominal), and every first pass 0.3 to 0.5 % from 200 ps at the first guess of 0.488 V.
+
+The write-read samples (`signoff sim signoff/ringsampler.toml writeread --corner tt --samples 5`, after the CI run, six runs of three sessions each side by side on 8 cores) all met the row: 1.354 to 1.630 mV against at most 5 (1.572 mV nominal, sigma 0.099 mV), the ramp record 0.291 to 0.400 mV, the first pass's memory of the record before 0.712 to 1.109 mV for a full-range step, every close of every sample with three capacitors on `vtrk` (190 closes each), dummies opening 37.5 to 43.2 ps after the last close before them at the least, every first pass 0.2 to 1.3 % from 200 ps at the first guess of 0.486 V, and each sample's three sessions agreeing to 0.000 ps.
 
 ## Mismatch samples
 
