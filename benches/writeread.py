@@ -78,10 +78,11 @@ def dummy_openings(wave, vdd):
     closes = all_closes(wave, vdd)
     gaps = []
     for k in range(4):
-        opens = measure.edge_times(t, wave[f"dmy{k}"], vdd / 2, rising=True)
-        before = [(when - closes[closes < when][-1]) * 1e12
-                  for when in opens if np.any(closes < when)]
-        gaps.append(np.array([gap for gap in before if gap < session.TARGET_PS]))
+        opens = np.asarray(measure.edge_times(t, wave[f"dmy{k}"], vdd / 2, rising=True))
+        # closes is sorted, so the close before each opening is one index back
+        last = np.searchsorted(closes, opens)
+        after = (opens[last > 0] - closes[last[last > 0] - 1]) * 1e12
+        gaps.append(after[after < session.TARGET_PS])
     return gaps
 
 

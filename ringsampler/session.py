@@ -233,10 +233,10 @@ class Timeline:
         record_edge = edges[-1]
         # Aim between the arm decisions of stop_cell and the next cell, at tt.
         # The stop sweep on the line with its floor current put the decision of
-        # cell c 0.01 ns before to 0.03 ns after c stages from the edge at tt, so halfway
-        # to the next is 0.1 ns after. At slow_cold the decisions come about
-        # 0.16 ns earlier, so a stop there may land a cell later; the decoded
-        # word says where it fell.
+        # cell c 0.01 ns before to 0.03 ns after c stages from the edge at tt,
+        # so halfway to the next is 0.1 ns after. At slow_cold the decisions
+        # come about 0.16 ns earlier, so a stop there may land a cell later;
+        # the decoded word says where it fell.
         stop_time = record_edge + ARM_AIM + stop_cell * TARGET_PS * 1e-12
         if kind == "ramp":
             # cells close about 1.6 ns plus a stage each after their edge

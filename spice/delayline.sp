@@ -131,7 +131,7 @@ Xdmy qb prev dmy vdd vss dl_wrdrv
 * stage's floor device kicks vfloor as its starved node moves, and the diode
 * rectifies the ripple. At 0.6u/4u into a 1u diode the node took about 10 ns
 * to settle, so the line slowed by 0.7 % over the first passes after an idle
-* spell. Ten units of each, at the same density, settle it within a pass.
+* spell. Ten units of each, at the same density, settle it within two passes.
 XMFS vfloor vss vdd vdd sg13_lv_pmos w=0.6u l=4u m=10
 XMFD vfloor vfloor vss vss sg13_lv_nmos w=1u l=1u m=10
 
