@@ -16,7 +16,7 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit a2249a2 on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners; the commits after it change only documentation. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
+Every figure below comes from the schematic netlists (no block is drawn yet). CI is `.ci/run` in a fresh clone of commit a2249a2 on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners. The commits after it change documentation and comments, and one rewrites how the write-read bench finds the close before each dummy opening; that version gave the same openings on the saved waves of three write-read runs, but CI was not run on it. `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model, the extracted core, the logic's signoff benches and its flow come later, so their rows are open.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
