@@ -1,7 +1,7 @@
 # ringsampler: build, main job and tests
-#   make        sets up build/venv, builds the logic and runs the channel at
-#               typical: triangle records written, read back, and the 16
-#               intervals recovered
+#   make        sets up build/venv, builds the logic and the core's GDS, and
+#               runs the channel at typical: triangle records written, read
+#               back, and the 16 intervals recovered
 #   make test   what CI runs: pytest, the logic's testbench, signoff on every
 #               configuration, then the pending list
 
@@ -16,6 +16,12 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/readout.mk
 
+# the core's layout, drawn by its script from the schematic
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build/gds/core.gds: layout/core.py $(wildcard spice/*.sp)
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/core.py
+
 .PHONY: all main test pytest signoff-run stop-sweep kick crossed mismatch curve clean
 
 all: main
@@ -26,10 +32,10 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install -q numpy scipy pytest matplotlib
 	touch $@
 
-main: $(VENV)/ready build/readout.vvp
+main: $(VENV)/ready build/readout.vvp build/gds/core.gds
 	$(PYTHON) benches/ramp.py --corner $(CORNER)
 
-test: $(VENV)/ready build/readout.vvp pytest rtl-test signoff-run
+test: $(VENV)/ready build/readout.vvp build/gds/core.gds pytest rtl-test signoff-run
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
@@ -37,7 +43,7 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop make
-signoff-run: $(VENV)/ready build/readout.vvp
+signoff-run: $(VENV)/ready build/readout.vvp build/gds/core.gds
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done

@@ -28,8 +28,7 @@ Xcore vdd 0 clk stop vctrl rst vtrk bus vref vdd
 + rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd rd
 + par0 par1 par2 par3 par4 par5 par6 par7 par8 par9 par10 par11 par12 par13 par14 par15
 + wrap core
-Cw_vtrk vtrk 0 40f
-Cw_bus bus 0 40f
+* the clock's wire up to the core
 Cw_clk clk 0 10f
 * Integration method and tolerance of the figure, printed with it. At trtol 1
 * the figures agree with reltol 1e-4 within 0.2 % at slow and fast; at the
@@ -39,22 +38,22 @@ Cw_clk clk 0 10f
 .csparam high={vdd*0.9}
 .control
 echo "integration gear, reltol 1e-3, trtol 1"
-save v(xcore.xdl.t6) v(xcore.xdl.t21)
+save v(xcore.t6) v(xcore.t21)
 
 * Both runs end once the edge has taken tap 21 to 90 % of the supply. The
 * largest step is 0.5 ns, since without it ngspice holds every step to the
 * 5 ps print step.
-stop when time > 60.1n when v(xcore.xdl.t21) > $&high
+stop when time > 60.1n when v(xcore.t21) > $&high
 tran 5p 200n 0 0.5n uic
-meas tran a6 when v(xcore.xdl.t6)=$&half rise=1 td=59n
-meas tran a21 when v(xcore.xdl.t21)=$&half rise=1 td=59n
+meas tran a6 when v(xcore.t6)=$&half rise=1 td=59n
+meas tran a21 when v(xcore.t21)=$&half rise=1 td=59n
 let i03 = (a21 - a6) / 15 * 1e12
 echo "interval_0v3_ps = $&i03"
 
 alter @vctrl[pwl] = [ 0 1.0 1u 1.0 ]
 tran 5p 200n 0 0.5n uic
-meas tran b6 when v(xcore.xdl.t6)=$&half rise=1 td=59n
-meas tran b21 when v(xcore.xdl.t21)=$&half rise=1 td=59n
+meas tran b6 when v(xcore.t6)=$&half rise=1 td=59n
+meas tran b21 when v(xcore.t21)=$&half rise=1 td=59n
 let i10 = (b21 - b6) / 15 * 1e12
 echo "interval_1v0_ps = $&i10"
 .endc

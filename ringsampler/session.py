@@ -356,8 +356,8 @@ TRIM_START = {
 }
 
 
-TAP_FIRST = "xch.xcore.xdl.t6"
-TAP_LAST = "xch.xcore.xdl.t21"
+TAP_FIRST = "xch.xcore.t6"
+TAP_LAST = "xch.xcore.t21"
 
 
 def level_search(vctrl):
@@ -503,7 +503,7 @@ def find(log, key):
 
 
 def hold_nodes():
-    return [f"xch.xcore.xm{k}.hold" for k in range(CELLS)]
+    return [f"xch.xcore.hold{k}" for k in range(CELLS)]
 
 
 def gate_nodes():
