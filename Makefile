@@ -22,7 +22,16 @@ build/gds/core.gds: layout/core.py $(wildcard spice/*.sp)
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/core.py
 
-.PHONY: all main test pytest signoff-run stop-sweep kick crossed mismatch curve clean
+# the netlist that the benches simulate: Magic's extraction, reduced; the
+# extraction runs on a copy of the configuration without that netlist, which
+# does not exist yet
+build/extracted/core_reduced.spice: build/gds/core.gds layout/reduce.py signoff/core.toml
+	mkdir -p build/extracted
+	grep -v '^extracted' signoff/core.toml > build/extracted/magic.toml
+	$(SIGNOFF) extract build/extracted/magic.toml core
+	python3 layout/reduce.py build/extracted/core.spice $@
+
+.PHONY: all main test pytest signoff-run stop-sweep kick crossed mismatch curve layout-picture clean
 
 all: main
 
@@ -32,10 +41,10 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install -q numpy scipy pytest matplotlib
 	touch $@
 
-main: $(VENV)/ready build/readout.vvp build/gds/core.gds
+main: $(VENV)/ready build/readout.vvp build/extracted/core_reduced.spice
 	$(PYTHON) benches/ramp.py --corner $(CORNER)
 
-test: $(VENV)/ready build/readout.vvp build/gds/core.gds pytest rtl-test signoff-run
+test: $(VENV)/ready build/readout.vvp build/extracted/core_reduced.spice pytest rtl-test signoff-run
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
@@ -43,7 +52,7 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop make
-signoff-run: $(VENV)/ready build/readout.vvp build/gds/core.gds
+signoff-run: $(VENV)/ready build/readout.vvp build/extracted/core_reduced.spice
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
@@ -71,6 +80,10 @@ mismatch: $(VENV)/ready build/readout.vvp
 	@set -e; for bench in delay bandwidth writeread; do \
 	  $(SIGNOFF) sim signoff/ringsampler.toml $$bench --corner tt --samples 5; \
 	done
+
+# the layout picture of the datasheet
+layout-picture: build/gds/core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -38,12 +38,12 @@ Cw_clk clk 0 10f
 .csparam high={vdd*0.9}
 .control
 echo "integration gear, reltol 1e-3, trtol 1"
-save v(xcore.t6) v(xcore.t21)
+save v(xcore.t6) v(xcore.t21) v(xcore.t24) v(xcore.wr0) v(xcore.wr1) v(xcore.wr2) v(xcore.wr3) v(xcore.wr4) v(xcore.wr5) v(xcore.wr6) v(xcore.wr7) v(xcore.wr8) v(xcore.wr9) v(xcore.wr10) v(xcore.wr11) v(xcore.wr12) v(xcore.wr13) v(xcore.wr14) v(xcore.wr15)
 
-* Both runs end once the edge has taken tap 21 to 90 % of the supply. The
-* largest step is 0.5 ns, since without it ngspice holds every step to the
-* 5 ps print step.
-stop when time > 60.1n when v(xcore.t21) > $&high
+* Both runs end once the edge has taken tap 24, the last, to 90 % of the
+* supply, after cell 15 has closed. The largest step is 0.5 ns, since without
+* it ngspice holds every step to the 5 ps print step.
+stop when time > 60.1n when v(xcore.t24) > $&high
 tran 5p 200n 0 0.5n uic
 meas tran a6 when v(xcore.t6)=$&half rise=1 td=59n
 meas tran a21 when v(xcore.t21)=$&half rise=1 td=59n
@@ -56,5 +56,46 @@ meas tran b6 when v(xcore.t6)=$&half rise=1 td=59n
 meas tran b21 when v(xcore.t21)=$&half rise=1 td=59n
 let i10 = (b21 - b6) / 15 * 1e12
 echo "interval_1v0_ps = $&i10"
+
+* Spread of the fifteen intervals between the cells' closing edges in this
+* pass; every column is drawn alike, so only wires that leave a column
+* unequally would spread them.
+meas tran c0 when v(xcore.wr0)=$&half fall=1 td=59n
+meas tran c1 when v(xcore.wr1)=$&half fall=1 td=59n
+meas tran c2 when v(xcore.wr2)=$&half fall=1 td=59n
+meas tran c3 when v(xcore.wr3)=$&half fall=1 td=59n
+meas tran c4 when v(xcore.wr4)=$&half fall=1 td=59n
+meas tran c5 when v(xcore.wr5)=$&half fall=1 td=59n
+meas tran c6 when v(xcore.wr6)=$&half fall=1 td=59n
+meas tran c7 when v(xcore.wr7)=$&half fall=1 td=59n
+meas tran c8 when v(xcore.wr8)=$&half fall=1 td=59n
+meas tran c9 when v(xcore.wr9)=$&half fall=1 td=59n
+meas tran c10 when v(xcore.wr10)=$&half fall=1 td=59n
+meas tran c11 when v(xcore.wr11)=$&half fall=1 td=59n
+meas tran c12 when v(xcore.wr12)=$&half fall=1 td=59n
+meas tran c13 when v(xcore.wr13)=$&half fall=1 td=59n
+meas tran c14 when v(xcore.wr14)=$&half fall=1 td=59n
+meas tran c15 when v(xcore.wr15)=$&half fall=1 td=59n
+let close = vector(16)
+let close[0] = c0
+let close[1] = c1
+let close[2] = c2
+let close[3] = c3
+let close[4] = c4
+let close[5] = c5
+let close[6] = c6
+let close[7] = c7
+let close[8] = c8
+let close[9] = c9
+let close[10] = c10
+let close[11] = c11
+let close[12] = c12
+let close[13] = c13
+let close[14] = c14
+let close[15] = c15
+let steps = close[1,15] - close[0,14]
+let close_spread = (vecmax(steps) - vecmin(steps)) * 1e12
+echo "close_spread_ps = $&close_spread"
+rusage totiter traniter tranpoints trantime
 .endc
 .end

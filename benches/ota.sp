@@ -8,7 +8,7 @@ xota supply 0 bus inn out vbp ota
 * one cell on the bus: hold capacitor, read switch, bus wiring
 vlevel level 0 {vin}
 rlevel level hold 10meg
-* the same sizes as sampcell
+* the same sizes as a column's hold capacitor and read switch
 XHOLD hold 0 cap_cmim w=8.5u l=8.5u
 XREAD hold supply bus 0 sg13_lv_nmos w=0.3u l=0.13u
 cbus bus 0 50f

@@ -42,8 +42,9 @@ M3_TEXT = (30, 25)
 
 # one finger at most 2 um wide; wider devices are drawn as parallel fingers
 FINGER = 2000
-TRACK = 460          # Metal3 track pitch inside a block
-CHANNEL = 480        # Metal4 track pitch in the channels
+TRACK = 420          # Metal3 track pitch inside a block
+CHANNEL = 600        # Metal4 track pitch in the channels
+SHIELD = 2000        # clearance around the tracks of vtrk and the bus
 POWER = 2000         # width of the supply tracks in the channels
 EDGE = 600           # margin at the top and bottom of a block
 GAP = 1200           # space between blocks in the row
@@ -272,7 +273,7 @@ class Band:
 class Block:
     """A block of the row drawn from one subcircuit."""
 
-    def __init__(self, layout, subckts, name, sides, order=()):
+    def __init__(self, layout, subckts, name, sides, order=(), isolate=()):
         self.name = name
         self.cell = layout.create_cell(name)
         canvas = Canvas(layout, self.cell)
@@ -346,10 +347,14 @@ class Block:
             spans.append((lo, hi, net))
         for net, side in sides.items():
             assert net in pins or side is None, (name, net)
-        spans.sort()
+        spans.sort(key=lambda span: (span[2] not in isolate, span))
         ends = []
         self.track = {}
         for lo, hi, net in spans:
+            if net in isolate:
+                self.track[net] = (len(ends), lo, hi)
+                ends += [hi, hi]
+                continue
             for k, end in enumerate(ends):
                 if end + 400 <= lo:
                     ends[k] = hi
@@ -499,10 +504,12 @@ def main():
         return out
 
     column = Block(layout, subckts, "dl_column", sides_of(
-        "dl_column", {"vtrk", "bus", "hold", "setdb", "dr", "dopen"}, {"wr"}), COLUMN_ORDER)
+        "dl_column", {"vtrk", "bus", "hold", "setdb", "dr", "dqb"}, {"wr"}), COLUMN_ORDER,
+        isolate=["hold"])
     tail = Block(layout, subckts, "dl_tail", sides_of("dl_tail", {"dr"}), ["Xcl/", "Xdr/", "Xi/", "Xp/", "Xs/"])
-    lead = Block(layout, subckts, "dl_lead", sides_of("dl_lead", {"bus", "wopen"}))
-    end = Block(layout, subckts, "dl_end", sides_of("dl_end", set(), {"dmya", "dmyb"}), END_ORDER)
+    lead = Block(layout, subckts, "dl_lead", sides_of("dl_lead", {"bus", "wqb"}))
+    end = Block(layout, subckts, "dl_end", sides_of("dl_end", set(), {"dmya", "dmyb"}), END_ORDER,
+                isolate=["holdya", "holdyb"])
     for block in (column, tail, lead, end):
         print(block.name, "size", block.width / 1000, "x", block.height / 1000, "um,",
               len(block.track), "nets")
@@ -510,29 +517,40 @@ def main():
     return layout, subckts, blocks
 
 
-CORE_PORTS = None
+PRIORITY = [r"t\d+|t_in", r"pn\d+|p\d+|ch\d+|chb\d+|go|gob", r"open\d+"]
 
 
-def plan_tracks(pins, direction, start):
-    """One Metal4 track a net with two pins or more, packed left to right;
-    the supplies get wide tracks beyond the signals. Returns the track y of
-    each net and the far edge of the channel."""
+def plan_tracks(pins, direction, start, shielded=()):
+    """One Metal4 track a net with two pins or more, packed left to right.
+    Shielded nets follow on tracks of their own with a wide clearance, and the
+    supplies get wide tracks at the far side. Returns the track y of each net
+    (a list for vss) and the far edge of the channel."""
     nets = {}
     for pin in pins:
         nets.setdefault(pin[0], []).append(pin)
     spans = []
     for net, plist in nets.items():
-        if net in ("vdd", "vss"):
+        if net in ("vdd", "vss") or net in shielded:
             continue
         xs = sorted(p[1] for p in plist)
         if len(plist) < 2 or (len(plist) == 2 and xs[0] == xs[1]):
             continue
         spans.append((xs[0] - 400, xs[-1] + 400, net))
-    spans.sort()
+    # the line's taps nearest the blocks, then the pulses, then the rest
+    def rank(span):
+        net = span[2]
+        for k, pattern in enumerate(PRIORITY):
+            if re.fullmatch(pattern, net):
+                return k
+        return len(PRIORITY)
+    spans.sort(key=lambda span: (rank(span), span))
     ends, row = [], {}
-    for lo, hi, net in spans:
-        for k, end in enumerate(ends):
-            if end + 400 <= lo:
+    first = 0
+    for index, (lo, hi, net) in enumerate(spans):
+        if index and rank(span=spans[index - 1]) != rank(spans[index]):
+            first = len(ends)
+        for k in range(first, len(ends)):
+            if ends[k] + 400 <= lo:
                 ends[k] = hi
                 break
         else:
@@ -540,12 +558,41 @@ def plan_tracks(pins, direction, start):
             ends.append(hi)
         row[net] = k
     ys = {net: start + direction * (600 + k * CHANNEL) for net, k in row.items()}
-    edge = start + direction * (600 + len(ends) * CHANNEL)
-    for net in ("vdd", "vss"):
-        if net in nets:
-            ys[net] = edge + direction * (400 + POWER // 2)
-            edge += direction * (POWER + 480)
-    return ys, edge + direction * 600
+    edge = start + direction * (600 + (len(ends) - 1) * CHANNEL)
+    ys["vss"] = []
+    for net in shielded:
+        edge += direction * SHIELD
+        ys[net] = edge
+    edge += direction * (SHIELD + POWER // 2)
+    ys["vdd"] = edge
+    edge += direction * (POWER + 480)
+    ys["vss"].append(edge)
+    return ys, edge + direction * (POWER // 2 + 600)
+
+
+def draw_supply(canvas, net, plist, ty, rails, power):
+    """A supply track; shields are narrow, the last track of a supply wide.
+    Rails rise through the channel with a stack of vias at every track, and
+    a signal pin tied to the supply meets only its wide track."""
+    half = POWER // 2 if power else 150
+    canvas.box(M4, min(x for x, y in plist) - 1500, ty - half,
+               max(x for x, y in plist) + 1500, ty + half)
+    for x, y in plist:
+        if (net, x) not in rails:
+            if power:
+                canvas.box(M3, x - 100, min(y, ty - 650), x + 100, max(y, ty + 650))
+                for dy in (-500, 0, 500):
+                    canvas.via3(x, ty + dy)
+            continue
+        width = rails[(net, x)]
+        canvas.box(M1, x - width, min(y, ty - 900), x + width, max(y, ty + 900))
+        canvas.box(M2, x - 500, ty - 700, x + 500, ty + 700)
+        canvas.box(M3, x - 500, ty - 700, x + 500, ty + 700)
+        for dx in (-300, 300):
+            for dy in ((-500, 0, 500) if power else (0,)):
+                canvas.square(V1, x + dx, ty + dy, 95)
+                canvas.square(V2, x + dx, ty + dy, 95)
+                canvas.square(V3, x + dx, ty + dy, 95)
 
 
 def draw_channel(canvas, pins, ys, rails):
@@ -555,25 +602,9 @@ def draw_channel(canvas, pins, ys, rails):
         groups.setdefault(net, []).append((x, y))
     for net, plist in groups.items():
         if net in ("vdd", "vss"):
-            ty = ys[net]
-            canvas.box(M4, min(x for x, y in plist) - 1500, ty - POWER // 2,
-                       max(x for x, y in plist) + 1500, ty + POWER // 2)
-            for x, y in plist:
-                if (net, x) not in rails:
-                    # a signal pin tied to a supply
-                    canvas.box(M3, x - 100, min(y, ty - 650), x + 100, max(y, ty + 650))
-                    for dy in (-500, 0, 500):
-                        canvas.via3(x, ty + dy)
-                    continue
-                half = rails[(net, x)]
-                canvas.box(M1, x - half, min(y, ty - 900), x + half, max(y, ty + 900))
-                canvas.box(M2, x - 500, ty - 700, x + 500, ty + 700)
-                canvas.box(M3, x - 500, ty - 700, x + 500, ty + 700)
-                for dx in (-300, 300):
-                    for dy in (-500, 0, 500):
-                        canvas.square(V1, x + dx, ty + dy, 95)
-                        canvas.square(V2, x + dx, ty + dy, 95)
-                        canvas.square(V3, x + dx, ty + dy, 95)
+            supply = [ys[net]] if net == "vdd" else ys[net]
+            for k, ty in enumerate(supply):
+                draw_supply(canvas, net, plist, ty, rails, k == len(supply) - 1)
             continue
         if net not in ys:
             if len(plist) == 2:
@@ -609,6 +640,14 @@ def assemble(layout, subckts, blocks):
     shift = 0
     while any(abs(shift + p - c) < 700 for p in head_pins for c in landings):
         shift -= 250
+    # the tails' drops into the bottom channel must miss the landings of the
+    # dummy capacitors under them; a shift of the tails lengthens one tap wire
+    drop = tail.ports["dr"][0]
+    last_hold = x0 + 15 * pitch + column.ports["hold"][0]
+    landings = [last_hold + pitch, last_hold + 2 * pitch]
+    delta = 0
+    while any(abs(x0 + k * pitch + delta + drop - c) < 450 for k in range(16, 25) for c in landings):
+        delta += 250
     place = {}
     for inst in insts.values():
         if inst.model == "dl_lead":
@@ -616,7 +655,7 @@ def assemble(layout, subckts, blocks):
         elif inst.model == "dl_column":
             place[inst.name] = (column, x0 + int(inst.name[2:]) * pitch, ytop - column.height)
         elif inst.model == "dl_tail":
-            place[inst.name] = (tail, x0 + int(inst.name[2:]) * pitch, ytop - tail.height)
+            place[inst.name] = (tail, x0 + int(inst.name[2:]) * pitch + delta, ytop - tail.height)
 
     # the capacitors sit under the holds' tracks, with two dummies at each end
     hold_x = {}
@@ -662,7 +701,7 @@ def assemble(layout, subckts, blocks):
     for net, x in hold_x.items():
         lower_below.append((net, x))
     pins = [(n, x, y) for n, x, y in lower_above] + [(n, x, None) for n, x in lower_below]
-    ys, bottom = plan_tracks(pins, -1, 0)
+    ys, bottom = plan_tracks(pins, -1, 0, ("bus", "vtrk"))
 
     # a pin from above and one from below on one x would cross
     for na, xa, ya in lower_above:
@@ -680,7 +719,7 @@ def assemble(layout, subckts, blocks):
             top.insert(db.CellInstArray(cap_cell.cell_index(), db.Trans(xc, ycap)))
             # bottom plate up to the vss track
             for xa, xb in ((-600, 2400), (6100, 9100)):
-                canvas.box(M4, xc + xa, ycap + 9000, xc + xb, ys["vss"])
+                canvas.box(M4, xc + xa, ycap + 9000, xc + xb, ys["vss"][-1])
     below = []
     for net, x in lower_below:
         if net.startswith("hold"):
@@ -710,7 +749,7 @@ def assemble(layout, subckts, blocks):
     for net in ports:
         if net in ys_top:
             x = min(x for n, x, y in upper if n == net)
-            canvas.text(M4_TEXT, x, ys_top[net], net)
+            canvas.text(M4_TEXT, x, ys_top[net][-1] if net == "vss" else ys_top[net], net)
         elif net in ys:
             x = min(x for n, x, y in lower_above + below if n == net)
             canvas.text(M4_TEXT, x, ys[net], net)

@@ -47,10 +47,10 @@ XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
 *   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
 *   prev  open flag of the cell three places back, whose close lets this one open
 *   open  this cell's own open flag
-*   dopen  a copy of the open flag for the dummy of the class before
+*   dqb   a copy of qb for the dummy of the class before
 *   ko1, ko2  copies of the arm tap's inverted and buffered clock; cell 12's
 *         time the chain into cell 0
-.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par chain chainb prev open dopen ko1 ko2 vdd vss
+.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par chain chainb prev open dqb ko1 ko2 vdd vss
 
 * arm latch: transparent while ck is low
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
@@ -88,9 +88,11 @@ Xwr qb prev wr vdd vss dl_wrdrv
 * puts no load on this cell's write gate
 Xopen qb open vdd vss rs_inv wn=1u wp=2u
 
-* Flags that leave the column, each through its own inverter, so their wires
-* never load qb or the arm latch's clock
-Xdo qb dopen vdd vss rs_inv
+* Flags that leave the column, each through gates of its own, so their wires
+* never load qb or the arm latch's clock. dqb is a copy of qb for the dummy of
+* the class before, two inverters later.
+Xdq1 qb dqn vdd vss rs_inv
+Xdq2 dqn dqb vdd vss rs_inv
 Xko1 ckd ko1 vdd vss rs_inv
 Xko2 ckb ko2 vdd vss rs_inv
 
@@ -135,7 +137,7 @@ Xdmy qb prev dmy vdd vss dl_wrdrv
 * Columns 0 to 2 have no tap three places back: tback is vss there, and their
 * pulse outputs stay open.
 .subckt dl_column tprev t tback pn p dr set rstn dset chin chbin chout chbout stop rst
-+ vctrl pbias vfloor prev open dopen setdb par rd wr hold vtrk bus ko1 ko2 vdd vss
++ vctrl pbias vfloor prev open dqb setdb par rd wr hold vtrk bus ko1 ko2 vdd vss
 Xs tprev t x vctrl pbias vfloor vdd vss dl_stage
 * rising-edge pulse of the tap three places back: low from that tap rising until
 * this stage's starved node has fallen
@@ -143,7 +145,7 @@ Xp tback x pn vdd vss rs_nand2
 Xi pn p vdd vss rs_inv
 * copy of the closing pulse for the dummy windows
 Xdr pn dr vdd vss rs_inv
-Xc t set rstn dset chin chbin stop rst wr setdb par chout chbout prev open dopen ko1 ko2 vdd vss dl_cell
+Xc t set rstn dset chin chbin stop rst wr setdb par chout chbout prev open dqb ko1 ko2 vdd vss dl_cell
 * Minimum length leaks least in this kit (longer channels lose the halo and
 * leak more for the same Ron). 4u keeps Ron C_h near 80 ps at slow.
 XMW vtrk wr hold vss sg13_lv_nmos w=4u l=0.13u
