@@ -240,9 +240,14 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - serious
      - Column logic from the kit's standard cells, switches, capacitors and
        starved stages from PCells.
-     - Comes with the drawn core (pending: core_layout). A standard-cell
-       column netlist exists in the history but grows the core from 1,513 to
-       2,497 devices, so it waits for the run time.
+     - The kit's cells were tried and dropped (2,497 devices against 1,513,
+       and two of their gates take 135 ps at slow). ``layout/core.py`` draws
+       every transistor from the schematic instead, block by block, and
+       ``signoff run signoff/core.toml`` passes DRC and LVS on the whole
+       core (2,179 devices, with fingers) and catches the planted fault
+       (a hold capacitor drawn 8 um square). Drawn this way each gate's input
+       and output cross a track area, and the extracted line is three times
+       slower than the schematic (pending: core:spec:interval_at_1v0).
    * - R24
      - After a triangle's turning point the held value is off the settled lag
        by 2 tau exp(-dt / tau) on both slopes, and a truth taken from the same
@@ -276,7 +281,15 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        late at slow.
      - serious
      - Every net that leaves a column leaves through its own buffer.
-     - Comes with the drawn core (pending: core_layout).
+     - In the schematic: a buffered copy of each closing pulse and of each
+       cell's ``qb`` and arm clock leaves the column, and the wrap flag reads
+       a copy of cell 15's ``qb``; write-read at tt and slow_cold then have
+       three capacitors on ``vtrk`` at every close. The columns are drawn
+       alike at one pitch, and the taps take the channel's first tracks. The
+       spread of the closing edges is printed by the delay bench (9.22 ps at
+       1.0 V at tt on the schematic); on the extracted core it is not
+       measured yet (pending: core:spec:interval_at_1v0). The class lines
+       run as plain tracks, not as a shifting bus.
    * - R28
      - Cell 15's instant carries about 70 ps of step error at 1e-3, and a
        0.5 ps change of the per-stage error moves it 10 ps.
@@ -290,8 +303,9 @@ is not built yet and the case stands on the list in ``signoff/pending``.
      - minor
      - The chain's fast path stays outside the latch: one AOI22 or OAI22 a
        cell, about 105 ps at slow_cold against a 198 ps stage.
-     - ``make stop-sweep CORNER=slow_cold`` (every record whole); the
-       standard-cell column logic comes with the drawn core.
+     - ``make stop-sweep CORNER=slow_cold`` (every record whole). The
+       column keeps its own AOI22 and OAI22, drawn from the schematic, since
+       the kit's cells were not used.
    * - R30
      - A window opened five gates after its tap, so the opening of cell i+3
        landed 58 ps before the close of cell i at fast and 36 ps before that

@@ -88,11 +88,12 @@ Xwr qb prev wr vdd vss dl_wrdrv
 * puts no load on this cell's write gate
 Xopen qb open vdd vss rs_inv wn=1u wp=2u
 
-* Flags that leave the column, each through gates of its own, so their wires
+* Flags that leave the column, each through a gate of its own, so their wires
 * never load qb or the arm latch's clock. dqb is a copy of qb for the dummy of
-* the class before, two inverters later.
-Xdq1 qb dqn vdd vss rs_inv
-Xdq2 dqn dqb vdd vss rs_inv
+* the class before, taken from the open flag; 1u drives the dummy's NAND4 and
+* its wire, and two small inverters straight from qb opened the dummy up to
+* 190 ps after its close at tt.
+Xdq open dqb vdd vss rs_inv wn=1u wp=2u
 Xko1 ckd ko1 vdd vss rs_inv
 Xko2 ckb ko2 vdd vss rs_inv
 
