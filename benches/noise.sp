@@ -10,7 +10,7 @@ Vsrc src 0 dc 0.85 ac 1
 Rsrc src in 50
 Xbias1 vdd 0 vbn1 vbp1 vref1 bias
 Xbuf vdd 0 in vtrk vbn1 buffer
-* four open cells of 108 fF (sampcell's 8.5u x 8.5u) and 40 fF of wire
+* four open cells of 108 fF (8.5u x 8.5u hold capacitors) and 40 fF of wire
 Ccells vtrk 0 472f
 
 * read path: the OTA follower with the bus at its input and the ADC load

@@ -127,10 +127,10 @@ With the floor current in the line the operating point at slow_cold failed again
 The first ramp bench wrote one ramp crossing the range in 6.5 ns, so 1 mV of pedestal curvature became 30 ps, and `ramp_recovery` read 7.2 ps rms. Triangle records with 1.6 ns slopes, each cell read through its own three-level curve, brought it to 2.33 ps against a truth from 600 MHz quadrature sines averaged over three passes. That truth moved by 1 to 4 ps between its passes at reltol 1e-3 and 1e-4 alike, so it was the circuit: a cell's effective instant moves with the level and slope it samples, and three passes met the sine at phases only 0.08 period apart. With nine passes of each sine at 586 MHz, whose eight settled passes meet it at phases an eighth of a period apart, the same triangles met the truth within 1.02 ps rms.
 
 ### Dummy windows opened late behind a NOR4
-With each cell's `qb` behind a gate of its own on its way to the dummy windows, the dummies' open flag first took an inverted copy of `qb` into a NOR4 and an inverter. Its opening edge then rose through four PMOS in series, and at tt a dummy opened up to 220 ps after the close that releases it, so 10 closes of the write-read records had two capacitors on `vtrk` instead of three (write-read bench at tt, schematic). The copy of `qb` is now two inverters, and the NAND4 that reads it is the one the dummies had before, so the opening falls through NMOS again, two inverters later.
+With each cell's `qb` behind a gate of its own on its way to the dummy windows, the dummies' open flag first took an inverted copy of `qb` into a NOR4 and an inverter. Its opening edge then rose through four PMOS in series, and at tt a dummy opened up to 220 ps after the close that releases it, so 10 closes of the write-read records had two capacitors on `vtrk` instead of three (write-read bench at tt, schematic). Two small inverters from `qb` instead brought every count back to three, but the dummies then opened 117 to 187 ps after the close before them at tt, so the kick of the latest landed 13 ps before the next close. The copy is now one inverter (1u) from the cell's open flag, which is itself a copy of `qb`, and the NAND4 that reads it is the one the dummies had before, so the opening falls through NMOS again.
 
 ### The drawn line is three times slower than its schematic
-The first drawn core puts NMOS on one side of each column and PMOS on the other, with one Metal3 track a net between them, so every gate input and output crosses the track area on a Metal2 or Metal4 stub. Extracted, each tap carries 60 to 75 fF and each starved node about 22 fF, mostly coupling between a gate's own input and output stubs, against the 3.5 fF of wire the stage was sized for. On the extracted core the stage takes 424 ps at 1.0 V at slow (132 ps on the schematic) and 1,953 ps at 0.3 V at tt (619 ps). Spacing the tracks wider made it worse, because the stubs grow with the track area. The fix is a column drawn as gates, with the N and P devices of a gate on one poly line and their output joined on Metal1, so that only the nets that leave a gate reach the tracks; until then the channel benches simulate the schematic core.
+The first drawn core puts NMOS on one side of each column and PMOS on the other, with one Metal3 track a net between them, so every gate input and output crosses the track area on a Metal2 or Metal4 stub. Extracted, each tap carries 60 to 75 fF and each starved node about 22 fF, mostly coupling between a gate's own input and output stubs, against the 3.5 fF of wire the stage was sized for. On the extracted core the stage takes 436 ps at 1.0 V at slow (132 ps on the schematic) and 1,908 ps at 0.3 V at tt (619 ps), and at the same pitch with wider tracks 424 ps and 1,953 ps, so the track pitch is not the cause. The fix is a column drawn as gates, with the N and P devices of a gate on one poly line and their output joined on Metal1, so that only the nets that leave a gate reach the tracks; until then the channel benches simulate the schematic core.
 
 ### The first extraction did not finish
 Magic's extraction of the first drawn core gave 22,900 capacitors, 21,900 of them couplings between two signal nets, and the delay bench on it ran for over 40 minutes at tt without finishing its first transient (6 minutes on the schematic). `layout/reduce.py` now merges the parallel fingers of a device into one instance with `m` and takes every coupling under 1 fF to vss at both of its ends, which keeps each net's capacitance and the Miller effect of the larger couplings (about 3,200 of them); the delay bench on the reduced netlist runs in about 14 minutes at slow.

@@ -1,6 +1,34 @@
 # Runs made outside CI
 
-Longer runs that CI does not repeat are make targets or trials, kept here with the run that made them. Every figure is from the schematic netlists (no block is drawn yet).
+Longer runs that CI does not repeat are make targets or trials, kept here with the run that made them. Every figure is from the schematic netlists except those of the first section, which come from the drawn core's extracted netlist.
+
+## The drawn core
+
+`layout/core.py` draws the core from `spice/core.sp`: the head (clock, stop and reset buffers, the chain latch into cell 0, the line's bias, the bus reset and the wrap flag), sixteen columns stepped at one pitch (stage, pulse gate, cell, write and read switches, read driver), nine tails (stage, pulse gate, clock load) at the same pitch, two end blocks of two dummy windows each, and the row of twenty capacitors with two dummies at each end. In each block the NMOS stand on the left against the vss rail, the PMOS on the right against the vdd rail, and each net has one vertical Metal3 track between them; NMOS pins reach their track on Metal2 and PMOS pins on Metal4. The blocks meet in two channels of Metal4 tracks, with the taps on the tracks nearest the blocks. `signoff run signoff/core.toml --only drc,lvs,pex,faults` on commit 8aa3948: DRC clean, LVS 2,179 devices and 43 ports matched, the planted fault caught ("XCH5 is cap_cmim area=72.25 in the schematic and area=64 in the layout"). The core is 590 x 187 um at a column pitch of 21.1 um.
+
+Magic's extraction of that layout holds 16.6 pF in 23,461 capacitors. The nets that set the line's timing carry far more wire than the stage was sized for (3.5 fF a tap):
+
+| Net | Wiring, fF | Largest parts |
+|---|---|---|
+| tap t6 | 73.1 | 11.2 to p8, 9.9 to cell 6's arm-latch input, 5.1 to each neighbouring tap, 3.9 to its own starved node |
+| starved node of stage 5 | 21.3 | 3.9 to its own tap t5, 3.3 to its input t4, 3.8 to the pulse gate it drives |
+| closing pulse pn19 | 83.0 | 12.8 each to pn15 and p14 |
+| vtrk | 265.7 | 107.5 to the bus |
+| bus | 239.3 | 107.5 to vtrk |
+| hold node of cell 5 | 9.3 | 3.0 to vtrk |
+
+Most of it is coupling between a gate's own input and output stubs, which cross the track area side by side, and between neighbouring tracks. The delay bench on the core alone (`signoff sim signoff/core.toml delay` with the delay bench's deck, which also runs 0.3 V, on the reduced extraction, each run on one core beside seven others) against the schematic (the schematic's tt figures from the same deck on commit 44b90a8):
+
+| Layout | Tracks, channel pitch | 1.0 V at slow | 1.0 V at tt | 0.3 V at tt | 0.3 V at slow |
+|---|---|---|---|---|---|
+| schematic | | 132.2 ps (CI of a2249a2) | 84.8 ps | 619.4 ps | 911.4 ps (CI of a2249a2) |
+| first drawing (commit 44b90a8) | 460 nm, 480 nm | not run | not run | 962.1 ps | not run |
+| wider tracks, taps nearest the blocks, vtrk and the bus apart, hold tracks alone | 660 nm, 840 nm | 423.6 ps | not run | 1,953.4 ps | 3,041.8 ps |
+| the same at narrow pitch | 420 nm, 600 nm | 436.5 ps | 270.6 ps | 1,908.3 ps | 2,975.3 ps |
+
+The first drawing's 0.3 V figure came from a run of the bench's deck on the reduced netlist by hand, which was stopped after that figure. On the drawing of commit c6de3f2 no cell opened in the bench's pass at 1.0 V, at tt or slow. A run of it at tt with more nodes saved showed cell 13's window latch still set after the reset, so its open flag held cells 0 to 2 closed and every later cell waited behind them; on the drawing of commit 8aa3948 the closing pulse of tap 19 falls only to 0.53 V in the clock pulse that should close every window, against 0.29 V for tap 6, whose wire is shorter. The close spread therefore has no figure on the extracted core, and the core's bench measures only the interval. The first drawing's 0.3 V figure is half that of the later ones. Between them the taps moved to the first channel tracks, vtrk and the bus moved apart and the hold tracks were kept alone; which of these slowed the line was not separated, and the run at narrow pitch shows that the track pitch is not the cause. Interval_at_1v0 is therefore missed by more than twice its limit at slow, and the channel benches simulate the schematic core (signoff/pending).
+
+The first extraction did not finish a delay run in 40 minutes. `layout/reduce.py` merges the parallel fingers of a device into one instance with `m` and takes couplings under 1 fF to vss at both of their ends (about 3,300 couplings are kept); the delay bench on the reduced netlist took about 14 minutes at slow against about 6 on the schematic.
 
 ## Control curve of the delay line
 
