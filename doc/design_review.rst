@@ -281,15 +281,18 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        late at slow.
      - serious
      - Every net that leaves a column leaves through its own buffer.
-     - In the schematic: a buffered copy of each closing pulse and of each
-       cell's ``qb`` and arm clock leaves the column, and the wrap flag reads
-       a copy of cell 15's ``qb``; write-read at tt and slow_cold then have
-       three capacitors on ``vtrk`` at every close. The columns are drawn
-       alike at one pitch, and the taps take the channel's first tracks. The
-       spread of the closing edges is printed by the delay bench (9.22 ps at
-       1.0 V at tt on the schematic); on the extracted core it is not
-       measured yet (pending: core:spec:interval_at_1v0). The class lines
-       run as plain tracks, not as a shifting bus.
+     - In the schematic the dummy windows take a buffered copy of each
+       closing pulse and of each cell's ``qb`` (from its open flag), the
+       chain latch into cell 0 takes copies of cell 12's arm clock, and the
+       wrap flag reads cell 15's copy of ``qb``. The closing pulse to its own
+       cell, the set pulses and the chain still leave a column unbuffered.
+       The columns are drawn alike at one pitch, and the taps take the
+       channel's first tracks. The delay bench prints the spread of the
+       closing edges on the schematic (9.22 ps at 1.0 V at tt); on the
+       extracted core no cell opened in that bench's pass, and the closing
+       pulses from the tails reach their latches weakly (pending:
+       core:spec:interval_at_1v0). The class lines run as plain tracks, not
+       as a shifting bus.
    * - R28
      - Cell 15's instant carries about 70 ps of step error at 1e-3, and a
        0.5 ps change of the per-stage error moves it 10 ps.

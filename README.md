@@ -64,7 +64,7 @@ The project needs these tools on the machine:
 
 ## How the channel works
 
-An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Beside each starving NMOS sits a floor device, biased inside the line from a long PMOS into a diode, so that at 0.3 V a stage takes about 0.34 ns at fast_hot and 1 ns at slow_cold instead of crawling for 3 to 96 ns in deep subthreshold. The floor reference is ten units of the same devices, so its node, which every stage kicks as it switches, settles within two passes after an idle spell and the intervals do not drift with the line's activity. At 1.0 V the starved switches and the restoring inverters set the delay, about 132 ps a stage at slow, which leaves room for the tap wires of the drawn core (`doc/delay_curve.png`, `make curve`). The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. Cell i's window latch is set by the pulse of tap i + 1 and reset by that of tap i + 6, and its write-gate driver closes the window two gates after the reset pulse. The driver does not open the window as the latch is set. It waits for the cell three places back to close, and opens a gate after that close. The set comes early enough at every corner that this close, and not the set, opens the window, so each cell tracks from just after the close of cell i - 3 to its own close, about three stages. The stale charge that an opening cell brings to `vtrk` thus lands just after a sample and has most of a stage to decay before the next one.
+An NMOS source follower drives the input onto the tracking line `vtrk`. It is a flipped follower: the follower carries a fixed current from a PMOS source, and a shunt NMOS driven from its drain takes whatever `vtrk` needs, so its gate-source voltage does not move across the range. The delay line has 2 + 16 + 4 current-starved stages, each restored by a plain inverter, and `vctrl` sets the stage delay (0.3 V slowest, 1.0 V fastest). Beside each starving NMOS sits a floor device, biased inside the line from a long PMOS into a diode, so that at 0.3 V a stage takes about 0.34 ns at fast_hot and 1 ns at slow_cold instead of crawling for 3 to 96 ns in deep subthreshold. The floor reference is ten units of the same devices, so its node, which every stage kicks as it switches, settles within two passes after an idle spell and the intervals do not drift with the line's activity. At 1.0 V the starved switches and the restoring inverters set the delay, about 132 ps a stage at slow with 3.5 fF of wire on each tap (`doc/delay_curve.png`, `make curve`); the taps of the core as now drawn carry 60 to 75 fF, which makes it 436 ps (`doc/results.md`). The taps drive set and reset pulses made from rising edges only, so drift of the falling edges does not move a sample. Cell i's window latch is set by the pulse of tap i + 1 and reset by that of tap i + 6, and its write-gate driver closes the window two gates after the reset pulse. The driver does not open the window as the latch is set. It waits for the cell three places back to close, and opens a gate after that close. The set comes early enough at every corner that this close, and not the set, opens the window, so each cell tracks from just after the close of cell i - 3 to its own close, about three stages. The stale charge that an opening cell brings to `vtrk` thus lands just after a sample and has most of a stage to decay before the next one.
 
 Each cell has an arm latch, transparent while tap i is low. The window latch takes the arm decision a stage after that tap, and the window opens about three stages after it, so a late decision still opens the window at its usual instant. A cell arms only when `stop` is low and the cell before it is armed, and cell 0 arms when `stop` and `rst` are both low. The chain into cell 0 passes a latch that holds while tap 12 is high, from four stages before cell 0's arm edge to four after it, so a release of `stop` near that edge waits for the next pass instead of catching cell 0's latch half way. The chain that carries this bypasses the latches: an open cell passes on its neighbour's state and a closed one its own, through one gate a cell, so arming outruns the edge. Writing therefore always starts at cell 0 and runs on in order. A cell that is not armed opens one of four dummy capacitors instead, one for each class of cells (i mod 4), so the load on `vtrk` stays the same after a stop. The dummy's driver is the cells' own, held until no cell of the class of cell i - 3 is open, so a dummy too opens a gate after the close of the cell three places back, and every sample closes with three capacitors on `vtrk`: its own and those of the two cells or dummies after it. The write-read bench counts them at every close and fails on any other count. Each cell's parity toggles when its window opens, clocked through its own two inverters so that the parity it holds never loads the window latch, and `wrap` is set by cell 15's window. After a stop, the last cell written is j = (count of cells whose parity equals par0) - 1, and `valid` is `wrap` with a thermometer parity word.
 
