@@ -120,8 +120,12 @@ Xtsf par sa tqb tq vdd vss rs_tg
 * the cell three places back (prev high while any cell of the next class is open).
 .subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 prev dmy vdd vss
 Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
-* r0 to r3 are buffered copies of the closing pulses, active high
-Xra r0 r1 r2 r3 rb vdd vss rs_nor4 wn=0.5u wp=1u
+* r0 to r3 are buffered copies of the closing pulses, active high. The reset
+* must end before the set of the class's next slot, which comes on the same
+* tap, or it clears that set: 4u, since with 1u the reset outlasted the set
+* through the four PMOS in series and a dummy closed in its next slot at
+* slow_cold.
+Xra r0 r1 r2 r3 rb vdd vss rs_nor4 wn=0.5u wp=4u
 Xre rb sany reff vdd vss rs_nor2
 Xq reff qb q vdd vss rs_nor2
 Xqb sany q qb vdd vss rs_nor2
