@@ -1,13 +1,5 @@
 # ringsampler core layout, drawn with klayout.db from spice/core.sp
-#
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/core.gds -r layout/core.py
-#
-# Each block of the row (head, column, tail and end) is drawn from its own
-# subcircuit. NMOS devices stack on the left against the vss rail, PMOS on the
-# right against the vdd rail, and each net between them has one vertical Metal3
-# track. NMOS pins reach their tracks on Metal2, PMOS pins on Metal4, so the two
-# stacks can share heights. The column is drawn once and stepped sixteen times;
-# blocks meet in two channels of Metal4 tracks fed by Metal3 drops.
 
 import math
 import os
@@ -35,16 +27,15 @@ V4 = (66, 0)
 M5 = (67, 0)
 TV1 = (125, 0)
 TM1 = (126, 0)
-M4_PIN = (50, 2)
-M4_TEXT = (50, 25)
-M3_PIN = (30, 2)
+M1_TEXT = (8, 25)
 M3_TEXT = (30, 25)
+M4_TEXT = (50, 25)
 
 # one finger at most 2 um wide; wider devices are drawn as parallel fingers
 FINGER = 2000
 TRACK = 420          # Metal3 track pitch inside a block
 CHANNEL = 600        # Metal4 track pitch in the channels
-SHIELD = 2000        # clearance around the tracks of vtrk and the bus
+CLEARANCE = 2000     # around the tracks of vtrk and the bus
 POWER = 2000         # width of the supply tracks in the channels
 EDGE = 600           # margin at the top and bottom of a block
 GAP = 1200           # space between blocks in the row
@@ -419,7 +410,6 @@ class Block:
                 continue
             k, lo, hi = self.track[net]
             self.ports[net] = (track_x(net), side)
-        self.nets = set(pins)
         self.port_names = ports
         self.canvas = canvas
         self.track_x = track_x
@@ -428,9 +418,9 @@ class Block:
         """Labels for checking the block alone; the core labels its own."""
         for net in self.port_names:
             if net == "vss":
-                self.canvas.text((8, 25), self.vss_x[0] + 300, self.height // 2, net)
+                self.canvas.text(M1_TEXT, self.vss_x[0] + 300, self.height // 2, net)
             elif net == "vdd":
-                self.canvas.text((8, 25), self.vdd_x[0] + 300, self.height // 2, net)
+                self.canvas.text(M1_TEXT, self.vdd_x[0] + 300, self.height // 2, net)
             elif net in self.track:
                 k, lo, hi = self.track[net]
                 self.canvas.text(M3_TEXT, self.track_x(net), (lo + hi) // 2, net)
@@ -520,17 +510,17 @@ def main():
 PRIORITY = [r"t\d+|t_in", r"pn\d+|p\d+|ch\d+|chb\d+|go|gob", r"open\d+"]
 
 
-def plan_tracks(pins, direction, start, shielded=()):
+def plan_tracks(pins, direction, start, apart=()):
     """One Metal4 track a net with two pins or more, packed left to right.
-    Shielded nets follow on tracks of their own with a wide clearance, and the
-    supplies get wide tracks at the far side. Returns the track y of each net
-    (a list for vss) and the far edge of the channel."""
+    The nets kept apart follow on tracks of their own with a wide clearance,
+    and the supplies get wide tracks at the far side. Returns the track y of
+    each net and the far edge of the channel."""
     nets = {}
     for pin in pins:
         nets.setdefault(pin[0], []).append(pin)
     spans = []
     for net, plist in nets.items():
-        if net in ("vdd", "vss") or net in shielded:
+        if net in ("vdd", "vss") or net in apart:
             continue
         xs = sorted(p[1] for p in plist)
         if len(plist) < 2 or (len(plist) == 2 and xs[0] == xs[1]):
@@ -559,37 +549,33 @@ def plan_tracks(pins, direction, start, shielded=()):
         row[net] = k
     ys = {net: start + direction * (600 + k * CHANNEL) for net, k in row.items()}
     edge = start + direction * (600 + (len(ends) - 1) * CHANNEL)
-    ys["vss"] = []
-    for net in shielded:
-        edge += direction * SHIELD
+    for net in apart:
+        edge += direction * CLEARANCE
         ys[net] = edge
-    edge += direction * (SHIELD + POWER // 2)
+    edge += direction * (CLEARANCE + POWER // 2)
     ys["vdd"] = edge
     edge += direction * (POWER + 480)
-    ys["vss"].append(edge)
+    ys["vss"] = edge
     return ys, edge + direction * (POWER // 2 + 600)
 
 
-def draw_supply(canvas, net, plist, ty, rails, power):
-    """A supply track; shields are narrow, the last track of a supply wide.
-    Rails rise through the channel with a stack of vias at every track, and
-    a signal pin tied to the supply meets only its wide track."""
-    half = POWER // 2 if power else 150
-    canvas.box(M4, min(x for x, y in plist) - 1500, ty - half,
-               max(x for x, y in plist) + 1500, ty + half)
+def draw_supply(canvas, net, plist, ty, rails):
+    """A supply track. Rails rise to it on Metal1 and meet it through a stack
+    of vias; a signal pin tied to the supply drops to it on Metal3."""
+    canvas.box(M4, min(x for x, y in plist) - 1500, ty - POWER // 2,
+               max(x for x, y in plist) + 1500, ty + POWER // 2)
     for x, y in plist:
         if (net, x) not in rails:
-            if power:
-                canvas.box(M3, x - 100, min(y, ty - 650), x + 100, max(y, ty + 650))
-                for dy in (-500, 0, 500):
-                    canvas.via3(x, ty + dy)
+            canvas.box(M3, x - 100, min(y, ty - 650), x + 100, max(y, ty + 650))
+            for dy in (-500, 0, 500):
+                canvas.via3(x, ty + dy)
             continue
         width = rails[(net, x)]
         canvas.box(M1, x - width, min(y, ty - 900), x + width, max(y, ty + 900))
         canvas.box(M2, x - 500, ty - 700, x + 500, ty + 700)
         canvas.box(M3, x - 500, ty - 700, x + 500, ty + 700)
         for dx in (-300, 300):
-            for dy in ((-500, 0, 500) if power else (0,)):
+            for dy in (-500, 0, 500):
                 canvas.square(V1, x + dx, ty + dy, 95)
                 canvas.square(V2, x + dx, ty + dy, 95)
                 canvas.square(V3, x + dx, ty + dy, 95)
@@ -602,9 +588,7 @@ def draw_channel(canvas, pins, ys, rails):
         groups.setdefault(net, []).append((x, y))
     for net, plist in groups.items():
         if net in ("vdd", "vss"):
-            supply = [ys[net]] if net == "vdd" else ys[net]
-            for k, ty in enumerate(supply):
-                draw_supply(canvas, net, plist, ty, rails, k == len(supply) - 1)
+            draw_supply(canvas, net, plist, ys[net], rails)
             continue
         if net not in ys:
             if len(plist) == 2:
@@ -719,7 +703,7 @@ def assemble(layout, subckts, blocks):
             top.insert(db.CellInstArray(cap_cell.cell_index(), db.Trans(xc, ycap)))
             # bottom plate up to the vss track
             for xa, xb in ((-600, 2400), (6100, 9100)):
-                canvas.box(M4, xc + xa, ycap + 9000, xc + xb, ys["vss"][-1])
+                canvas.box(M4, xc + xa, ycap + 9000, xc + xb, ys["vss"])
     below = []
     for net, x in lower_below:
         if net.startswith("hold"):
@@ -749,7 +733,7 @@ def assemble(layout, subckts, blocks):
     for net in ports:
         if net in ys_top:
             x = min(x for n, x, y in upper if n == net)
-            canvas.text(M4_TEXT, x, ys_top[net][-1] if net == "vss" else ys_top[net], net)
+            canvas.text(M4_TEXT, x, ys_top[net], net)
         elif net in ys:
             x = min(x for n, x, y in lower_above + below if n == net)
             canvas.text(M4_TEXT, x, ys[net], net)
