@@ -281,11 +281,12 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        late at slow.
      - serious
      - Every net that leaves a column leaves through its own buffer.
-     - In the schematic the dummy windows take a buffered copy of each
-       closing pulse and of each cell's ``qb`` (from its open flag), the
-       chain latch into cell 0 takes copies of cell 12's arm clock, and the
-       wrap flag reads cell 15's copy of ``qb``. The closing pulse to its own
-       cell, the set pulses and the chain still leave a column unbuffered.
+     - In the schematic the chain latch into cell 0 takes copies of cell
+       12's arm clock through inverters of their own. Buffered copies of the
+       closing pulses and of ``qb`` for the dummy windows opened the dummies
+       too late (``doc/failures.md``), so the dummies read them straight, and
+       the closing pulses, the set pulses and the chain leave a column
+       unbuffered.
        The columns are drawn alike at one pitch, and the taps take the
        channel's first tracks. The delay bench prints the spread of the
        closing edges on the schematic (9.22 ps at 1.0 V at tt); on the

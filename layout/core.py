@@ -432,9 +432,9 @@ class Block:
 # capacitor, the write-gate driver and window latch above them, the arm latch
 # and chain next, and the stage with its pulse gate against the top channel,
 # where the taps run from column to column
-COLUMN_ORDER = ["XMW", "XMR", "Xr/", "Xc/Xwr/", "Xc/Xopen/", "Xc/Xdo/", "Xc/Xq/", "Xc/Xqb/",
+COLUMN_ORDER = ["XMW", "XMR", "Xr/", "Xc/Xwr/", "Xc/Xopen/", "Xc/Xq/", "Xc/Xqb/",
                 "Xc/Xs/", "Xc/Xsd/", "Xc/Xt", "Xc/Xm", "Xc/Xsab/", "Xc/Xpar", "Xc/Xko",
-                "Xc/Xcn/", "Xc/Xcp/", "Xc/Xckd/", "Xc/", "Xdr/", "Xi/", "Xp/", "Xs/"]
+                "Xc/Xcn/", "Xc/Xcp/", "Xc/Xckd/", "Xc/", "Xi/", "Xp/", "Xs/"]
 END_ORDER = ["XMW", "XMR", "Xda/Xdmy/", "Xdb/Xdmy/"]
 
 
@@ -485,18 +485,20 @@ def main():
     layout.dbu = 0.001
     subckts = parse_subckts(read_spice(os.path.join(ROOT, "spice", "core.sp")))
 
-    def sides_of(name, bottom, none=()):
+    def sides_of(name, bottom, none=(), both=()):
         out = {}
         for port in subckts[name].ports:
             if port in ("vdd", "vss"):
                 continue
             out[port] = None if port in none else ("bottom" if port in bottom else "top")
+            if port in both:
+                out[port] = "both"
         return out
 
     column = Block(layout, subckts, "dl_column", sides_of(
-        "dl_column", {"vtrk", "bus", "hold", "setdb", "dr", "dqb"}, {"wr"}), COLUMN_ORDER,
+        "dl_column", {"vtrk", "bus", "hold", "setdb", "qb"}, {"wr"}, {"pn"}), COLUMN_ORDER,
         isolate=["hold"])
-    tail = Block(layout, subckts, "dl_tail", sides_of("dl_tail", {"dr"}), ["Xcl/", "Xdr/", "Xi/", "Xp/", "Xs/"])
+    tail = Block(layout, subckts, "dl_tail", sides_of("dl_tail", set(), both={"pn"}), ["Xcl/", "Xi/", "Xp/", "Xs/"])
     lead = Block(layout, subckts, "dl_lead", sides_of("dl_lead", {"bus", "wqb"}))
     end = Block(layout, subckts, "dl_end", sides_of("dl_end", set(), {"dmya", "dmyb"}), END_ORDER,
                 isolate=["holdya", "holdyb"])
@@ -626,7 +628,7 @@ def assemble(layout, subckts, blocks):
         shift -= 250
     # the tails' drops into the bottom channel must miss the landings of the
     # dummy capacitors under them; a shift of the tails lengthens one tap wire
-    drop = tail.ports["dr"][0]
+    drop = tail.ports["pn"][0]
     last_hold = x0 + 15 * pitch + column.ports["hold"][0]
     landings = [last_hold + pitch, last_hold + 2 * pitch]
     delta = 0
@@ -656,9 +658,9 @@ def assemble(layout, subckts, blocks):
         inst = insts[name]
         for port, (px, side) in block.ports.items():
             net = inst.nets[port]
-            if side == "top":
+            if side in ("top", "both"):
                 upper.append((net, x + px, y + block.height))
-            else:
+            if side in ("bottom", "both"):
                 lower_above.append((net, x + px, y))
         for net, (ra, rb) in (("vss", block.vss_x), ("vdd", block.vdd_x)):
             rx = x + (ra + rb) // 2

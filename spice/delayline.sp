@@ -47,10 +47,10 @@ XMPP wr prev p1 vdd sg13_lv_pmos w=4u l=0.13u
 *   dchain, dchainb  previous cell's chain, or rst and stop both low for cell 0
 *   prev  open flag of the cell three places back, whose close lets this one open
 *   open  this cell's own open flag
-*   dqb   a copy of qb for the dummy of the class before
+*   qb    the window's closed flag, for the dummy of the class before
 *   ko1, ko2  copies of the arm tap's inverted and buffered clock; cell 12's
 *         time the chain into cell 0
-.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par chain chainb prev open dqb ko1 ko2 vdd vss
+.subckt dl_cell ck set rstn dset dchain dchainb stop rst wr setdb par chain chainb prev open qb ko1 ko2 vdd vss
 
 * arm latch: transparent while ck is low
 * A cell arms only behind an armed neighbour, so writing starts at cell 0.
@@ -88,12 +88,8 @@ Xwr qb prev wr vdd vss dl_wrdrv
 * puts no load on this cell's write gate
 Xopen qb open vdd vss rs_inv wn=1u wp=2u
 
-* Flags that leave the column, each through a gate of its own, so their wires
-* never load qb or the arm latch's clock. dqb is a copy of qb for the dummy of
-* the class before, taken from the open flag; 1u drives the dummy's NAND4 and
-* its wire, and two small inverters straight from qb opened the dummy up to
-* 190 ps after its close at tt.
-Xdq open dqb vdd vss rs_inv wn=1u wp=2u
+* Copies of the arm tap's clocks for the chain latch into cell 0, so that its
+* wire back along the row never loads this cell's arm latch
 Xko1 ckd ko1 vdd vss rs_inv
 Xko2 ckb ko2 vdd vss rs_inv
 
@@ -120,12 +116,8 @@ Xtsf par sa tqb tq vdd vss rs_tg
 * the cell three places back (prev high while any cell of the next class is open).
 .subckt dl_dummy s0 s1 s2 s3 r0 r1 r2 r3 prev dmy vdd vss
 Xsa s0 s1 s2 s3 sany vdd vss rs_nand4
-* r0 to r3 are buffered copies of the closing pulses, active high. The reset
-* must end before the set of the class's next slot, which comes on the same
-* tap, or it clears that set: 4u, since with 1u the reset outlasted the set
-* through the four PMOS in series and a dummy closed in its next slot at
-* slow_cold.
-Xra r0 r1 r2 r3 rb vdd vss rs_nor4 wn=0.5u wp=4u
+Xra r0 r1 r2 r3 rany vdd vss rs_nand4
+Xrb rany rb vdd vss rs_inv
 Xre rb sany reff vdd vss rs_nor2
 Xq reff qb q vdd vss rs_nor2
 Xqb sany q qb vdd vss rs_nor2
@@ -140,17 +132,17 @@ Xdmy qb prev dmy vdd vss dl_wrdrv
 * must stay short), the cell with its write and read switches, and the read
 * driver. Every net that leaves the column leaves through a gate of its own.
 * Columns 0 to 2 have no tap three places back: tback is vss there, and their
-* pulse outputs stay open.
-.subckt dl_column tprev t tback pn p dr set rstn dset chin chbin chout chbout stop rst
-+ vctrl pbias vfloor prev open dqb setdb par rd wr hold vtrk bus ko1 ko2 vdd vss
+* pulse outputs stay open. The dummy windows read each column's closing pulse
+* and qb straight: through buffers of their own the dummies opened up to 200
+* ps after the close that releases them, too late at slow_cold.
+.subckt dl_column tprev t tback pn p set rstn dset chin chbin chout chbout stop rst
++ vctrl pbias vfloor prev open qb setdb par rd wr hold vtrk bus ko1 ko2 vdd vss
 Xs tprev t x vctrl pbias vfloor vdd vss dl_stage
 * rising-edge pulse of the tap three places back: low from that tap rising until
 * this stage's starved node has fallen
 Xp tback x pn vdd vss rs_nand2
 Xi pn p vdd vss rs_inv
-* copy of the closing pulse for the dummy windows
-Xdr pn dr vdd vss rs_inv
-Xc t set rstn dset chin chbin stop rst wr setdb par chout chbout prev open dqb ko1 ko2 vdd vss dl_cell
+Xc t set rstn dset chin chbin stop rst wr setdb par chout chbout prev open qb ko1 ko2 vdd vss dl_cell
 * Minimum length leaks least in this kit (longer channels lose the halo and
 * leak more for the same Ron). 4u keeps Ron C_h near 80 ps at slow.
 XMW vtrk wr hold vss sg13_lv_nmos w=4u l=0.13u
@@ -162,11 +154,10 @@ Xr rd g vdd vss rd_driver
 * A column past cell 15: the stage, its pulse gate and the clock load of an arm
 * latch. Stages 16 to 21 close cells 10 to 15, and stages 22 to 24 only end the
 * pulses of taps 19 to 21.
-.subckt dl_tail tprev t tback pn p dr vctrl pbias vfloor vdd vss
+.subckt dl_tail tprev t tback pn p vctrl pbias vfloor vdd vss
 Xs tprev t x vctrl pbias vfloor vdd vss dl_stage
 Xp tback x pn vdd vss rs_nand2
 Xi pn p vdd vss rs_inv
-Xdr pn dr vdd vss rs_inv
 Xcl t vdd vss dl_ckload
 .ends dl_tail
 

@@ -126,10 +126,8 @@ With the floor current in the line the operating point at slow_cold failed again
 ### Ramp recovery against a truth that moved from pass to pass
 The first ramp bench wrote one ramp crossing the range in 6.5 ns, so 1 mV of pedestal curvature became 30 ps, and `ramp_recovery` read 7.2 ps rms. Triangle records with 1.6 ns slopes, each cell read through its own three-level curve, brought it to 2.33 ps against a truth from 600 MHz quadrature sines averaged over three passes. That truth moved by 1 to 4 ps between its passes at reltol 1e-3 and 1e-4 alike, so it was the circuit: a cell's effective instant moves with the level and slope it samples, and three passes met the sine at phases only 0.08 period apart. With nine passes of each sine at 586 MHz, whose eight settled passes meet it at phases an eighth of a period apart, the same triangles met the truth within 1.02 ps rms.
 
-### Dummy windows opened late behind a NOR4
-With each cell's `qb` behind a gate of its own on its way to the dummy windows, the dummies' open flag first took an inverted copy of `qb` into a NOR4 and an inverter. Its opening edge then rose through four PMOS in series, and at tt a dummy opened up to 220 ps after the close that releases it, so 10 closes of the write-read records had two capacitors on `vtrk` instead of three (write-read bench at tt, schematic). Two small inverters from `qb` instead brought every count back to three, but the dummies then opened 117 to 187 ps after the close before them at tt, so the kick of the latest landed 13 ps before the next close. The copy is now one inverter (1u) from the cell's open flag, which is itself a copy of `qb`, and the NAND4 that reads it is the one the dummies had before, so the opening falls through NMOS again.
-
-The dummy's reset changed with it, from a NAND4 of the closing pulses and an inverter to a NOR4 of their buffered copies. A dummy that stands in for two slots of its class in a row is reset by the first slot's closing tap and set by the second's on the same tap, and its latch lets the set win only while both last. Through four PMOS of 1u in series the reset ended after the set, so the latch was cleared behind it: at slow_cold 12 closes had two capacitors on `vtrk`. The NOR4's PMOS are now 4u.
+### Dummy windows opened late behind buffered flags
+To keep long wires off each cell's `qb` and closing pulse, the dummy windows were given copies of them through gates of their own, and every copy made the dummies open late. Through a NOR4 of inverted copies and an inverter, whose opening edge rose through four PMOS in series, a dummy opened up to 220 ps after the close that releases it, and 10 closes of the write-read records at tt had two capacitors on `vtrk` instead of three. Through two small inverters from `qb` into the dummies' NAND4 every close at tt had three, but the dummies opened 117 to 187 ps after the last close before them, against 43 to 64 ps with `qb` read straight. Through one inverter of 1u from the open flag they opened 120 to 197 ps after it at tt, and at slow_cold 12 closes had two capacitors: the dummy of the first blocked slot opened about 5 ps after the close at which it had to be open already. A NOR4 of buffered closing pulses with 4u PMOS in place of 1u, in case the reset outlasted the set of the class's next slot, changed nothing there. The dummy windows read each cell's `qb` and closing pulse straight again, as before, so those wires still hang on timing nodes in the drawn core.
 
 ### The drawn line is three times slower than its schematic
 The first drawn core puts NMOS on one side of each column and PMOS on the other, with one Metal3 track a net between them, so every gate input and output crosses the track area on a Metal2 or Metal4 stub. Extracted, each tap carries 60 to 75 fF and each starved node about 22 fF, mostly coupling between a gate's own input and output stubs, against the 3.5 fF of wire the stage was sized for. On the extracted core the stage takes 436 ps at 1.0 V at slow (132 ps on the schematic) and 1,908 ps at 0.3 V at tt (619 ps), and at the same pitch with wider tracks 424 ps and 1,953 ps, so the track pitch is not the cause. The fix is a column drawn as gates, with the N and P devices of a gate on one poly line and their output joined on Metal1, so that only the nets that leave a gate reach the tracks; until then the channel benches simulate the schematic core.
