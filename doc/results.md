@@ -172,6 +172,8 @@ The arm chain now bypasses the latches (`doc/failures.md`). On the first netlist
 
 On the netlist that also opens each window from the close of the cell three places back (commit 8ca84c3), the sweep at slow_cold again had all five records whole (vctrl 0.720 V, 197.6 ps, stop cells 10, 10, 11, 11, 11, worst cell 1.8 to 2.5 mV off the median pedestal) and so did the sweep at fast_hot (vctrl 0.4625 V, 198.9 ps, stop cells 9, 9, 10, 10, 10, worst cell 1.0 to 1.7 mV), and the bandwidth bench ran at every corner with every opening 21.2 to 60.5 ps after its close.
 
+On the netlist of commit 898d88e, whose arm latches and chain are those of the final netlist (the chain latch into cell 0 clocked by copies of cell 12's arm clock), `make stop-sweep CORNER=slow_cold` on 2026-12-21 had all five records whole (vctrl 0.600 V, 198.0 ps, stop cells 10, 10, 10, 11, 11, worst cell 1.3 to 2.3 mV off the median pedestal). The sweep was not run at tt or fast_hot on it.
+
 ## Stop released at every phase of a running clock
 
 The delay line alone (20 fF on each write gate, no bias, buffer or logic) took a reset and then a release of `stop` at one phase of a running clock, and each following pass's arm decisions were read from every cell's arm latch just after its arm edge. A pass is right when the armed cells are a run from cell 0. The script is a scratch tool, not kept in the project; the runs are on the schematic, 2026-12-21, at the helper's trims (slow_cold vctrl 0.72 V, tt 0.5656 V, fast_hot 0.4625 V).
