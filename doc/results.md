@@ -4,18 +4,19 @@ Longer runs that CI does not repeat are make targets or trials, kept here with t
 
 ## The drawn core
 
-`layout/core.py` draws the core from `spice/core.sp`: the head (clock, stop and reset buffers, the chain latch into cell 0, the line's bias, the bus reset and the wrap flag), sixteen columns stepped at one pitch (stage, pulse gate, cell, write and read switches, read driver), nine tails (stage, pulse gate, clock load) at the same pitch, two end blocks of two dummy windows each, and the row of twenty capacitors with two dummies at each end. In each block the NMOS stand on the left against the vss rail, the PMOS on the right against the vdd rail, and each net has one vertical Metal3 track between them; NMOS pins reach their track on Metal2 and PMOS pins on Metal4. The blocks meet in two channels of Metal4 tracks, with the taps on the tracks nearest the blocks. `signoff run signoff/core.toml --only drc,lvs,pex,faults` on commit 8aa3948: DRC clean, LVS 2,179 devices and 43 ports matched, the planted fault caught ("XCH5 is cap_cmim area=72.25 in the schematic and area=64 in the layout"). The core is 590 x 187 um at a column pitch of 21.1 um.
+`layout/core.py` draws the core from `spice/core.sp`: the head (clock, stop and reset buffers, the chain latch into cell 0, the line's bias, the bus reset and the wrap flag), sixteen columns stepped at one pitch (stage, pulse gate, cell, write and read switches, read driver), nine tails (stage, pulse gate, clock load) at the same pitch, two end blocks of two dummy windows each, and the row of twenty capacitors with two dummies at each end. In each block the NMOS stand on the left against the vss rail, the PMOS on the right against the vdd rail, and each net has one vertical Metal3 track between them; NMOS pins reach their track on Metal2 and PMOS pins on Metal4. The blocks meet in two channels of Metal4 tracks, with the taps on the tracks nearest the blocks. `signoff run signoff/core.toml --only drc,lvs,faults` on commit ba0ceea: DRC clean, LVS 2,073 devices and 43 ports matched, the planted fault caught ("XCH5 is cap_cmim area=72.25 in the schematic and area=64 in the layout"). The core is 581 x 191 um at a column pitch of 20.7 um.
 
-Magic's extraction of that layout holds 16.6 pF in 23,461 capacitors. The nets that set the line's timing carry far more wire than the stage was sized for (3.5 fF a tap):
+Magic's extraction of that layout holds 16.2 pF in 22,470 capacitors. The nets that set the line's timing carry far more wire than the stage was sized for (3.5 fF a tap):
 
 | Net | Wiring, fF | Largest parts |
 |---|---|---|
-| tap t6 | 73.1 | 11.2 to p8, 9.9 to cell 6's arm-latch input, 5.1 to each neighbouring tap, 3.9 to its own starved node |
-| starved node of stage 5 | 21.3 | 3.9 to its own tap t5, 3.3 to its input t4, 3.8 to the pulse gate it drives |
-| closing pulse pn19 | 83.0 | 12.8 each to pn15 and p14 |
-| vtrk | 265.7 | 107.5 to the bus |
-| bus | 239.3 | 107.5 to vtrk |
-| hold node of cell 5 | 9.3 | 3.0 to vtrk |
+| tap t6 | 71.3 | 10.7 to p8, 9.8 to cell 6's arm-latch input, 5.0 to each neighbouring tap, 3.9 to its own starved node |
+| starved node of stage 5 | 20.2 | 3.9 to its own tap t5, 2.4 to its input t4, 3.6 to the pulse gate it drives |
+| cell 5's qb, which drives its write gate | 120.9 | 21.0 to sd0, 12.9 to qb0 and 11.7 to vtrk, along its wire to an end block |
+| closing pulse pn19 | 209.4 | 51.2 to pn11 and 49.5 to qb15, both of which run beside it to an end block |
+| vtrk | 278.8 | 114.1 to the bus |
+| bus | 266.0 | 114.1 to vtrk |
+| hold node of cell 5 | 9.5 | 3.2 to vtrk |
 
 Most of it is coupling between a gate's own input and output stubs, which cross the track area side by side, and between neighbouring tracks. The delay bench on the core alone (`signoff sim signoff/core.toml delay` with the delay bench's deck, which also runs 0.3 V, on the reduced extraction, each run on one core beside seven others) against the schematic (the schematic's tt figures from the same deck on commit 44b90a8):
 
