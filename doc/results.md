@@ -24,8 +24,9 @@ Most of it is coupling between a gate's own input and output stubs, which cross 
 |---|---|---|---|---|---|
 | schematic | | 132.2 ps (CI of a2249a2) | 84.8 ps | 619.4 ps | 911.4 ps (CI of a2249a2) |
 | first drawing (commit 44b90a8) | 460 nm, 480 nm | not run | not run | 962.1 ps | not run |
-| wider tracks, taps nearest the blocks, vtrk and the bus apart, hold tracks alone | 660 nm, 840 nm | 423.6 ps | not run | 1,953.4 ps | 3,041.8 ps |
-| the same at narrow pitch | 420 nm, 600 nm | 436.5 ps | 270.6 ps | 1,908.3 ps | 2,975.3 ps |
+| wider tracks, taps nearest the blocks, vtrk and the bus apart, hold tracks alone (commit c6de3f2 before its last pitch change) | 660 nm, 840 nm | 423.6 ps | not run | 1,953.4 ps | 3,041.8 ps |
+| the same at narrow pitch (commit c6de3f2) | 420 nm, 600 nm | 436.5 ps | 270.6 ps | 1,908.3 ps | 2,975.3 ps |
+| final drawing, dummies reading qb and the closing pulses straight (CI of commit 430807c, the core's own 1.0 V bench) | 420 nm, 600 nm | 415.5 ps | 257.8 ps | not run | not run |
 
 The first drawing's 0.3 V figure came from a run of the bench's deck on the reduced netlist by hand, which was stopped after that figure. On the drawing of commit c6de3f2 no cell opened in the bench's pass at 1.0 V, at tt or slow. A run of it at tt with more nodes saved showed cell 13's window latch still set after the reset, so its open flag held cells 0 to 2 closed and every later cell waited behind them; on the drawing of commit 8aa3948 the closing pulse of tap 19 falls only to 0.53 V in the clock pulse that should close every window, against 0.29 V for tap 6, whose wire is shorter. The close spread therefore has no figure on the extracted core, and the core's bench measures only the interval. The first drawing's 0.3 V figure is half that of the later ones. Between them the taps moved to the first channel tracks, vtrk and the bus moved apart and the hold tracks were kept alone; which of these slowed the line was not separated, and the run at narrow pitch shows that the track pitch is not the cause. Interval_at_1v0 is therefore missed by more than twice its limit at slow, and the channel benches simulate the schematic core (signoff/pending).
 
