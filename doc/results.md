@@ -24,7 +24,7 @@ Most of it is coupling between a gate's own input and output stubs, which cross 
 |---|---|---|---|---|---|
 | schematic | | 132.2 ps (CI of a2249a2) | 84.8 ps | 619.4 ps | 911.4 ps (CI of a2249a2) |
 | first drawing (commit 44b90a8) | 460 nm, 480 nm | not run | not run | 962.1 ps | not run |
-| wider tracks, taps nearest the blocks, vtrk and the bus apart, hold tracks alone (commit c6de3f2 before its last pitch change) | 660 nm, 840 nm | 423.6 ps | not run | 1,953.4 ps | 3,041.8 ps |
+| wider tracks, taps nearest the blocks, vtrk and the bus apart, hold tracks alone (a working tree between commits 44b90a8 and c6de3f2, not committed) | 660 nm, 840 nm | 423.6 ps | not run | 1,953.4 ps | 3,041.8 ps |
 | the same at narrow pitch (commit c6de3f2) | 420 nm, 600 nm | 436.5 ps | 270.6 ps | 1,908.3 ps | 2,975.3 ps |
 | final drawing, dummies reading qb and the closing pulses straight (CI of commit 430807c, the core's own 1.0 V bench) | 420 nm, 600 nm | 415.5 ps | 257.8 ps | not run | not run |
 
