@@ -289,7 +289,7 @@ is not built yet and the case stands on the list in ``signoff/pending``.
        unbuffered.
        The columns are drawn alike at one pitch, and the taps take the
        channel's first tracks. The delay bench prints the spread of the
-       closing edges on the schematic (9.22 ps at 1.0 V at tt); on the
+       closing edges on the schematic (16.94 ps at 1.0 V at tt in CI); on the
        extracted core no cell opened in that bench's pass, and the closing
        pulses from the tails reach their latches weakly (pending:
        core:spec:interval_at_1v0). The class lines run as plain tracks, not

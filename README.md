@@ -16,7 +16,7 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-The channel's rows below come from the schematic netlists: CI is `.ci/run` in a fresh clone of commit a2249a2 on 2026-12-21, which ran `signoff run signoff/ringsampler.toml` at the five corners. The core is now drawn (`layout/core.py`, picture below), DRC and LVS clean, and its extracted netlist runs the delay row on the core alone in `signoff/core.toml`; that row is missed, because the drawn line is three times slower than its schematic, so the channel benches still simulate the core's schematic (`signoff/pending`: core:spec:interval_at_1v0, channel_extracted). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model and the logic's signoff benches and flow come later, so their rows are open.
+CI is `.ci/run` in a fresh clone of commit 430807c on 2026-12-22, which ran `signoff run` on `signoff/core.toml` and `signoff/ringsampler.toml`; the commits after it change documentation only. The core is drawn (`layout/core.py`, picture below), DRC and LVS clean, and its extracted netlist runs the delay row on the core alone. That row is missed, because the drawn line is three times slower than its schematic, so the channel's rows still run on the core's schematic (`signoff/pending`: core:spec:interval_at_1v0, channel_extracted). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model and the logic's signoff benches and flow come later, so their rows are open.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -24,23 +24,25 @@ The core as drawn (`make layout-picture`): the head at the left, sixteen columns
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| interval_at_0v3 | at least 200 ps | 336.7 ps at fast_hot (the worst); 445.2 fast, 618.0 tt, 911.4 slow, 984.7 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
-| interval_at_1v0 | at most 200 ps | 132.2 ps at slow (the worst); 130.3 slow_cold, 85.0 tt, 63.3 fast_hot, 59.2 fast | all five | schematic | CI |
-| interval_100ps (stretch) | at most 100 ps at tt | 85.0 ps | tt | schematic | CI |
-| bandwidth | at least 700 MHz | 2699 MHz at slow (the worst), 2923 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
-| write_read | at most 5 mV | 1.915 mV at fast_hot (the worst); 1.572 tt, 1.506 slow_cold, 1.329 slow, 0.570 fast, each the worst cell at a level inside the range held 1 us against the far end | all five | schematic, with the logic | CI |
-| ramp_recovery | at most 2 ps rms | 1.019 ps rms (raw error 6.805 ps); the wrap interval 179.61 ps recovered against 177.80 ps effective, every other interval within 1.6 ps, and every record stopped at the cell aimed at | tt | schematic, with the logic | CI |
+| core: DRC, LVS, extraction | clean | DRC clean in the kit's deck; LVS 2,073 devices and 43 ports matched; 16.2 pF of wiring extracted | | extracted layout | CI |
+| core: interval_at_1v0 | at most 200 ps | missed: 415.5 ps at slow (the worst), 413.5 slow_cold, 257.8 tt; met at fast_hot (182.2) and fast (171.6) | all five | extracted layout, core alone | CI |
+| interval_at_0v3 | at least 200 ps | 336.6 ps at fast_hot (the worst); 445.3 fast, 618.2 tt, 911.6 slow, 984.3 slow_cold | all five | schematic (the row asks for the extracted core) | CI |
+| interval_at_1v0 | at most 200 ps | 132.1 ps at slow (the worst); 130.2 slow_cold, 84.9 tt, 63.2 fast_hot, 59.2 fast | all five | schematic | CI |
+| interval_100ps (stretch) | at most 100 ps at tt | 84.9 ps | tt | schematic | CI |
+| bandwidth | at least 700 MHz | 2712 MHz at slow (the worst), 2936 MHz at slow_cold; tt, fast and fast_hot stay above -3 dB up to 3000 MHz, the highest frequency run, which is printed as a lower bound | all five | schematic | CI |
+| write_read | at most 5 mV | 1.857 mV at fast_hot (the worst); 1.621 tt, 1.549 slow_cold, 1.349 slow, 0.545 fast, each the worst cell at a level inside the range held 1 us against the far end | all five | schematic, with the logic | CI |
+| ramp_recovery | at most 2 ps rms | 1.009 ps rms (raw error 8.399 ps); the wrap interval 174.49 ps recovered against 172.32 ps effective, every other interval within 1.34 ps, and every record stopped at the cell aimed at | tt | schematic, with the logic | CI |
 | noise | at most 0.8 mV | 0.544 mV (an estimate from .noise and kT/C) | tt | schematic | CI |
-| power | at most 7 mW | 5.42 mW | tt | schematic | CI |
+| power | at most 7 mW | 5.50 mW | tt | schematic | CI |
 | ota_phase_margin | at least 60 deg | 75.2 deg at slow_cold (the worst); 77.2 tt; GBW 62 to 106 MHz | all five | schematic | CI |
 | bias_startup | at most 1000 ns | 78.9 ns at slow_cold (the worst); 49.7 tt | all five | schematic | CI |
 | cal_error, model_match | 2 ps, 3 mV | not built yet | | model | |
 | logic_bench, logic_reset | 0, 0 | not a signoff bench yet; `make rtl-test` gives 63,969 checks passed, 0 failed, 0 unknown outputs | | Icarus | CI |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built yet | | | |
 
-The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.2 to 1.0 % from 200 ps in CI, and every bench's sessions gave the same first-pass intervals to 0.000 ps. Write-read counts the capacitors on `vtrk` at every close of its records and fails on any count but three: every one of 190 to 196 closes a corner had three, and the dummies opened 27.5 ps (fast_hot) to 71.8 ps (slow_cold) after the last close before them, the least of each corner (CI). The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 36.1 ps at tt, 61.2 ps at slow, 63.4 ps at slow_cold, 21.1 ps at fast and 21.7 ps at fast_hot, the worst cell of each (CI). The planted fault (the OTA's Miller capacitor at a tenth) is run in CI.
+The benches that run at a first guess of vctrl (bandwidth, power and write-read) put the mean interval of their first pass 0.1 to 1.0 % from 200 ps in CI, and every bench's sessions gave the same first-pass intervals to 0.000 ps. Write-read counts the capacitors on `vtrk` at every close of its records and fails on any count but three: every one of 190 to 196 closes a corner had three, and the dummies opened 27.5 ps (fast_hot) to 88.6 ps (slow) after the last close before them, the least of each corner (CI). The bandwidth bench also prints each cell's opening after the close of the cell three places back, and fails if any is not after it: 34.8 ps at tt, 61.2 ps at slow, 63.4 ps at slow_cold, 21.1 ps at fast and 21.3 ps at fast_hot, the worst cell of each (CI). The delay bench prints the spread of the fifteen intervals between the cells' closing edges at 1.0 V on the schematic: 11.8 ps at fast to 25.8 ps at slow_cold (CI). Both planted faults are caught in CI: the OTA's Miller capacitor at a tenth fails the phase margin, and a hold capacitor drawn 8 um square fails LVS ("XCH5 is cap_cmim area=72.25 in the schematic and area=64 in the layout").
 
-Outside CI, on the same netlist (`doc/results.md`): the stop sweep has every record whole at slow_cold, tt and fast_hot with `stop` released with the clock running, `make crossed` met every limit at the four crossings, five mismatch samples of the delay bench ran to the end (0.3 V: 613.5 to 623.2 ps at tt), five of the bandwidth bench met the row with every opening 28.8 ps or more after its close, and five of the write-read bench met the row (1.354 to 1.630 mV) with three capacitors on `vtrk` at every close. The kick left in the next sample is 2.34 to 2.52 mV at slow against 0.5 mV aimed at, and three circuit trials against it are in `doc/kick_trials.md` (pending: kick_trim_ends). The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic, on the line before its ten-unit floor reference, whose first points the final netlist repeats within 0.6 %).
+Outside CI (`doc/results.md`): the stop sweep has every record whole at slow_cold on this netlist's arm path (commit 898d88e), and at tt and fast_hot on the netlist before the core was split into blocks; `make crossed` and the mismatch samples are from that earlier netlist (commit 8659148), and the kick runs from the one of commit 39f1e9b. There, `make crossed` met every limit at the four crossings, five mismatch samples of the delay bench ran to the end (0.3 V: 613.5 to 623.2 ps at tt), five of the bandwidth bench met the row with every opening 28.8 ps or more after its close, and five of the write-read bench met the row (1.354 to 1.630 mV) with three capacitors on `vtrk` at every close. The kick left in the next sample is 2.34 to 2.52 mV at slow against 0.5 mV aimed at, and three circuit trials against it are in `doc/kick_trials.md` (pending: kick_trim_ends). The delay line's control curve is in `doc/delay_curve.png` (`make curve`, schematic, on the line before its ten-unit floor reference, whose first points the final netlist repeats within 0.6 %). The drawn core's wiring, the extracted line at each drawing tried, and what was seen of the cells that did not open in the extracted delay bench's pass are in `doc/results.md` (The drawn core).
 
 Rows still open, and why, are listed in `signoff/pending`, which CI prints.
 
@@ -111,10 +113,13 @@ A channel bench costs 40 to 100 ms a time point at tt on one core, since every P
 
 | Bench | Sessions | A session | Records |
 |---|---|---|---|
-| ramp | trim, then 4 at tt | 15,300 to 23,400 time points, 42 to 53 minutes of wall time each in CI | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
-| writeread | 3 at each of 5 corners | 9,900 to 14,700 time points, 36 to 45 minutes of wall time each in CI, where up to 20 ngspice processes shared 8 cores | 6 records written and read |
-| bandwidth | 1 at each of 5 corners | 1,400 to 2,700 time points, 9 to 20 minutes in CI | sines of 100 MHz to 3 GHz written |
+| ramp | trim, then 4 at tt | 15,600 to 23,600 time points, 44 to 56 minutes of wall time each in CI | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
+| writeread | 3 at each of 5 corners | 9,900 to 14,900 time points, 34 to 45 minutes of wall time each in CI, where up to 20 ngspice processes shared 8 cores | 6 records written and read |
+| bandwidth | 1 at each of 5 corners | 1,400 to 2,700 time points, 3 to 10 minutes in CI | sines of 100 MHz to 3 GHz written |
 | delay | 1 at each of 5 corners, two transients | ends within 200 ns of simulated time | |
 | power | 1 at tt | 2,700 time points | 12 periods written |
+| core delay, on the extracted core | 1 at each of 5 corners, one transient at 1.0 V | 1,600 to 1,930 time points, 161 to 192 s of transient analysis in CI | |
 
-The CI run of commit a2249a2 (`.ci/run` in a fresh clone, 2026-12-21) took 84 minutes of wall time on 8 cores and 445.5 core-minutes, and ended SIGNOFF OPEN. Runs outside CI shared the machine at lower priority for its first 35 minutes (the crossed corners, three stop sweeps, mismatch samples of the delay and bandwidth benches and the control curve, the last two stopped early) and its last 5 (mismatch samples of the bandwidth bench). The write-read and ramp benches started only after the delay and bandwidth benches, so that about 20 ngspice processes then shared 8 cores. The budget is 200 core-minutes and 60 minutes, so the run time stays on the pending list (run_time). Nearly all of it is the 15 write-read and 4 ramp sessions: a record written, held 1 us and read through the logic costs about 4,400 time points at trtol 1. Splitting the records over sessions shortened the longest bench, but every session pays for its own lead-in and operating point, and trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
+Before the benches, `make` draws the core, and `signoff run signoff/core.toml` runs DRC, LVS, the extraction, the core's delay bench and the planted layout fault in about 6 minutes of wall time. The extracted netlist that the benches simulate is reduced first (`layout/reduce.py`): Magic's own netlist holds about 22,500 capacitors, and a delay run on it did not finish in 40 minutes.
+
+The CI run of commit 430807c (`.ci/run` in a fresh clone, 2026-12-22, with nothing else running on the machine) took 73 minutes of wall time on 8 cores and 463.9 core-minutes, and ended SIGNOFF OPEN for both configurations. The CI run of commit a2249a2 had taken 84 minutes and 445.5 core-minutes while other runs shared the machine. The budget is 200 core-minutes and 60 minutes, so the run time stays on the pending list (run_time). Nearly all of it is the 15 write-read and 4 ramp sessions: a record written, held 1 us and read through the logic costs about 4,400 time points at trtol 1. Splitting the records over sessions shortened the longest bench, but every session pays for its own lead-in and operating point, and trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
