@@ -130,7 +130,7 @@ The first ramp bench wrote one ramp crossing the range in 6.5 ns, so 1 mV of ped
 To keep long wires off each cell's `qb` and closing pulse, the dummy windows were given copies of them through gates of their own, and every copy made the dummies open late. Through a NOR4 of inverted copies and an inverter, whose opening edge rose through four PMOS in series, a dummy opened up to 220 ps after the close that releases it, and 10 closes of the write-read records at tt had two capacitors on `vtrk` instead of three. Through two small inverters from `qb` into the dummies' NAND4 every close at tt had three, but the dummies opened 117 to 187 ps after the last close before them, against 43 to 64 ps with `qb` read straight. Through one inverter of 1u from the open flag they opened 120 to 197 ps after it at tt, and at slow_cold 12 closes had two capacitors: the dummy of the first blocked slot opened about 5 ps after the close at which it had to be open already. A NOR4 of buffered closing pulses with 4u PMOS in place of 1u, in case the reset outlasted the set of the class's next slot, changed nothing there. The dummy windows read each cell's `qb` and closing pulse straight again, as before, so those wires still hang on timing nodes in the drawn core.
 
 ### The drawn line is three times slower than its schematic
-The first drawn core puts NMOS on one side of each column and PMOS on the other, with one Metal3 track a net between them, so every gate input and output crosses the track area on a Metal2 or Metal4 stub. Extracted, each tap carries 60 to 75 fF and each starved node about 22 fF, mostly coupling between a gate's own input and output stubs, against the 3.5 fF of wire the stage was sized for. On the extracted core of commit c6de3f2 the stage takes 436 ps at 1.0 V at slow (132 ps on the schematic) and 1,908 ps at 0.3 V at tt (619 ps), and at the same pitch with wider tracks 424 ps and 1,953 ps, so the track pitch is not the cause. The fix is a column drawn as gates, with the N and P devices of a gate on one poly line and their output joined on Metal1, so that only the nets that leave a gate reach the tracks; until then the channel benches simulate the schematic core.
+The first drawn core puts NMOS on one side of each column and PMOS on the other, with one Metal3 track a net between them, so every gate input and output crosses the track area on a Metal2 or Metal4 stub. Extracted, each tap carries 60 to 75 fF and each starved node about 22 fF, mostly coupling between a gate's own input and output stubs, against the 3.5 fF of wire the stage was sized for. On the extracted core of commit c6de3f2 the stage takes 436 ps at 1.0 V at slow (132 ps on the schematic) and 1,908 ps at 0.3 V at tt (619 ps), and with tracks and channels spaced wider (660 and 840 nm against 420 and 600 nm) 424 ps and 1,953 ps, so the track pitch is not the cause. The fix is a column drawn as gates, with the N and P devices of a gate on one poly line and their output joined on Metal1, so that only the nets that leave a gate reach the tracks; until then the channel benches simulate the schematic core.
 
 ### The first extraction did not finish
 Magic's extraction of the first drawn core gave 22,900 capacitors, 21,900 of them couplings between two signal nets, and the delay bench on it ran for over 40 minutes at tt without finishing its first transient (6 minutes on the schematic). `layout/reduce.py` now merges the parallel fingers of a device into one instance with `m` and takes every coupling under 1 fF to vss at both of its ends, which keeps each net's capacitance and the Miller effect of the larger couplings (about 3,200 of them); the delay bench on the reduced netlist ran in about 14 minutes at slow, and the core's own bench at 1.0 V takes about 3 minutes of transient analysis a corner in CI.
