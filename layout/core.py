@@ -230,7 +230,7 @@ class Band:
             out.append((self.s, self.y_s, self.w - 150))
         return out
 
-    def draw(self, canvas, flip, x0, y0, rail_edge, well):
+    def draw(self, canvas, flip, x0, y0, rail_edge):
         """x0 is the edge of the active area on the rail side; flip draws
         towards -x (PMOS)."""
         def X(x):
@@ -307,14 +307,11 @@ class Block:
         pplaces, ptop = stack(pbands)
         self.height = max(ntop, ptop) + EDGE
 
-        # pins on each net: (y, side) with side n or p
+        # heights of the pins on each net
         pins = {}
-        for band, y in zip(nbands, nplaces):
+        for band, y in list(zip(nbands, nplaces)) + list(zip(pbands, pplaces)):
             for net, ys, xs in band.pins():
-                pins.setdefault(net, []).append(("n", y + ys, band, y))
-        for band, y in zip(pbands, pplaces):
-            for net, ys, xs in band.pins():
-                pins.setdefault(net, []).append(("p", y + ys, band, y))
+                pins.setdefault(net, []).append(y + ys)
 
         # supplies on a gate or a drain leave by a track of their own, which
         # the level above joins to its supply tracks
@@ -325,8 +322,7 @@ class Block:
 
         # one track a net, packed where the nets' spans allow
         spans = []
-        for net, plist in pins.items():
-            ys = [p[1] for p in plist]
+        for net, ys in pins.items():
             lo, hi = min(ys) - 150, max(ys) + 150
             side = sides.get(net)
             if side in ("top", "both"):
@@ -354,8 +350,7 @@ class Block:
                 k = len(ends)
                 ends.append(hi)
             self.track[net] = (k, lo, hi)
-        ntracks = len(ends)
-        xp = tracks_x0 + (ntracks - 1) * TRACK + 900 + wp
+        xp = tracks_x0 + (len(ends) - 1) * TRACK + 900 + wp
         self.vdd_x = (xp + 540, xp + 1700)
         self.width = xp + 1800 + 240
 
@@ -367,23 +362,20 @@ class Block:
             canvas.box(M3, x - 100, lo, x + 100, hi)
 
         # devices and their stubs
-        self.probes = []
         for band, y in zip(nbands, nplaces):
-            band.draw(canvas, False, xn, y, self.vss_x[1] - 20 - xn, False)
+            band.draw(canvas, False, xn, y, self.vss_x[1] - 20 - xn)
             for net, ys, xs in band.pins():
                 xv = xn + xs
                 xt = track_x(net)
                 canvas.via1(xv, y + ys)
-                self.probes.append((net, M2, xv, y + ys, band.device.name))
                 canvas.box(M2, xv - 145, y + ys - 100, xt + 145, y + ys + 100)
                 canvas.via2(xt, y + ys)
         for band, y in zip(pbands, pplaces):
-            band.draw(canvas, True, xp, y, xp - self.vdd_x[0] - 20, True)
+            band.draw(canvas, True, xp, y, xp - self.vdd_x[0] - 20)
             for net, ys, xs in band.pins():
                 xv = xp - xs
                 xt = track_x(net)
                 canvas.stack(xv, y + ys, 4)
-                self.probes.append((net, M4, xv, y + ys, band.device.name))
                 canvas.box(M4, xt - 145, y + ys - 100, xv + 145, y + ys + 100)
                 canvas.via3(xt, y + ys)
 
@@ -406,10 +398,8 @@ class Block:
         # ports leave at the edges
         self.ports = {}
         for net, side in sides.items():
-            if side is None:
-                continue
-            k, lo, hi = self.track[net]
-            self.ports[net] = (track_x(net), side)
+            if side is not None:
+                self.ports[net] = (track_x(net), side)
         self.port_names = ports
         self.canvas = canvas
         self.track_x = track_x
@@ -422,7 +412,7 @@ class Block:
             elif net == "vdd":
                 self.canvas.text(M1_TEXT, self.vdd_x[0] + 300, self.height // 2, net)
             elif net in self.track:
-                k, lo, hi = self.track[net]
+                _, lo, hi = self.track[net]
                 self.canvas.text(M3_TEXT, self.track_x(net), (lo + hi) // 2, net)
 
 
@@ -536,10 +526,11 @@ def plan_tracks(pins, direction, start, apart=()):
                 return k
         return len(PRIORITY)
     spans.sort(key=lambda span: (rank(span), span))
+    ranks = [rank(span) for span in spans]
     ends, row = [], {}
     first = 0
     for index, (lo, hi, net) in enumerate(spans):
-        if index and rank(span=spans[index - 1]) != rank(spans[index]):
+        if index and ranks[index - 1] != ranks[index]:
             first = len(ends)
         for k in range(first, len(ends)):
             if ends[k] + 400 <= lo:
@@ -606,6 +597,15 @@ def draw_channel(canvas, pins, ys, rails):
             canvas.via3(x, ty)
 
 
+def clear_offset(pins, obstacles, clearance, step):
+    """The first offset, a whole number of steps, that keeps every pin at
+    least `clearance` from every obstacle."""
+    offset = 0
+    while any(abs(offset + pin - obstacle) < clearance for pin in pins for obstacle in obstacles):
+        offset += step
+    return offset
+
+
 def assemble(layout, subckts, blocks):
     top = layout.create_cell("core")
     canvas = Canvas(layout, top)
@@ -623,17 +623,13 @@ def assemble(layout, subckts, blocks):
     head_pins = [px for px, side in lead.ports.values() if side == "bottom"]
     head_pins += [sum(lead.vss_x) // 2, sum(lead.vdd_x) // 2]
     landings = [x0 + column.ports["hold"][0] - k * pitch for k in (1, 2)]
-    shift = 0
-    while any(abs(shift + p - c) < 700 for p in head_pins for c in landings):
-        shift -= 250
+    shift = clear_offset(head_pins, landings, 700, -250)
     # the tails' drops into the bottom channel must miss the landings of the
     # dummy capacitors under them; a shift of the tails lengthens one tap wire
-    drop = tail.ports["pn"][0]
+    drops = [x0 + k * pitch + tail.ports["pn"][0] for k in range(16, 25)]
     last_hold = x0 + 15 * pitch + column.ports["hold"][0]
     landings = [last_hold + pitch, last_hold + 2 * pitch]
-    delta = 0
-    while any(abs(x0 + k * pitch + delta + drop - c) < 450 for k in range(16, 25) for c in landings):
-        delta += 250
+    delta = clear_offset(drops, landings, 450, 250)
     place = {}
     for inst in insts.values():
         if inst.model == "dl_lead":
@@ -673,8 +669,7 @@ def assemble(layout, subckts, blocks):
     xend = [hold_x["holdy0"] - cap_cx - 2000 - end.width, hold_x["holdy3"] - cap_cx + CAP + 2000]
     end_pins = [px for px, side in end.ports.values()] + [sum(end.vss_x) // 2, sum(end.vdd_x) // 2]
     above_x = [x for net, x, y in lower_above]
-    while any(abs(xend[1] + p - a) < 450 for p in end_pins for a in above_x):
-        xend[1] += 250
+    xend[1] += clear_offset([xend[1] + p for p in end_pins], above_x, 450, 250)
     lower_below = []
     for name, xe in zip(("Xend0", "Xend1"), xend):
         inst = insts[name]
@@ -720,15 +715,6 @@ def assemble(layout, subckts, blocks):
 
     for name, (block, x, y) in place.items():
         top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
-    top_probes = []
-    placed = list(place.items()) + [(n, (end, xe, yend - end.height))
-                                    for n, xe in zip(("Xend0", "Xend1"), xend)]
-    for name, (block, x, y) in placed:
-        inst = insts[name]
-        for net, layer, px, py, dev in block.probes:
-            core_net = inst.nets.get(net, net if net in ("vdd", "vss") else name + "/" + net)
-            top_probes.append((core_net, layer, x + px, y + py, name + "/" + dev))
-    top.probes = top_probes
 
     # labels of the core's ports
     ports = subckts["core"].ports
@@ -747,7 +733,7 @@ def assemble(layout, subckts, blocks):
             canvas.text(M3_TEXT, x, y + 800, net)
     print("core", (top.bbox().width()) / 1000, "x", top.bbox().height() / 1000, "um, pitch",
           pitch / 1000, "um")
-    return top, top_probes
+    return top
 
 
 if isinstance(globals().get("block"), str):

@@ -83,7 +83,7 @@ def reduce(lines, keep, ground):
                 continue
         devices[("line", len(devices))] = [words, None]
     out = list(head)
-    for k, (words, count) in enumerate(devices.values()):
+    for words, count in devices.values():
         text = " ".join(words)
         if count and count > 1:
             text += f" m={count}"
