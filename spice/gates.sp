@@ -41,18 +41,6 @@ XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
 XMPB p1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends rs_nor2
 
-* a is the input nearest the output in the PMOS stack
-.subckt rs_nor4 a b c d y vdd vss wn=0.5u wp=2u
-XMNA y a vss vss sg13_lv_nmos w={wn} l=0.13u
-XMNB y b vss vss sg13_lv_nmos w={wn} l=0.13u
-XMNC y c vss vss sg13_lv_nmos w={wn} l=0.13u
-XMND y d vss vss sg13_lv_nmos w={wn} l=0.13u
-XMPA y a p1 vdd sg13_lv_pmos w={wp} l=0.13u
-XMPB p1 b p2 vdd sg13_lv_pmos w={wp} l=0.13u
-XMPC p2 c p3 vdd sg13_lv_pmos w={wp} l=0.13u
-XMPD p3 d vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends rs_nor4
-
 * y = not(a and b or c and d); a is nearest the output in its NMOS stack
 .subckt rs_aoi22 a b c d y vdd vss wn=1u wp=2u
 XMNA y a n1 vss sg13_lv_nmos w={wn} l=0.13u
