@@ -16,7 +16,7 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-CI is `.ci/run` in a fresh clone of commit 430807c on 2026-12-22, which ran `signoff run` on `signoff/core.toml` and `signoff/ringsampler.toml`; the commits after it change documentation only. The core is drawn (`layout/core.py`, picture below), DRC and LVS clean, and its extracted netlist runs the delay row on the core alone. That row is missed, because the drawn line is three times slower than its schematic, so the channel's rows still run on the core's schematic (`signoff/pending`: core:spec:interval_at_1v0, channel_extracted). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model and the logic's signoff benches and flow come later, so their rows are open.
+CI is `.ci/run` in a fresh clone of commit 430807c on 2026-12-22, which ran `signoff run` on `signoff/core.toml` and `signoff/ringsampler.toml`; the commits after it change documentation only. The core is drawn (`layout/core.py`, picture below), DRC and LVS clean, and its extracted netlist runs the delay row on the core alone. That row is missed, because the drawn line is three times slower than its schematic. The drawn core does not sample yet at any corner either. With the clock running and `stop` released (the extracted core alone, driven as the channel drives it, in a run outside CI), its write windows do not close: at fast_hot cell 0's window opens and stays open, and at the other corners no window opens and closes in a pass. The channel's rows therefore still run on the core's schematic (`signoff/pending`: core:spec:interval_at_1v0, channel_extracted). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model and the logic's signoff benches and flow come later, so their rows are open.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -88,7 +88,7 @@ The read is a charge share onto the bus, which a unity-gain OTA drives into the 
 |---|---|---|
 | `in` | in | Detector signal, driven through 50 ohm. The levels that give 0.15 V and 0.35 V at `vtrk` are found per run (about 0.71 V and 0.94 V at typical). |
 | `clk` | in | 312.5 MHz sampling clock, through 50 ohm. |
-| `vctrl` | in | Delay-line control, 0.3 to 1.0 V; about 0.6 V gives 200 ps at typical. |
+| `vctrl` | in | Delay-line control, 0.3 to 1.0 V; about 0.49 V gives 200 ps at typical (schematic). The 200 ps point at every corner is in the table of `doc/results.md`, Control curve of the delay line. |
 | `stop`, `rst` | in | Trigger and reset of the parities, `wrap` and the arm latches. |
 | `rd0`..`rd15`, `bus_rst` | in | Read and bus-reset controls, from the logic. |
 | `par0`..`par15`, `wrap` | out | Parity word and first-pass flag, to the logic. |

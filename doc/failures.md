@@ -134,3 +134,6 @@ The first drawn core puts NMOS on one side of each column and PMOS on the other,
 
 ### The first extraction did not finish
 Magic's extraction of the first drawn core gave 22,900 capacitors, 21,900 of them couplings between two signal nets, and the delay bench on it ran for over 40 minutes at tt without finishing its first transient (6 minutes on the schematic). `layout/reduce.py` now merges the parallel fingers of a device into one instance with `m` and takes every coupling under 1 fF to vss at both of its ends, which keeps each net's capacitance and the Miller effect of the larger couplings (about 3,200 of them); the delay bench on the reduced netlist ran in about 14 minutes at slow, and the core's own bench at 1.0 V takes about 3 minutes of transient analysis a corner in CI.
+
+### The drawn core's windows do not close with the clock running
+The extracted core alone, driven as the channel drives it (clock running, `stop` released), samples at no corner: no write window opens and closes in a pass, and at fast_hot cell 0's window opens and stays open. A single clock edge sent down the idle line at 0.3 V does open and close every window in turn. The core's own delay bench follows one edge along the taps and measures only their intervals, so CI did not show it. The likely cause is the closing pulses, which reach their latches weakly on the drawing. The fix is the same redraw of the column as gates, and the channel benches stay on the schematic core until the redrawn core samples.
