@@ -16,7 +16,7 @@ ringsampler is a 16-cell switched-capacitor analog memory channel on IHP SG13G2 
 
 ## Results
 
-CI is `.ci/run` in a fresh clone of commit bc4e765 on 2026-12-22, which ran `signoff run` on `signoff/core.toml` and `signoff/ringsampler.toml`. Every figure in the table below is the same as in the CI run of commit 430807c, the last that changed the design. The core is drawn (`layout/core.py`, picture below), DRC and LVS clean, and its extracted netlist runs the delay row on the core alone. That row is missed, because the drawn line is three times slower than its schematic. The drawn core does not sample yet at any corner either. With the clock running and `stop` released (the extracted core alone, driven as the channel drives it, in a run outside CI), its write windows do not close: at fast_hot cell 0's window opens and stays open, and at the other corners no window opens and closes in a pass. The channel's rows therefore still run on the core's schematic (`signoff/pending`: core:spec:interval_at_1v0, channel_extracted). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model and the logic's signoff benches and flow come later, so their rows are open.
+CI is `.ci/run` in a fresh clone of commit bc4e765 on 2026-12-22, which ran `signoff run` on `signoff/core.toml` and `signoff/ringsampler.toml`. Every figure in the table below is the same as in the CI run of commit 430807c. The core is drawn (`layout/core.py`, picture below), DRC and LVS clean, and its extracted netlist runs the delay row on the core alone. That row is missed, because the drawn line is three times slower than its schematic. The drawn core does not sample yet at any corner either. With the clock running and `stop` released (the extracted core alone, driven as the channel drives it, in a run outside CI), its write windows do not close: at fast_hot cell 0's window opens and stays open, and at the other corners no window opens and closes in a pass. The channel's rows therefore still run on the core's schematic (`signoff/pending`: core:spec:interval_at_1v0, channel_extracted). `signoff sim signoff/ringsampler.toml BENCH --corner C` runs one bench at one corner. The model and the logic's signoff benches and flow come later, so their rows are open.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -115,11 +115,11 @@ A channel bench costs 40 to 100 ms a time point at tt on one core, since every P
 |---|---|---|---|
 | ramp | trim, then 4 at tt | 15,600 to 23,600 time points, 22 to 27 minutes of transient analysis each in CI | two 586 MHz sines written, 3 DC and 8 triangle records written and read |
 | writeread | 3 at each of 5 corners | 9,900 to 14,900 time points, 18 to 23 minutes of transient analysis each in CI, where up to 20 ngspice processes shared 8 cores | 6 records written and read |
-| bandwidth | 1 at each of 5 corners | 1,400 to 2,700 time points, 3 to 10 minutes in CI | sines of 100 MHz to 3 GHz written |
+| bandwidth | 1 at each of 5 corners | 1,400 to 2,700 time points, 1.5 to 5.5 minutes of transient analysis in CI | sines of 100 MHz to 3 GHz written |
 | delay | 1 at each of 5 corners, two transients | ends within 200 ns of simulated time | |
 | power | 1 at tt | 2,700 time points | 12 periods written |
 | core delay, on the extracted core | 1 at each of 5 corners, one transient at 1.0 V | 1,600 to 1,930 time points, 100 to 119 s of transient analysis in CI | |
 
-Before the benches, `make` draws the core, and `signoff run signoff/core.toml` runs DRC, LVS, the extraction, the core's delay bench and the planted layout fault in about 6 minutes of wall time. The extracted netlist that the benches simulate is reduced first (`layout/reduce.py`): Magic's own netlist holds about 22,500 capacitors, and a delay run on it did not finish in 40 minutes.
+Before the benches, `make` draws the core, and `signoff run signoff/core.toml` runs DRC, LVS, the extraction, the core's delay bench and the planted layout fault in about 3.5 minutes of wall time in CI, the drawing included. The extracted netlist that the benches simulate is reduced first (`layout/reduce.py`): Magic's own netlist holds about 22,500 capacitors, and a delay run on it did not finish in 40 minutes.
 
-The CI run of commit bc4e765 (`.ci/run` in a fresh clone, 2026-12-22, with nothing else running on the machine) took 37 minutes of wall time on 8 cores and 240.6 core-minutes, and ended SIGNOFF OPEN for both configurations. The CI run of commit 430807c ran the same time points on the same 8 cores in 73 minutes and 463.9 core-minutes, so the run time moves with the machine by about a factor of two. The budget is 200 core-minutes, so the run time stays on the pending list (run_time). Nearly all of it is the 15 write-read and 4 ramp sessions: a record written, held 1 us and read through the logic costs about 4,400 time points at trtol 1. Splitting the records over sessions shortened the longest bench, but every session pays for its own lead-in and operating point, and trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
+The CI run of commit bc4e765 (`.ci/run` in a fresh clone, 2026-12-22, with no other job started on the machine) took 37 minutes of wall time on 8 cores and 240.6 core-minutes, and ended SIGNOFF OPEN for both configurations. The CI run of commit 430807c ran the same time points on the same 8 cores in 73 minutes and 463.9 core-minutes, so the run time moves with the machine by about a factor of two. The budget is 200 core-minutes, so the run time stays on the pending list (run_time). Nearly all of it is the 15 write-read and 4 ramp sessions: a record written, held 1 us and read through the logic costs about 4,400 time points at trtol 1. Splitting the records over sessions shortened the longest bench, but every session pays for its own lead-in and operating point, and trials to cheapen the read (trtol 7 in the hold and read, slower edges from the logic's bridge) moved the reads by up to 0.5 mV or saved nothing (`doc/results.md`).
